@@ -1,0 +1,14 @@
+# Cells built by `make` and signed off in signoff/miller_ota.toml, one
+# generator call a line.
+
+# OTA input pair, n-well on the common source
+pair -device pfet_01v8 -w 5 -l 2 -fingers 4
+
+# StrongARM input-like nfet pair and its cross-coupled pair, split source
+pair -device nfet_01v8 -w 2 -l 0.15 -fingers 2
+pair -device nfet_01v8_lvt -w 1 -l 0.15 -fingers 2 -split 1
+
+# Gallery: smallest and largest legal pair
+pair -device nfet_01v8 -w 0.42 -l 0.15 -fingers 2 -dummies 1
+pair -device nfet_01v8 -w 10 -l 8 -fingers 16 -dummies 4
+

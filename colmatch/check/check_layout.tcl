@@ -1,0 +1,6 @@
+set directory [file dirname [file normalize [info script]]]
+foreach name {magfile extract rules} {
+    source [file join $directory $name.tcl]
+}
+
+exit [colmatch::check::main $argv]

@@ -1,0 +1,6 @@
+package ifneeded colmatch::check 0.1 [list apply {{directory} {
+    foreach name {magfile extract rules} {
+        source [file join $directory $name.tcl]
+    }
+    package provide colmatch::check 0.1
+}} $dir]

@@ -1,0 +1,10 @@
+namespace eval colmatch {
+    variable version 0.1
+    variable home [file dirname [file normalize [info script]]]
+}
+
+foreach part {rules options pattern draw netlist emit guard_ring pair} {
+    source [file join $colmatch::home $part.tcl]
+}
+
+package provide colmatch $colmatch::version

@@ -1,0 +1,85 @@
+# SKY130 rule values in nm, each named by its rule in the SkyWater periphery
+# rules. Magic's drawn contacts are the cut itself for licon and mcon, and the
+# cut plus its metal1 enclosure for via1, as the sky130A tech file draws them.
+
+namespace eval colmatch::rules {
+    variable grid 5                     ;# manufacturing grid
+
+    # POLY
+    variable poly_width 150             ;# poly.1a
+    variable poly_space 210             ;# poly.2
+    variable poly_diff_space 75         ;# poly.4
+    variable diff_past_gate 250         ;# poly.7
+    variable poly_past_diff 130         ;# poly.8
+
+    # DIFFUSION AND TAP
+    variable diff_width 150             ;# difftap.1
+    variable diff_space 270             ;# difftap.3
+    variable ndiff_nwell_space 340      ;# difftap.9
+    variable nwell_over_pdiff 180       ;# difftap.8
+    variable nwell_over_ntap 180        ;# difftap.10
+    variable ptap_nwell_space 130       ;# difftap.11
+
+    # NWELL
+    variable nwell_width 840            ;# nwell.1
+    variable nwell_space 1270           ;# nwell.2a
+
+    # LICON
+    variable licon_size 170             ;# licon.1
+    variable licon_space 170            ;# licon.2
+    variable diff_over_licon 40         ;# licon.5a
+    variable diff_over_licon_end 60     ;# licon.5c, one direction
+    variable tap_over_licon 120         ;# licon.7, one direction
+    variable poly_over_licon 50         ;# licon.8
+    variable poly_over_licon_end 80     ;# licon.8a, one direction
+    variable licon_gate_space 55        ;# licon.11
+    variable polycon_diff_space 190     ;# licon.14
+    variable polycon_pdiff_space 235    ;# licon.9 with psdm.5a
+
+    # LI
+    variable li_width 170               ;# li.1
+    variable li_space 170               ;# li.3
+    variable li_over_licon_end 80       ;# li.5, one direction
+    variable li_min_area 56100          ;# li.6, nm2
+
+    # MCON
+    variable mcon_size 170              ;# ct.1
+    variable mcon_space 190             ;# ct.2
+    variable m1_over_mcon 30            ;# m1.4
+    variable m1_over_mcon_end 60        ;# m1.5, one direction
+
+    # METAL1
+    variable m1_width 140               ;# m1.1
+    variable m1_space 140               ;# m1.2
+    variable m1_min_area 83000          ;# m1.6, nm2
+
+    # VIA1 (drawn as cut plus the via.4a enclosure)
+    variable via1_size 260              ;# via.1a plus 2 via.4a
+    variable via1_space 60              ;# via.2 less 2 via.4a
+    variable m1_over_via1_end 30        ;# via.5a less via.4a, one direction
+    variable m2_over_via1_end 30        ;# m2.5 less m2.4, one direction
+
+    # METAL2
+    variable m2_width 140               ;# m2.1
+    variable m2_space 140               ;# m2.2
+    variable m2_min_area 67600          ;# m2.6, nm2
+
+    # LATCH-UP
+    variable tap_distance 15000         ;# LU.2 and LU.3, diffusion to the nearest tap
+}
+
+# DEVICE MODELS
+# Smallest finger of each model's bins in the kit's combined models, and the
+# largest sizes that colmatch draws.
+namespace eval colmatch::rules {
+    variable models {
+        nfet_01v8     {type n lvt 0 wmin 420 lmin 150}
+        nfet_01v8_lvt {type n lvt 1 wmin 420 lmin 150}
+        pfet_01v8     {type p lvt 0 wmin 420 lmin 150}
+        pfet_01v8_lvt {type p lvt 1 wmin 420 lmin 350}
+    }
+    variable wmax 10000
+    variable lmax 8000
+    variable fingers_max 16
+    variable dummies_max 4
+}
