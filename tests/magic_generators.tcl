@@ -1,0 +1,153 @@
+# Batch Magic: the generators, their refusals, names, netlists and ports.
+set tests [file dirname [file normalize [info script]]]
+set root [file dirname $tests]
+if {[catch {
+source [file join $tests harness.tcl]
+lappend auto_path [file join $root colmatch]
+package require colmatch
+set out [file join [pwd] build]
+
+proc spice_lines {cell} {
+    global out
+    set handle [open [file join $out spice $cell.spice]]
+    set lines [split [read $handle] \n]
+    close $handle
+    return $lines
+}
+
+proc spice_devices {lines} {
+    llength [lsearch -all -regexp $lines {^X}]
+}
+
+proc spice_ports {lines} {
+    lrange [lsearch -inline -regexp $lines {^\.subckt}] 2 end
+}
+
+# Ports of a .mag file in the order of their port numbers.
+proc mag_ports {path} {
+    set handle [open $path]
+    set lines [split [read $handle] \n]
+    close $handle
+    set ports {}
+    for {set i 0} {$i < [llength $lines]} {incr i} {
+        set line [lindex $lines $i]
+        if {[regexp {^flabel } $line] || [regexp {^rlabel } $line]} {
+            set next [lindex $lines [expr {$i + 1}]]
+            if {[regexp {^port (\d+)} $next -> number]} {
+                lappend ports [list $number [lindex $line end]]
+            }
+        }
+    }
+    lmap port [lsort -integer -index 0 $ports] {lindex $port 1}
+}
+
+# Devices that Magic extracts from the saved cell.
+proc extracted_devices {cell} {
+    global out
+    set folder [file join [pwd] extract]
+    file mkdir $folder
+    load [file join $out mag $cell]
+    select top cell
+    set here [pwd]
+    cd $folder
+    extract all
+    ext2spice lvs
+    ext2spice -o $cell.spice
+    cd $here
+    set handle [open [file join $folder $cell.spice]]
+    set count [llength [lsearch -all -regexp [split [read $handle] \n] {^X}]]
+    close $handle
+    return $count
+}
+
+# REFUSALS
+# Each call must fail naming its parameter, and leave no cell behind.
+set refused {
+    "odd fingers"            {-fingers 3}                    "*-fingers must be even*"
+    "zero fingers"           {-fingers 0}                    "*-fingers must be even*"
+    "too many fingers"       {-fingers 18}                   "*-fingers 18 is outside*"
+    "zero dummies"           {-dummies 0}                    "*-dummies 0 is outside*"
+    "width under minimum"    {-w 0.415}                      "*-w 0.415 um is under the nfet_01v8 minimum*"
+    "length under minimum"   {-l 0.145}                      "*-l 0.145 um is under the nfet_01v8 minimum*"
+    "lvt pfet length"        {-device pfet_01v8_lvt -l 0.3}  "*-l 0.3 um is under the pfet_01v8_lvt minimum*"
+    "width over maximum"     {-w 10.005}                     "*-w 10.005 um is over*"
+    "length over maximum"    {-l 8.005}                      "*-l 8.005 um is over*"
+    "off-grid width"         {-w 1.0012}                     "*-w 1.0012 um is off the 0.005 um grid*"
+    "negative length"        {-l -1}                         "*-l must be a positive length*"
+    "unknown device"         {-device nfet_nokit}            "*-device nfet_nokit is not one of*"
+    "unknown option"         {-width 2}                      "*unknown option -width*"
+    "split on source well"   {-device pfet_01v8 -split 1}    "*-well source needs one common source*"
+    "bad well"               {-device pfet_01v8 -well vss}   "*-well must be source or vdd*"
+}
+foreach {what arguments pattern} $refused {
+    set before [cellname list allcells]
+    set files [glob -nocomplain -directory $out -tails */*]
+    harness::expect_error "pair refuses $what" {
+        colmatch::pair {*}$arguments -outdir $out
+    } $pattern
+    harness::expect "pair draws nothing for $what" {
+        list [expr {[cellname list allcells] eq $before}] [expr {[glob -nocomplain -directory $out -tails */*] eq $files}]
+    } {1 1}
+}
+
+# NAMES
+harness::expect "pair name is deterministic" {
+    expr {[colmatch::pair_name -device pfet_01v8 -w 5 -l 2 -fingers 4] eq [colmatch::pair_name -fingers 4 -l 2 -w 5 -device pfet_01v8]}
+} 1
+harness::expect "pair name of the OTA input pair" {
+    colmatch::pair_name -device pfet_01v8 -w 5 -l 2 -fingers 4
+} cm_pair_pfet_w5_l2_f4x2_d1
+harness::expect "pair name tells split and well apart" {
+    llength [lsort -unique [list \
+        [colmatch::pair_name -device pfet_01v8 -split 1 -well vdd] \
+        [colmatch::pair_name -device pfet_01v8 -well vdd] \
+        [colmatch::pair_name -device pfet_01v8]]]
+} 3
+
+# BUILT CELLS
+# fingers per half in each row, dummies per row end, diffusion breaks per row
+set built {
+    {-device nfet_01v8 -w 1 -l 0.15 -fingers 2 -dummies 1}                          2 1 0 {da db ga gb s b}
+    {-device pfet_01v8 -w 2 -l 0.5 -fingers 4 -dummies 2}                           4 2 0 {da db ga gb s}
+    {-device pfet_01v8_lvt -w 0.42 -l 0.35 -fingers 2 -well vdd}                    2 1 0 {da db ga gb s b}
+    {-device nfet_01v8_lvt -w 1 -l 0.15 -fingers 4 -split 1}                        4 1 2 {da db ga gb sa sb b}
+}
+foreach {arguments fingers dummies breaks ports} $built {
+    set cell [colmatch::pair {*}$arguments -outdir $out]
+    set lines [spice_lines $cell]
+    set expected [expr {2 * (2 * $fingers + 2 * $dummies + 2 * $breaks)}]
+    harness::expect "$cell: netlist holds every finger and dummy" {spice_devices $lines} $expected
+    harness::expect "$cell: Magic extracts the same count" {extracted_devices $cell} $expected
+    harness::expect "$cell: no m= in the netlist" {llength [lsearch -all -regexp $lines {\ym=}]} 0
+    harness::expect "$cell: every device has nf=1" {
+        llength [lsearch -all -regexp $lines {^X.* nf=1$}]
+    } $expected
+    harness::expect "$cell: subckt ports" {spice_ports $lines} $ports
+    harness::expect "$cell: labelled ports in the same order" {mag_ports [file join $out mag $cell.mag]} $ports
+    harness::expect "$cell: file name follows the parameters" {
+        expr {$cell eq [colmatch::pair_name {*}$arguments]}
+    } 1
+}
+
+# TAP DISTANCE
+set ring {0 0 40000 40000}
+harness::expect "tap distance: 15 um passes" {
+    colmatch::pair_tap_distance {{14000 14000 15000 15000}} $ring
+} 15000
+harness::expect_error "tap distance: 15.005 um refused" {
+    colmatch::pair_tap_distance {{14000 14000 15005 15005}} $ring
+} "*15.005 um from the ring*"
+harness::expect_error "tap distance: far island first" {
+    colmatch::pair_tap_distance {{14000 14000 15005 15005} {100 100 200 200}} $ring
+} "*15.005 um from the ring*"
+harness::expect_error "tap distance: far island last" {
+    colmatch::pair_tap_distance {{100 100 200 200} {14000 14000 15005 15005}} $ring
+} "*15.005 um from the ring*"
+
+harness::summary
+} message]} {
+    puts "not ok magic_generators: $message"
+    puts $::errorInfo
+    exit 1
+}
+quit -noprompt
