@@ -14,7 +14,7 @@ cells:
 check-layout: cells
 	tclsh colmatch/check/check_layout.tcl build/mag/*.mag
 
-test:
+test: check-layout
 	tclsh tests/run.tcl
 
 signoff: all

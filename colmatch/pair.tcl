@@ -214,7 +214,6 @@ proc colmatch::pair {args} {
 
         # Gates and their poly
         set bars {A {} B {}}
-        set dummy_x {}
         foreach gate $gates {
             lassign $gate x1 x2 half left right
             colmatch::draw::rect $fet $x1 $y0 $x2 [expr {$y0 + $w}]
@@ -228,7 +227,6 @@ proc colmatch::pair {args} {
             colmatch::draw::rect poly $x1 [expr {$y0 + $w}] $x2 $top
             colmatch::draw::rect poly $x1 $bottom $x2 $y0
             if {$half eq "D"} {
-                lappend dummy_x $x1 $x2
                 set gnet $body
                 set d $left
                 set s $right
@@ -266,19 +264,7 @@ proc colmatch::pair {args} {
 
         # Dummy bar under the row, tied to the body
         set y [expr {$y0 + [dict get $level D]}]
-        set dx1 [tcl::mathfunc::min {*}$dummy_x]
-        set dx2 [tcl::mathfunc::max {*}$dummy_x]
-        incr dx1 -100
-        incr dx2 100
-        colmatch::draw::rect poly $dx1 [expr {$y - $bar_half}] $dx2 [expr {$y + $bar_half}]
-        set centres {}
-        foreach gate $gates {
-            lassign $gate x1 x2 half
-            if {$half ne "D"} continue
-            lappend centres {*}[colmatch::draw::cut_centres [expr {$x1 - 10}] [expr {$x2 + 10}] \
-                                    $::colmatch::rules::licon_size $::colmatch::rules::mcon_space]
-        }
-        colmatch::pair_strap $centres $y $body lines
+        lassign [colmatch::pair_dummy_bar $gates $y $bar_half $body lines] dx1 dx2
         lappend dummy_levels $y
 
         # Source and drain columns
@@ -413,6 +399,25 @@ proc colmatch::pair {args} {
 
     colmatch::emit $cell [colmatch::draw::ports] $devices $outdir
     return $cell
+}
+
+# One poly bar under the row joins every dummy gate, with a contact on each.
+proc colmatch::pair_dummy_bar {gates y bar_half body linesvar} {
+    upvar 1 $linesvar lines
+    set xs {}
+    set centres {}
+    foreach gate $gates {
+        lassign $gate x1 x2 half
+        if {$half ne "D"} continue
+        lappend xs $x1 $x2
+        lappend centres {*}[colmatch::draw::cut_centres [expr {$x1 - 10}] [expr {$x2 + 10}] \
+                                $::colmatch::rules::licon_size $::colmatch::rules::mcon_space]
+    }
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 100}]
+    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 100}]
+    colmatch::draw::rect poly $x1 [expr {$y - $bar_half}] $x2 [expr {$y + $bar_half}]
+    colmatch::pair_strap $centres $y $body lines
+    return [list $x1 $x2]
 }
 
 # Poly contacts at the given centres on one level, joined by li and metal1.

@@ -88,12 +88,12 @@ rect 498 84 528 110
 rect 146 84 176 152
 rect 410 84 440 152
 rect 146 152 440 182
-rect 260 140 326 194
+rect 260 156 326 210
 << polycont >>
 rect 56 -394 90 -360
 rect 276 -392 310 -358
 rect 496 -394 530 -360
-rect 276 150 310 184
+rect 276 166 310 200
 << locali >>
 rect -181 -521 767 -487
 rect 56 -487 90 -344
@@ -113,7 +113,7 @@ rect 276 5 310 79
 rect 364 5 398 79
 rect 452 5 486 79
 rect 540 5 574 79
-rect 276 134 310 200
+rect 276 150 310 216
 rect -181 -487 -147 267
 rect 733 -487 767 267
 rect -181 267 767 301
@@ -124,7 +124,7 @@ rect 505 -521 539 -487
 rect 276 -392 310 -358
 rect -181 -127 -147 -93
 rect 733 -127 767 -93
-rect 276 150 310 184
+rect 276 166 310 200
 rect 47 267 81 301
 rect 276 267 310 301
 rect 505 267 539 301
@@ -132,7 +132,7 @@ rect 505 267 539 301
 rect -187 -527 773 -481
 rect -187 -481 -141 261
 rect 727 -481 773 261
-rect 270 -404 316 196
+rect 270 -404 316 212
 rect -187 261 773 307
 << labels >>
 flabel poly 190 160 210 174 0 FreeSans 80 0 0 0 ga

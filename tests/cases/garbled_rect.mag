@@ -59,3 +59,44 @@ rect 498 84 528 110
 rect 146 84 176 152
 rect 410 84 440 152
 rect 146 152 440 182
+<< polycont >>
+rect 56 -144 90 -110
+rect 496 -144 530 -110
+<< locali >>
+rect -181 -271 767 -237
+rect 56 -237 90 -94
+rect 496 -237 530 -94
+rect 12 5 46 79
+rect 100 5 134 79
+rect 188 5 222 79
+rect 276 5 310 79
+rect 364 5 398 79
+rect 452 5 486 79
+rect 540 5 574 79
+rect -181 -237 -147 267
+rect 733 -237 767 267
+rect -181 267 767 301
+<< viali >>
+rect 47 -271 81 -237
+rect 276 -271 310 -237
+rect 505 -271 539 -237
+rect -181 -17 -147 17
+rect 733 -17 767 17
+rect 47 267 81 301
+rect 276 267 310 301
+rect 505 267 539 301
+<< metal1 >>
+rect -187 -277 773 -231
+rect -187 -231 -141 261
+rect 727 -231 773 261
+rect -187 261 773 307
+<< labels >>
+flabel poly 283 160 303 174 0 FreeSans 80 0 0 0 ga
+port 1 nsew signal input
+flabel poly 283 -90 303 -76 0 FreeSans 80 0 0 0 gb
+port 2 nsew signal input
+flabel metal1 283 -270 303 -238 0 FreeSans 80 0 0 0 vss
+port 3 nsew ground bidirectional
+<< properties >>
+string FIXED_BBOX -198 -288 784 318
+<< end >>

@@ -43,7 +43,7 @@ rect 276 267 310 301
 rect 505 267 539 301
 << poly >>
 rect 40 -154 106 -100
-rect 480 -154 546 -100
+rect 492 -154 558 -100
 rect 58 -100 88 0
 rect 498 -100 528 0
 rect 234 -98 440 -68
@@ -60,11 +60,11 @@ rect 322 84 352 152
 rect 146 152 352 182
 << polycont >>
 rect 56 -144 90 -110
-rect 496 -144 530 -110
+rect 508 -144 542 -110
 << locali >>
 rect -181 -271 767 -237
 rect 56 -237 90 -94
-rect 496 -237 530 -94
+rect 508 -237 542 -94
 rect 12 5 46 79
 rect 100 5 134 79
 rect 188 5 222 79

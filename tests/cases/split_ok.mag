@@ -51,7 +51,7 @@ rect 693 267 727 301
 rect 40 -154 106 -100
 rect 304 -154 370 -100
 rect 498 -154 564 -100
-rect 774 -154 840 -100
+rect 786 -154 852 -100
 rect 58 -100 88 0
 rect 322 -100 352 0
 rect 528 -100 558 0
@@ -74,13 +74,13 @@ rect 146 152 264 182
 rect 56 -144 90 -110
 rect 320 -144 354 -110
 rect 514 -144 548 -110
-rect 790 -144 824 -110
+rect 802 -144 836 -110
 << locali >>
 rect -181 -271 1061 -237
 rect 56 -237 90 -94
 rect 320 -237 354 -94
 rect 514 -237 548 -94
-rect 790 -237 824 -94
+rect 802 -237 836 -94
 rect 12 5 46 79
 rect 100 5 134 79
 rect 188 5 222 79

@@ -1,0 +1,143 @@
+Design review
+=============
+
+The review of the architecture found ten faults in the plan, and a second
+reading of the plan added five cases. Each row below gives the failing case,
+its severity, what we changed and the test or run that covers it. A part that
+is not built yet carries its rule here and has a row in ``signoff/pending``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 30 37
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - A bias output nfet on the core gate sits at VEB + VGS and carries up to
+       294 uA at ss -40 C instead of 2 uA.
+     - high
+     - M5 and M7 are pfet_01v8_lvt devices on the core's lvt pfet gate, so the
+       bias cell has no output branch.
+     - Not built yet. The ``op`` bench will print the core, tail and M7
+       currents at every corner, and the ``ptat`` bench each branch against
+       UT ln 8 / R (``colmatch:cell:ota_bias``).
+   * - 2
+     - ``pair`` and ``mirror`` gave both halves one source, which shorts the
+       StrongARM cross-coupled pair and the PTAT core.
+     - high
+     - ``colmatch::pair -split 1`` breaks the diffusion between the A and B
+       halves with a dummy gate on each side of every break, and its ports
+       become ``da db ga gb sa sb b``. ``fet`` will draw single devices.
+     - LVS of ``cm_pair_nfetlvt_w1_l0p15_f2x2_d1_split`` in ``signoff run
+       signoff/miller_ota.toml``. The generator test extracts a four-finger
+       split pair and counts its devices. The layout check cases
+       ``split_ok.mag`` (passes) and ``split_missing.mag`` (a break without
+       its dummy, fails). ``fet`` is pending (``colmatch:cell:fet``).
+   * - 3
+     - The phase-margin budget left out the mirror pole, the pair's gate
+       capacitance on the follower output and the real Cn1, and the noise
+       budget left out the load's flicker noise.
+     - high
+     - The gm/ID sizing holds the mirror pole at 3 GBW or more, sizes on
+       CLeff and the real Cn1, and budgets the load's flicker noise.
+     - Not built yet (``colmatch:sizing``, ``miller_ota:spec:phase_margin``,
+       ``miller_ota:spec:noise_100k``).
+   * - 4
+     - On two cores the single-thread runs take about four times the 8-core
+       estimate.
+     - high
+     - The CI budget is set for two cores and measured with ``.ci/run`` held
+       to two cores.
+     - The timed run whose step times stand in the README.
+   * - 5
+     - ngspice drops the temperature coefficient of res_xhigh_po, so the real
+       PTAT current rises 1.69 times from 27 to 125 C.
+     - medium
+     - A study bench scales R by tc1 and tc2 and compares with the hand value.
+     - Not built yet (``colmatch:study:res_tc``).
+   * - 6
+     - GBW and gamma cross their limits at -40 C with R and C high and at
+       125 C with R and C low.
+     - medium
+     - The two passive corners are locked beside the 15 transistor corners.
+     - Every binding row at ``ss_m40_rchigh`` and ``ff_125_rclow`` once the
+       OTA benches exist (``miller_ota:spec:*``).
+   * - 7
+     - A 0.5 V step from 0.3 V leaves the follower's linear range, so settling
+       is never measured.
+     - medium
+     - A 0.2 V step from 0.25 to 0.45 V and a ``range`` bench.
+     - Not built yet (``colmatch:stretch:settling``, ``colmatch:bench:range``).
+   * - 8
+     - M6 at gm/ID 12 loses about 10 dB of second-stage gain at 125 C with
+       the output at 0.3 V.
+     - medium
+     - Common mode 0.35 V, M6 at gm/ID 16 or more, tables at VDS 0.35 V.
+     - Not built yet (``colmatch:tables``, ``miller_ota:spec:dc_gain``).
+   * - 9
+     - CI ran the tests before the build, so tests that read built files fail
+       on a clean clone.
+     - medium
+     - ``.ci/run`` builds with ``make``, then runs ``make test``, then
+       ``signoff run``, then prints the pending list.
+     - A green ``.ci/run`` on a clean clone with shared/ beside it.
+   * - 10
+     - At ss -40 C the core conducts only near the end of a 1 us ramp, so a
+       start-up judged at the ramp's end fails a good cell.
+     - low
+     - The start-up current is judged 2 us after the ramp ends.
+     - Not built yet (``colmatch:bench:startup``).
+
+Cases of the second reading
+---------------------------
+
+Nothing below has been simulated yet, because none of the parts exists. Each
+case stands in ``signoff/pending`` under ``colmatch:case:*`` until its part is
+built and the shortest simulation that shows it has run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 56
+
+   * - #
+     - Case
+     - Rule for the part
+   * - 1
+     - A latch offset search that redraws mismatch at every step reads a
+       sigma that is too low.
+     - One mismatch draw lasts the whole search, the input is stepped with
+       ``alter``, and a sample fails unless the two ends of the range give
+       opposite decisions. Note that signoff states that a run keeps its
+       mismatch across ``alterparam`` and ``reset``, so the case may not hold
+       under sign-off. The first latch bench will show which.
+   * - 2
+     - A start-up row judged against the end of its own transient passes a
+       core that never starts.
+     - The current 2 us after the ramp is compared with the running-state
+       core current at the same corner, which is itself checked against
+       UT ln 8 / R.
+   * - 3
+     - A constant offset of the latch or the comparator passes every sigma
+       row, and ``decision`` at one input sign can pass a latch that decides
+       wrongly at the other.
+     - Binding rows of our own for the latch and comparator offset without
+       mismatch, after extraction. ``decision`` runs at both input signs,
+       reports the slower and fails on a wrong decision.
+   * - 4
+     - Decision time stopped at the output's 50 % crossing passes a latch
+       whose full-swing decision is late or falls back.
+     - Decision time runs from the clock's 50 % point until one output is
+       above 90 % and the other below 10 % of the supply, with the right
+       sign, and staying there to the end of the phase.
+   * - 5
+     - Phases that may not overlap open the input switches before the latch
+       decides.
+     - Amplify stays on until the latch has decided. The RTL and the order
+       checker share one timing table that requires this overlap and forbids
+       only auto-zero together with amplify or latch.

@@ -1,0 +1,253 @@
+source [file join [file dirname [info script]] harness.tcl]
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set cases [file join $root tests cases]
+set script [file join $root colmatch check check_layout.tcl]
+lappend auto_path [file join $root colmatch check]
+package require colmatch::check
+
+# HELPERS
+
+proc case {name} {
+    global cases
+    file join $cases $name.mag
+}
+
+proc findings {path} {
+    set result [colmatch::check::check_file $path]
+    lmap finding [dict get $result findings] {dict get $finding message}
+}
+
+proc messages {name} {
+    findings [case $name]
+}
+
+proc centroid {name net key} {
+    foreach entry [dict get [colmatch::check::check_file [case $name]] centroids] {
+        if {[dict get $entry net] eq $net} {
+            return [dict get $entry $key]
+        }
+    }
+    error "no centroid for $net in $name"
+}
+
+proc centroid_nets {name} {
+    lmap entry [dict get [colmatch::check::check_file [case $name]] centroids] {dict get $entry net}
+}
+
+# Exit status and combined output of the command-line script.
+proc run_script {args} {
+    global script
+    set status 0
+    if {[catch {exec [info nameofexecutable] $script {*}$args 2>@1} output options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            set status [lindex $code 2]
+        } else {
+            set status -1
+        }
+    }
+    list $status [split [string trim $output] \n]
+}
+
+proc temporary_case {text} {
+    set channel [file tempfile path colmatch_check.mag]
+    puts -nonewline $channel $text
+    close $channel
+    lappend ::temporary $path
+    return $path
+}
+
+proc case_text {name} {
+    set channel [open [case $name]]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Drop whole paint sections from a case, for cases derived on the fly.
+proc without_sections {text sections} {
+    set kept {}
+    set skipping 0
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>$} $line -> name]} {
+            set skipping [expr {$name in $sections}]
+        }
+        if {!$skipping} {
+            lappend kept $line
+        }
+    }
+    join $kept \n
+}
+
+set temporary {}
+set gate_dx [expr {(1099 / 3.0 - 337) * 0.005}]
+
+# TECH AND PARSER
+
+harness::expect tech_first_name {dict get [colmatch::check::load_tech] nmos} nmos
+harness::expect tech_alias {dict get [colmatch::check::load_tech] nfet} nmos
+harness::expect tech_comment_type {dict get [colmatch::check::load_tech] comment} comment
+
+harness::expect parse_unit {dict get [colmatch::check::parse_mag [case nfet_ring]] unit} 0.005
+harness::expect parse_rect_count {llength [dict get [colmatch::check::parse_mag [case nfet_ring]] rects]} 89
+harness::expect parse_labels {
+    lmap label [dict get [colmatch::check::parse_mag [case nfet_ring]] labels] {lindex $label 5}
+} {ga gb vss}
+
+harness::expect_error missing_file_api {colmatch::check::check_file [case no_such_cell]} "*no_such_cell.mag: no such file"
+harness::expect_error garbled_rect_api {colmatch::check::check_file [case garbled_rect]} "*garbled_rect.mag:40: malformed rect line"
+harness::expect_error garbled_type_api {colmatch::check::check_file [case garbled_type]} "*garbled_type.mag:87: unknown layer type 'metl1'"
+
+set clean [case_text nfet_ring]
+harness::expect_error garbled_no_magic {
+    colmatch::check::parse_mag [temporary_case "tech sky130A\n[string range $clean 6 end]"]
+} "*:1: file does not start with 'magic'"
+harness::expect_error garbled_no_end {
+    colmatch::check::parse_mag [temporary_case [string map {"<< end >>" ""} $clean]]
+} "*missing '<< end >>'"
+harness::expect_error garbled_rect_word {
+    colmatch::check::parse_mag [temporary_case [string map {"rect 58 0 88 84" "rect 58 0 88 x"} $clean]]
+} "*:7: malformed rect line"
+harness::expect_error garbled_flabel {
+    colmatch::check::parse_mag [temporary_case [string map {"FreeSans 80 0 0 0 ga" "FreeSans 80 ga"} $clean]]
+} "*malformed flabel line"
+harness::expect_error garbled_label_layer {
+    colmatch::check::parse_mag [temporary_case [string map {"flabel poly 283 160" "flabel polly 283 160"} $clean]]
+} "*unknown label layer 'polly'"
+harness::expect_error subcell_unsupported {
+    colmatch::check::parse_mag [temporary_case [string map {"<< labels >>" "use other other_0\ntimestamp 1\ntransform 1 0 0 0 1 0\nbox 0 0 10 10\n<< labels >>"} $clean]]
+} "*subcell 'use' lines are not supported*"
+harness::expect tech_valid_comment_layer {
+    findings [temporary_case [string map {"<< labels >>" "<< comment >>\nrect 0 0 50 50\n<< labels >>"} $clean]]
+} {}
+
+# GEOMETRY PRIMITIVES
+
+harness::expect touch_edge {colmatch::check::touching {a 0 0 10 10} {b 10 2 20 8}} 1
+harness::expect touch_corner {colmatch::check::touching {a 0 0 10 10} {b 10 10 20 20}} 0
+harness::expect touch_overlap {colmatch::check::touching {a 0 0 10 10} {b 5 5 20 20}} 1
+harness::expect touch_apart {colmatch::check::touching {a 0 0 10 10} {b 11 0 20 10}} 0
+
+set square {{0 0 100 10} {0 90 100 100} {0 10 10 90} {90 10 100 90}}
+harness::expect enclosed_square {colmatch::check::enclosed $square {{40 40 60 60}}} 1
+harness::expect enclosed_gap {
+    colmatch::check::enclosed {{0 0 100 10} {0 90 100 100} {0 10 10 90} {90 10 100 45} {90 55 100 90}} {{40 40 60 60}}
+} 0
+harness::expect enclosed_outside {colmatch::check::enclosed $square {{140 40 160 60}}} 0
+harness::expect enclosed_corner_join {
+    colmatch::check::enclosed {{0 0 50 10} {50 10 100 20} {0 10 10 100} {90 20 100 100} {0 100 100 110}} {{40 40 60 60}}
+} 1
+harness::expect enclosed_nothing {colmatch::check::enclosed {} {{0 0 1 1}}} 0
+
+# GUARD RINGS
+
+harness::expect ring_closed {messages nfet_ring} {}
+harness::expect ring_gap_all_layers {messages ring_gap} {{ring open (ptap)} {ring open (locali)} {ring open (metal1)}}
+harness::expect ring_gap_metal1_only {messages ring_gap_metal1} {{ring open (metal1)}}
+harness::expect ring_none {
+    findings [temporary_case [without_sections $clean {psubdiff psubdiffcont}]]
+} {{ring open (no ring)}}
+harness::expect ring_ntap_pfet {messages pfet_ntap} {}
+harness::expect pfet_polarity {
+    lsort -unique [lmap device [dict get [colmatch::check::check_file [case pfet_ntap]] transistors] {dict get $device polarity}]
+} p
+
+# DUMMIES
+
+harness::expect dummies_counted {
+    set devices [dict get [colmatch::check::check_file [case nfet_ring]] transistors]
+    tcl::mathop::+ {*}[lmap device $devices {dict get $device dummy}]
+} 2
+harness::expect pfet_dummies_on_source {
+    set devices [dict get [colmatch::check::check_file [case pfet_ntap]] transistors]
+    lmap device $devices {expr {[dict get $device dummy] ? [dict get $device gate] : "-"}}
+} {s - - - - s}
+harness::expect row_with_dummies {messages row_dummies} {}
+harness::expect row_no_left_dummy {messages no_left_dummy} {{dummy missing (left end of island at x=0.365 y=0.210 um)}}
+harness::expect row_no_right_dummy {messages no_right_dummy} {{dummy missing (right end of island at x=2.125 y=0.210 um)}}
+harness::expect split_islands {dict get [colmatch::check::check_file [case split_ok]] islands} 2
+harness::expect split_with_dummies {messages split_ok} {}
+harness::expect split_missing_at_break {messages split_missing} {{dummy missing (break at x=2.200 um, right side)}}
+harness::expect split_unlabelled_gate_name {centroid_nets split_missing} {ga gate@2.715,0.210 gb}
+
+# CENTROIDS
+
+harness::expect centroid_nets_ring {centroid_nets nfet_ring} {ga gb}
+harness::expect_near centroid_ring_ga_x {centroid nfet_ring ga x} 1.465 0.0005
+harness::expect_near centroid_ring_ga_dx {centroid nfet_ring ga dx} 0.0 0.0005
+harness::expect_near centroid_ring_gb_dx {centroid nfet_ring gb dx} 0.0 0.0005
+harness::expect_near centroid_interdigitated_ga {centroid row_dummies ga dx} -0.22 0.0005
+harness::expect_near centroid_interdigitated_gb {centroid row_dummies gb dx} 0.22 0.0005
+
+# ABBA over BAAB: each group has two fingers per row, so both land on the
+# centre of the transistor box, x = 293 and y = -83 units.
+harness::expect_near centroid_abba_ga_x {centroid abba_baab ga x} 1.465 0.0005
+harness::expect_near centroid_abba_ga_y {centroid abba_baab ga y} -0.415 0.0005
+harness::expect_near centroid_abba_gb_y {centroid abba_baab gb y} -0.415 0.0005
+harness::expect_near centroid_abba_ga_dx {centroid abba_baab ga dx} 0.0 0.0005
+harness::expect_near centroid_abba_ga_dy {centroid abba_baab ga dy} 0.0 0.0005
+harness::expect_near centroid_abba_gb_dx {centroid abba_baab gb dx} 0.0 0.0005
+harness::expect_near centroid_abba_gb_dy {centroid abba_baab gb dy} 0.0 0.0005
+
+# D A B B A A D: A gates at 161, 425 and 513 units, B at 249 and 337, box
+# centre at 337; extra_b is its mirror with the labels swapped.
+harness::expect_near centroid_a_heavier_ga {centroid extra_a ga dx} $gate_dx 0.0005
+harness::expect_near centroid_a_heavier_gb {centroid extra_a gb dx} -0.22 0.0005
+harness::expect_near centroid_b_heavier_gb {centroid extra_b gb dx} [expr {-$gate_dx}] 0.0005
+harness::expect_near centroid_b_heavier_ga {centroid extra_b ga dx} 0.22 0.0005
+harness::expect_near centroid_orders_mirror {
+    expr {[centroid extra_a ga dx] + [centroid extra_b gb dx]}
+} 0.0 0.0005
+harness::expect_true centroid_groups_differ {
+    expr {abs([centroid extra_a ga dx] - [centroid extra_a gb dx]) > 0.3}
+}
+
+# COMMAND LINE
+
+harness::expect script_clean {run_script [case nfet_ring]} [list 0 [list \
+    "nfet_ring: centroid ga x=1.465 y=0.210 um offset dx=0.000 dy=0.000 um" \
+    "nfet_ring: centroid gb x=1.465 y=0.210 um offset dx=0.000 dy=0.000 um"]]
+harness::expect script_abba_lines {lindex [run_script [case abba_baab]] 1} [list \
+    "abba_baab: centroid ga x=1.465 y=-0.415 um offset dx=0.000 dy=0.000 um" \
+    "abba_baab: centroid gb x=1.465 y=-0.415 um offset dx=0.000 dy=0.000 um"]
+harness::expect script_a_heavier {lindex [run_script [case extra_a]] 1} [list \
+    "extra_a: centroid ga x=1.832 y=0.210 um offset dx=0.147 dy=0.000 um" \
+    "extra_a: centroid gb x=1.465 y=0.210 um offset dx=-0.220 dy=0.000 um"]
+harness::expect script_b_heavier {lindex [run_script [case extra_b]] 1} [list \
+    "extra_b: centroid ga x=1.905 y=0.210 um offset dx=0.220 dy=0.000 um" \
+    "extra_b: centroid gb x=1.538 y=0.210 um offset dx=-0.147 dy=0.000 um"]
+harness::expect script_ring_gap {lindex [run_script [case ring_gap]] 0} 1
+harness::expect script_ring_gap_metal1 {lrange [lindex [run_script [case ring_gap_metal1]] 1] 0 0} {{ring_gap_metal1: ring open (metal1)}}
+harness::expect script_no_left_dummy {lindex [run_script [case no_left_dummy]] 0} 1
+harness::expect script_no_right_dummy {lindex [run_script [case no_right_dummy]] 0} 1
+harness::expect script_split_ok {lindex [run_script [case split_ok]] 0} 0
+harness::expect script_split_missing {lindex [run_script [case split_missing]] 0} 1
+harness::expect script_pfet {lindex [run_script [case pfet_ntap]] 0} 0
+harness::expect script_missing_file {
+    lassign [run_script [case no_such_cell]] status lines
+    list $status [string match "*no_such_cell.mag*" $lines]
+} {2 1}
+harness::expect script_garbled_rect {
+    lassign [run_script [case garbled_rect]] status lines
+    list $status [string match "*garbled_rect.mag:40:*" $lines]
+} {2 1}
+harness::expect script_garbled_type {lindex [run_script [case garbled_type]] 0} 2
+harness::expect script_worst_findings {lindex [run_script [case nfet_ring] [case no_left_dummy] [case split_ok]] 0} 1
+harness::expect script_worst_error {lindex [run_script [case garbled_type] [case nfet_ring] [case no_left_dummy]] 0} 2
+harness::expect script_reports_each {
+    llength [lindex [run_script [case nfet_ring] [case no_such_cell] [case row_dummies]] 1]
+} 5
+harness::expect script_no_arguments {lindex [run_script] 0} 2
+harness::expect script_no_pdk {
+    set saved $env(PDK_ROOT)
+    unset env(PDK_ROOT)
+    set outcome [run_script [case nfet_ring]]
+    set env(PDK_ROOT) $saved
+    list [lindex $outcome 0] [string match "*PDK_ROOT is not set*" [lindex $outcome 1]]
+} {2 1}
+
+foreach path $temporary {
+    file delete $path
+}
+harness::summary

@@ -1,0 +1,77 @@
+# colmatch
+
+colmatch is a Tcl package for Magic 8.3 that draws matched analog layout on
+SKY130 and proves it with the kit's DRC and LVS decks, netgen and ngspice. It
+is written for designers of read-out front ends who want matched devices drawn
+for them: a common-centroid pair with dummies, an interdigitated ratioed
+mirror, a MiM unit array, a segmented res_xhigh_po array, a 1:8
+common-centroid pnp_05v5 array and closed tap guard rings. From these it
+builds a low-noise two-stage Miller OTA, sized by Sansen's systematic method
+on gm/ID tables, and a StrongARM latch behind it in an auto-zeroed
+comparator.
+
+Every primitive is one proc. It checks its parameters, paints its cell from
+mask layers, saves `build/mag/CELL.mag` and writes `build/spice/CELL.spice`
+from the same parameters. No kit cell or PCell is used.
+
+## Set-up on a fresh machine
+
+Two commands do everything:
+
+```
+make signoff    # builds every layout and netlist, then runs signoff run on each configuration
+make test       # our own tests, ending with "N passed, N failed"
+```
+
+Both need `PDK_ROOT` pointing at a kit tree that holds sky130A (the default
+is `/opt/pdk`), and Magic, netgen, ngspice, KLayout, tclsh with tcllib, and
+`signoff` on the PATH. `.ci/run` installs the Debian packages it uses and
+fails naming any tool that is missing.
+
+## Sign-off
+
+The project needs the machine's `signoff` command. It runs the kit's KLayout
+and Magic DRC, Magic extraction and netgen LVS, parasitic extraction and our
+benches on the extracted netlists against the locked specification in
+`signoff/miller_ota.limits.toml` and `signoff/strongarm.limits.toml`. Only a
+run whose last line reads `SIGNOFF PASS` is signed off. A run that ends in
+`SIGNOFF OPEN` has failures that all stand in `signoff/pending`, each with its
+reason, and the list also holds every part of the specification that is not
+built yet.
+
+## Use
+
+```
+magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
+% lappend auto_path /path/to/colmatch/colmatch
+% package require colmatch
+% colmatch::pair -device pfet_01v8 -w 5 -l 2 -fingers 4
+cm_pair_pfet_w5_l2_f4x2_d1
+```
+
+| Proc | Options (defaults) | Ports |
+|---|---|---|
+| `colmatch::pair` | `-device nfet_01v8`, `-w 1`, `-l 0.15`, `-fingers 2` (per half in each row, even), `-dummies 1` (per row end), `-split 0`, `-well source` (pfet only: `source` or `vdd`), `-outdir build` | `da db ga gb s b`; `da db ga gb s` for a pfet with its well on the source; `da db ga gb sa sb b` split |
+| `colmatch::guard_ring` | `-type ptap`, `-box {x1 y1 x2 y2}` (nm, inner edge), `-net`, `-width 410` (nm) | the ring net |
+
+The devices are nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt. A
+finger is 0.42 to 10 um wide and from the model's minimum length (0.15 um,
+0.35 um for pfet_01v8_lvt) to 8 um long, on the 0.005 um grid. The pair has
+two rows in cross-coupled order (ABBA over BAAB) of two-finger units that
+share their drain, so both halves have one centroid. In split-source mode the
+diffusion breaks between every A and B unit, with a dummy gate on each side of
+the break. Dummy gates sit on the body net, which turns them off.
+
+The cells built by `make` are listed in `blocks/gallery/cells.tcl`.
+
+## Own checks
+
+`make check-layout` runs `colmatch/check/check_layout.tcl` on every built
+cell. It reads the `.mag` files, fails with `ring open` on a guard ring that
+is not closed on tap, li and metal1, fails with `dummy missing` on a diffusion
+island that does not start and end with a dummy gate, and prints each half's
+centroid and its offset from the array centre.
+
+## CI budget
+
+The budget is for a machine of two cores.
