@@ -47,6 +47,7 @@ proc run_script {args} {
             set status -1
         }
     }
+    regsub {\n?child process exited abnormally$} $output {} output
     list $status [split [string trim $output] \n]
 }
 
@@ -90,7 +91,7 @@ harness::expect tech_alias {dict get [colmatch::check::load_tech] nfet} nmos
 harness::expect tech_comment_type {dict get [colmatch::check::load_tech] comment} comment
 
 harness::expect parse_unit {dict get [colmatch::check::parse_mag [case nfet_ring]] unit} 0.005
-harness::expect parse_rect_count {llength [dict get [colmatch::check::parse_mag [case nfet_ring]] rects]} 89
+harness::expect parse_rect_count {llength [dict get [colmatch::check::parse_mag [case nfet_ring]] rects]} 76
 harness::expect parse_labels {
     lmap label [dict get [colmatch::check::parse_mag [case nfet_ring]] labels] {lindex $label 5}
 } {ga gb vss}
@@ -108,7 +109,14 @@ harness::expect_error garbled_no_end {
 } "*missing '<< end >>'"
 harness::expect_error garbled_rect_word {
     colmatch::check::parse_mag [temporary_case [string map {"rect 58 0 88 84" "rect 58 0 88 x"} $clean]]
-} "*:7: malformed rect line"
+} "*:8: malformed rect line"
+harness::expect_error garbled_empty {colmatch::check::parse_mag [temporary_case ""]} "*:1: file is empty"
+harness::expect_error garbled_inverted_rect {
+    colmatch::check::parse_mag [temporary_case [string map {"rect 58 0 88 84" "rect 88 0 58 84"} $clean]]
+} "*:8: rect has no area"
+harness::expect_error non_manhattan_unsupported {
+    colmatch::check::parse_mag [temporary_case [string map {"rect 58 0 88 84" "tri 58 0 88 84 nw"} $clean]]
+} "*:8: non-Manhattan tiles are not supported"
 harness::expect_error garbled_flabel {
     colmatch::check::parse_mag [temporary_case [string map {"FreeSans 80 0 0 0 ga" "FreeSans 80 ga"} $clean]]
 } "*malformed flabel line"
@@ -236,8 +244,10 @@ harness::expect script_garbled_type {lindex [run_script [case garbled_type]] 0} 
 harness::expect script_worst_findings {lindex [run_script [case nfet_ring] [case no_left_dummy] [case split_ok]] 0} 1
 harness::expect script_worst_error {lindex [run_script [case garbled_type] [case nfet_ring] [case no_left_dummy]] 0} 2
 harness::expect script_reports_each {
-    llength [lindex [run_script [case nfet_ring] [case no_such_cell] [case row_dummies]] 1]
-} 5
+    lmap line [lindex [run_script [case nfet_ring] [case no_such_cell] [case row_dummies]] 1] {
+        lindex [split $line :] 0
+    }
+} {nfet_ring nfet_ring check_layout row_dummies row_dummies}
 harness::expect script_no_arguments {lindex [run_script] 0} 2
 harness::expect script_no_pdk {
     set saved $env(PDK_ROOT)

@@ -172,7 +172,6 @@ proc colmatch::check::layer_rects {extraction layer} {
 
 proc colmatch::check::extract {layout} {
     variable type_layers
-    variable fet_polarity
     variable cross_joins
 
     # Tiles by conducting layer
@@ -357,7 +356,6 @@ proc colmatch::check::box_extend {box rect} {
 # Devices joined through the diffusion that touches them; a device touching
 # no diffusion is an island of its own.
 proc colmatch::check::islands {extraction} {
-    set tiles [dict get $extraction tiles]
     set piece_of [dict get $extraction piece_of]
     set devices [dict get $extraction devices]
 
@@ -398,8 +396,11 @@ proc colmatch::check::islands {extraction} {
             continue
         }
         set root [find island $item]
-        set old [expr {[dict exists $extent $root] ? [dict get $extent $root] : {}}]
-        dict set extent $root [box_extend $old [lrange $rect 1 4]]
+        set box {}
+        if {[dict exists $extent $root]} {
+            set box [dict get $extent $root]
+        }
+        dict set extent $root [box_extend $box [lrange $rect 1 4]]
     }
 
     set groups {}

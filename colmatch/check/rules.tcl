@@ -40,7 +40,6 @@ proc colmatch::check::enclosed {shape boxes} {
     set free {}
     for {set band 0} {$band < [llength $ys] - 1} {incr band} {
         set low [lindex $ys $band]
-        set high [lindex $ys $band+1]
         while {$next < [llength $pending] && [lindex $pending $next 1] <= $low} {
             lappend active [lindex $pending $next]
             incr next
@@ -401,6 +400,7 @@ proc colmatch::check::main {arguments} {
     set status 0
     foreach path $arguments {
         if {[catch {check_file $path} result]} {
+            flush stdout
             puts stderr "check_layout: $result"
             set status 2
             continue
