@@ -1,5 +1,5 @@
 set directory [file dirname [file normalize [info script]]]
-foreach name {magfile extract rules} {
+foreach name {magfile extract checks} {
     source [file join $directory $name.tcl]
 }
 

@@ -1,5 +1,5 @@
 package ifneeded colmatch::check 0.1 [list apply {{directory} {
-    foreach name {magfile extract rules} {
+    foreach name {magfile extract checks} {
         source [file join $directory $name.tcl]
     }
     package provide colmatch::check 0.1
