@@ -34,7 +34,7 @@ set queue {}
 foreach call $calls {
     set name [cells_name $call]
     set folder [file join $root build run $name]
-    file delete -force $folder
+    file delete -force $folder [file join $root build mag $name.mag] [file join $root build spice $name.spice]
     file mkdir $folder
     set script [file join $folder build.tcl]
     set handle [open $script w]

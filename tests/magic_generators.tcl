@@ -132,16 +132,16 @@ foreach {arguments fingers dummies breaks ports} $built {
 # TAP DISTANCE
 set ring {0 0 40000 40000}
 harness::expect "tap distance: 15 um passes" {
-    colmatch::pair_tap_distance {{14000 14000 15000 15000}} $ring
+    colmatch::array::tap_distance {{14000 14000 15000 15000}} $ring
 } 15000
 harness::expect_error "tap distance: 15.005 um refused" {
-    colmatch::pair_tap_distance {{14000 14000 15005 15005}} $ring
+    colmatch::array::tap_distance {{14000 14000 15005 15005}} $ring
 } "*15.005 um from the ring*"
 harness::expect_error "tap distance: far island first" {
-    colmatch::pair_tap_distance {{14000 14000 15005 15005} {100 100 200 200}} $ring
+    colmatch::array::tap_distance {{14000 14000 15005 15005} {100 100 200 200}} $ring
 } "*15.005 um from the ring*"
 harness::expect_error "tap distance: far island last" {
-    colmatch::pair_tap_distance {{100 100 200 200} {14000 14000 15005 15005}} $ring
+    colmatch::array::tap_distance {{100 100 200 200} {14000 14000 15005 15005}} $ring
 } "*15.005 um from the ring*"
 
 harness::summary

@@ -1,0 +1,411 @@
+namespace eval colmatch::array {}
+
+# Every transistor primitive is drawn by this engine from a plan of rows of
+# two-finger units that share their drain:
+#   cell device type lvt w l dummies outdir
+#   rows     list of rows, each a list of unit names
+#   units    name -> {drain NET gate NET source NET prefix NAME}
+#   top      gate net on the poly level above the rows, or ""
+#   bottom   gate net on the poly level below the source rails, or ""
+#   drains   drain rails above the diffusion, lowest first
+#   sources  source rails below the diffusion, highest first
+#   body     ring net; a source net of the same name is tied to the ring
+#   left right  nets on metal2 verticals, innermost first
+#   ports    port order of the cell
+# The diffusion breaks wherever the source net changes along a row, with one
+# dummy gate on each side of the break.
+
+# ROW ITEMS
+# A row is a list of {sd NET}, {gate UNIT} and {break} items from left to
+# right. Every island of diffusion starts and ends with a dummy gate.
+proc colmatch::array::row_items {row units dummies} {
+    set runs {}
+    set run {}
+    set source ""
+    foreach unit $row {
+        set net [dict get $units $unit source]
+        if {$run ne {} && $net ne $source} {
+            lappend runs [list $source $run]
+            set run {}
+        }
+        set source $net
+        lappend run $unit
+    }
+    lappend runs [list $source $run]
+
+    set items {}
+    set last [expr {[llength $runs] - 1}]
+    for {set k 0} {$k <= $last} {incr k} {
+        lassign [lindex $runs $k] source run
+        set left [expr {$k == 0 ? $dummies : 1}]
+        set right [expr {$k == $last ? $dummies : 1}]
+        if {$k > 0} {
+            lappend items {break}
+        }
+        lappend items [list sd $source]
+        for {set i 0} {$i < $left} {incr i} {
+            lappend items {gate {}} [list sd $source]
+        }
+        foreach unit $run {
+            set drain [dict get $units $unit drain]
+            lappend items [list gate $unit] [list sd $drain] [list gate $unit] [list sd $source]
+        }
+        for {set i 0} {$i < $right} {incr i} {
+            lappend items {gate {}} [list sd $source]
+        }
+    }
+    return $items
+}
+
+# X positions of the items: gates {x1 x2 unit left right}, columns
+# {x1 x2 net centre}, islands {x1 x2}, and the row length.
+proc colmatch::array::place_row {items l} {
+    set sd [expr {2 * $::colmatch::rules::licon_gate_space + $::colmatch::rules::licon_size}]
+    set sd_end [expr {max($::colmatch::rules::diff_past_gate, \
+                          $::colmatch::rules::licon_gate_space + $::colmatch::rules::licon_size + $::colmatch::rules::diff_over_licon)}]
+    set edge [expr {$::colmatch::rules::licon_gate_space + $::colmatch::rules::licon_size / 2}]
+    set count [llength $items]
+    set x 0
+    set gates {}
+    set columns {}
+    set islands {}
+    set island_start 0
+    for {set i 0} {$i < $count} {incr i} {
+        set item [lindex $items $i]
+        switch -- [lindex $item 0] {
+            sd {
+                set before [lindex $items [expr {$i - 1}] 0]
+                set after [lindex $items [expr {$i + 1}] 0]
+                if {$i == 0 || $before eq "break"} {
+                    set width $sd_end
+                    set centre [expr {$x + $width - $edge}]
+                    set island_start $x
+                } elseif {$i == $count - 1 || $after eq "break"} {
+                    set width $sd_end
+                    set centre [expr {$x + $edge}]
+                } else {
+                    set width $sd
+                    set centre [expr {$x + $edge}]
+                }
+                lappend columns [list $x [expr {$x + $width}] [lindex $item 1] $centre]
+                incr x $width
+                if {$i == $count - 1 || $after eq "break"} {
+                    lappend islands [list $island_start $x]
+                }
+            }
+            gate {
+                set left [lindex $items [expr {$i - 1}] 1]
+                set right [lindex $items [expr {$i + 1}] 1]
+                lappend gates [list $x [expr {$x + $l}] [lindex $item 1] $left $right]
+                incr x $l
+            }
+            break {
+                incr x $::colmatch::rules::diff_space
+            }
+        }
+    }
+    return [list $gates $columns $islands $x]
+}
+
+# LEVELS
+# Heights of every metal1 level relative to the bottom of a row's diffusion:
+# drain rails above, then the top gate level; source rails below, then the
+# bottom gate level and the dummy bar.
+proc colmatch::array::levels {plan} {
+    set w [dict get $plan w]
+    set pitch 430                       ;# metal1 line 290 plus m1 space 140
+    set level {}
+    set y [expr {$w + 450}]
+    foreach net [dict get $plan drains] {
+        dict set level $net $y
+        incr y $pitch
+    }
+    if {[dict get $plan top] ne ""} {
+        dict set level top $y
+    }
+    set top_edge [expr {$y - $pitch + 145}]
+    if {[dict get $plan top] ne ""} {
+        set top_edge [expr {$y + 165}]
+    }
+    set y -450
+    foreach net [dict get $plan sources] {
+        dict set level $net $y
+        incr y -$pitch
+    }
+    if {[dict get $plan bottom] ne ""} {
+        dict set level bottom $y
+        incr y -550                     ;# two poly bars of 330 and the poly space
+    }
+    dict set level dummy $y
+    dict set level row_bottom [expr {$y - 165}]
+    dict set level row_top $top_edge
+    return $level
+}
+
+proc colmatch::array::draw {plan} {
+    dict with plan {}
+    colmatch::draw::begin $cell
+
+    set diff [expr {$type eq "n" ? "ndiff" : "pdiff"}]
+    set dcon [expr {$type eq "n" ? "ndc" : "pdc"}]
+    set fet [expr {$type eq "n" ? "nfet" : "pfet"}][expr {$lvt ? "lvt" : ""}]
+    set bar_half 165                    ;# poly bar of 330 holds a poly contact with 80 on each side
+    set rail_half 145
+
+    set level [levels $plan]
+    set row_bottom [dict get $level row_bottom]
+    set row_top [dict get $level row_top]
+    set row_pitch [expr {$row_top - $row_bottom + $::colmatch::rules::poly_space}]
+    set row_pitch [expr {($row_pitch + 9) / 10 * 10}]
+
+    # ROWS
+    set devices {}
+    set lines {}                        ;# net -> list of {x1 x2 y} metal1 pieces
+    set counter {}
+    set array_x1 {}
+    set array_x2 {}
+    set diffusions {}
+    set dummy_levels {}
+    set row_count [llength $rows]
+    for {set r 0} {$r < $row_count} {incr r} {
+        set y0 [expr {-$row_bottom + $r * $row_pitch}]
+        set items [row_items [lindex $rows $r] $units $dummies]
+        lassign [place_row $items $l] gates columns islands length
+
+        foreach island $islands {
+            lassign $island x1 x2
+            colmatch::draw::rect $diff $x1 $y0 $x2 [expr {$y0 + $w}]
+            lappend diffusions [list $x1 $y0 $x2 [expr {$y0 + $w}]]
+        }
+
+        # Gates and their poly
+        set bars {}
+        foreach gate $gates {
+            lassign $gate x1 x2 unit left_net right_net
+            colmatch::draw::rect $fet $x1 $y0 $x2 [expr {$y0 + $w}]
+            set top_end [expr {$y0 + $w + $::colmatch::rules::poly_past_diff}]
+            set bottom_end [expr {$y0 - $::colmatch::rules::poly_past_diff}]
+            if {$unit eq ""} {
+                set bottom_end [expr {$y0 + [dict get $level dummy] + $bar_half}]
+                set gnet $body
+                set d $left_net
+                set s $right_net
+                set prefix D
+            } else {
+                set gnet [dict get $units $unit gate]
+                set prefix [dict get $units $unit prefix]
+                if {$gnet eq $top} {
+                    set top_end [expr {$y0 + [dict get $level top] - $bar_half}]
+                    dict lappend bars top [list $x1 $x2]
+                } else {
+                    set bottom_end [expr {$y0 + [dict get $level bottom] + $bar_half}]
+                    dict lappend bars bottom [list $x1 $x2]
+                }
+                set d [dict get $units $unit drain]
+                set s [expr {$left_net eq $d ? $right_net : $left_net}]
+            }
+            colmatch::draw::rect poly $x1 [expr {$y0 + $w}] $x2 $top_end
+            colmatch::draw::rect poly $x1 $bottom_end $x2 $y0
+            dict incr counter $prefix
+            lappend devices [list "$prefix[dict get $counter $prefix]" $device $d $gnet $s $body $w $l]
+        }
+
+        # Unit bars, poly contacts, li strap and metal1 line of each gate level
+        foreach side {top bottom} {
+            if {![dict exists $bars $side]} continue
+            set y [expr {$y0 + [dict get $level $side]}]
+            set fingers [dict get $bars $side]
+            set centres {}
+            for {set i 0} {$i < [llength $fingers]} {incr i 2} {
+                set bx1 [lindex $fingers $i 0]
+                set bx2 [lindex $fingers [expr {$i + 1}] 1]
+                colmatch::draw::rect poly $bx1 [expr {$y - $bar_half}] $bx2 [expr {$y + $bar_half}]
+                lappend centres {*}[colmatch::draw::cut_centres \
+                    [expr {$bx1 + $::colmatch::rules::poly_over_licon}] \
+                    [expr {$bx2 - $::colmatch::rules::poly_over_licon}] \
+                    $::colmatch::rules::licon_size $::colmatch::rules::mcon_space]
+            }
+            strap $centres $y [set $side] lines
+        }
+
+        # Dummy bar under the row, tied to the body
+        set y [expr {$y0 + [dict get $level dummy]}]
+        lassign [dummy_bar $gates $y $bar_half $body lines] dx1 dx2
+        lappend dummy_levels $y
+
+        # Source and drain columns
+        foreach column $columns {
+            lassign $column x1 x2 net centre
+            set cx1 [expr {$centre - $::colmatch::rules::licon_size / 2}]
+            set cx2 [expr {$cx1 + $::colmatch::rules::licon_size}]
+            set ylo [expr {$y0 + $::colmatch::rules::diff_over_licon_end}]
+            set yhi [expr {$y0 + $w - $::colmatch::rules::diff_over_licon_end}]
+            colmatch::draw::rect $dcon $cx1 $ylo $cx2 $yhi
+            set rail [expr {$y0 + [dict get $level $net]}]
+            set half_cut [expr {$::colmatch::rules::mcon_size / 2}]
+            set past $::colmatch::rules::li_over_licon_end
+            if {$rail > $yhi} {
+                colmatch::draw::rect li $cx1 [expr {$ylo - $past}] $cx2 [expr {$rail + $half_cut}]
+            } else {
+                colmatch::draw::rect li $cx1 [expr {$rail - $half_cut}] $cx2 [expr {$yhi + $past}]
+            }
+            colmatch::draw::rect mcon $cx1 [expr {$rail - $half_cut}] $cx2 [expr {$rail + $half_cut}]
+            dict lappend lines $net [list [expr {$centre - $half_cut - $::colmatch::rules::m1_over_mcon_end}] \
+                                         [expr {$centre + $half_cut + $::colmatch::rules::m1_over_mcon_end}] $rail]
+        }
+
+        set row_left [expr {min(0, $dx1)}]
+        set row_right [expr {max($length, $dx2)}]
+        set array_x1 [expr {$array_x1 eq {} ? $row_left : min($array_x1, $row_left)}]
+        set array_x2 [expr {$array_x2 eq {} ? $row_right : max($array_x2, $row_right)}]
+    }
+    set array_y1 0
+    set array_y2 [expr {$row_count * $row_pitch - $::colmatch::rules::poly_space}]
+
+    # VERTICALS ON METAL2
+    set via $::colmatch::rules::via1_size
+    set strip 300
+    set step [expr {$strip + $::colmatch::rules::m2_space}]
+    set verticals {}
+    set k 0
+    foreach net $left {
+        set x2 [expr {$array_x1 - 300 - $k * $step}]
+        dict set verticals $net [list [expr {$x2 - $strip}] $x2 left]
+        incr k
+    }
+    set k 0
+    foreach net $right {
+        set x1 [expr {$array_x2 + 300 + $k * $step}]
+        dict set verticals $net [list $x1 [expr {$x1 + $strip}] right]
+        incr k
+    }
+    set metal_x1 [expr {[llength $left] ? [lindex [dict get $verticals [lindex $left end]] 0] : $array_x1}]
+    set metal_x2 [expr {[llength $right] ? [lindex [dict get $verticals [lindex $right end]] 1] : $array_x2}]
+
+    # GUARD RING
+    set ring_box [list [expr {$metal_x1 - 400}] [expr {$array_y1 - 400}] \
+                      [expr {$metal_x2 + 400}] [expr {$array_y2 + 400}]]
+    set ring_type [expr {$type eq "n" ? "ptap" : "ntap"}]
+    tap_distance $diffusions $ring_box
+    lassign $ring_box rx1 ry1 rx2 ry2
+
+    # METAL1 LINES
+    # Each level of a row carries one net, so its line runs from the array to
+    # the vertical of that net, or into the ring for the body.
+    set via_rows {}
+    dict for {net pieces} $lines {
+        set ys [lsort -unique -integer [lmap piece $pieces {lindex $piece 2}]]
+        foreach y $ys {
+            set xs {}
+            foreach piece $pieces {
+                if {[lindex $piece 2] == $y} {
+                    lappend xs [lindex $piece 0] [lindex $piece 1]
+                }
+            }
+            set x1 [tcl::mathfunc::min {*}$xs]
+            set x2 [tcl::mathfunc::max {*}$xs]
+            if {$net eq $body} {
+                set x1 [expr {$rx1 - 200}]
+                set x2 [expr {$rx2 + 200}]
+                if {$y in $dummy_levels} {
+                    colmatch::draw::rect li $x1 [expr {$y - 85}] $x2 [expr {$y + 85}]
+                }
+            } else {
+                lassign [dict get $verticals $net] vx1 vx2 side
+                set vc [expr {($vx1 + $vx2) / 2}]
+                if {$side eq "left"} {
+                    set x1 [expr {min($x1, $vc - $via / 2 - 40)}]
+                } else {
+                    set x2 [expr {max($x2, $vc + $via / 2 + 40)}]
+                }
+                colmatch::draw::square via1 $vc $y $via
+                dict lappend via_rows $net $y
+            }
+            colmatch::draw::rect m1 $x1 [expr {$y - $rail_half}] $x2 [expr {$y + $rail_half}]
+        }
+    }
+    set vertical_span {}
+    dict for {net ys} $via_rows {
+        lassign [dict get $verticals $net] vx1 vx2
+        set ys [lsort -integer $ys]
+        set ylo [expr {[lindex $ys 0] - $via / 2 - 40}]
+        set yhi [expr {[lindex $ys end] + $via / 2 + 40}]
+        colmatch::draw::rect m2 $vx1 $ylo $vx2 $yhi
+        dict set vertical_span $net [list $ylo $yhi]
+    }
+
+    colmatch::guard_ring -type $ring_type -box $ring_box -net $body -label 0
+
+    # PORTS
+    foreach net $ports {
+        if {$net eq $body} {
+            set middle [expr {($ry1 + $ry2) / 2 / 10 * 10}]
+            colmatch::draw::label $net m1 [expr {$rx1 - 410}] [expr {$middle - 150}] $rx1 [expr {$middle + 150}] 1
+        } else {
+            lassign [dict get $verticals $net] vx1 vx2
+            lassign [dict get $vertical_span $net] ylo yhi
+            set middle [expr {($ylo + $yhi) / 2 / 10 * 10}]
+            colmatch::draw::label $net m2 $vx1 [expr {$middle - 150}] $vx2 [expr {$middle + 150}] 1
+        }
+    }
+
+    colmatch::emit $cell [colmatch::draw::ports] $devices $outdir
+    return $cell
+}
+
+# One poly bar under the row joins every dummy gate, with a contact on each.
+proc colmatch::array::dummy_bar {gates y bar_half body linesvar} {
+    upvar 1 $linesvar lines
+    set xs {}
+    set centres {}
+    foreach gate $gates {
+        lassign $gate x1 x2 unit
+        if {$unit ne ""} continue
+        lappend xs $x1 $x2
+        lappend centres {*}[colmatch::draw::cut_centres [expr {$x1 - 10}] [expr {$x2 + 10}] \
+                                $::colmatch::rules::licon_size $::colmatch::rules::mcon_space]
+    }
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 100}]
+    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 100}]
+    colmatch::draw::rect poly $x1 [expr {$y - $bar_half}] $x2 [expr {$y + $bar_half}]
+    strap $centres $y $body lines
+    return [list $x1 $x2]
+}
+
+# Poly contacts at the given centres on one level, joined by li and metal1.
+proc colmatch::array::strap {centres y net linesvar} {
+    upvar 1 $linesvar lines
+    if {![llength $centres]} {
+        error "colmatch: no room for a poly contact on $net"
+    }
+    set half [expr {$::colmatch::rules::licon_size / 2}]
+    set xmin [tcl::mathfunc::min {*}$centres]
+    set xmax [tcl::mathfunc::max {*}$centres]
+    foreach x $centres {
+        colmatch::draw::rect pc [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+        colmatch::draw::rect mcon [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+    set end [expr {$half + $::colmatch::rules::li_over_licon_end}]
+    colmatch::draw::rect li [expr {$xmin - $end}] [expr {$y - $half}] [expr {$xmax + $end}] [expr {$y + $half}]
+    set end [expr {$half + $::colmatch::rules::m1_over_mcon_end}]
+    dict lappend lines $net [list [expr {$xmin - $end}] [expr {$xmax + $end}] $y]
+}
+
+# Latch-up: every point of diffusion within the tap distance of the ring.
+proc colmatch::array::tap_distance {diffusions ring_box} {
+    lassign $ring_box rx1 ry1 rx2 ry2
+    set cx [expr {($rx1 + $rx2) / 2}]
+    set cy [expr {($ry1 + $ry2) / 2}]
+    set worst 0
+    foreach box $diffusions {
+        lassign $box x1 y1 x2 y2
+        set px [expr {min(max($cx, $x1), $x2)}]
+        set py [expr {min(max($cy, $y1), $y2)}]
+        set distance [expr {min($px - $rx1, $rx2 - $px, $py - $ry1, $ry2 - $py)}]
+        set worst [expr {max($worst, $distance)}]
+    }
+    if {$worst > $::colmatch::rules::tap_distance} {
+        error "colmatch: diffusion lies [colmatch::netlist::um $worst] um from the ring, over the [colmatch::netlist::um $::colmatch::rules::tap_distance] um tap distance (LU.2, LU.3); use fewer fingers or a smaller -w"
+    }
+    return $worst
+}
