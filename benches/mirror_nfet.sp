@@ -15,10 +15,10 @@ VMETER_OUT1 out1_hold out1 0
 
 .control
 op
-let ratio = i(vmeter_out1) / i(vmeter_ref)
-let ratio_err_pct = abs(ratio - 1) * 100
+let out1_ratio = i(vmeter_out1) / i(vmeter_ref)
+let ratio_err_pct = abs(out1_ratio - 1) * 100
 let vref_v = v(ref)
-print ratio ratio_err_pct vref_v
+print out1_ratio ratio_err_pct vref_v
 .endc
 
 .end

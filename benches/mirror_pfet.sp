@@ -17,12 +17,12 @@ VMETER_OUT2 out2 out2_hold 0
 
 .control
 op
-let ratio6 = i(vmeter_out1) / (6 * i(vmeter_ref))
-let ratio25 = i(vmeter_out2) / (25 * i(vmeter_ref))
-let ratio6_err_pct = abs(ratio6 - 1) * 100
-let ratio25_err_pct = abs(ratio25 - 1) * 100
+let out1_ratio = i(vmeter_out1) / i(vmeter_ref)
+let out2_ratio = i(vmeter_out2) / i(vmeter_ref)
+let ratio6_err_pct = abs(out1_ratio / 6 - 1) * 100
+let ratio25_err_pct = abs(out2_ratio / 25 - 1) * 100
 let vref_v = v(ref)
-print ratio6 ratio25 ratio6_err_pct ratio25_err_pct vref_v
+print out1_ratio out2_ratio ratio6_err_pct ratio25_err_pct vref_v
 .endc
 
 .end

@@ -3,7 +3,7 @@ namespace eval colmatch {
     variable home [file dirname [file normalize [info script]]]
 }
 
-foreach part {rules options pattern draw netlist emit guard_ring array pair} {
+foreach part {rules options pattern draw netlist emit guard_ring array pair mirror fet} {
     source [file join $colmatch::home $part.tcl]
 }
 

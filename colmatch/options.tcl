@@ -53,3 +53,34 @@ proc colmatch::name_number {nm} {
 proc colmatch::short_device {device} {
     string map {_01v8_lvt lvt _01v8 {}} $device
 }
+
+# Device, finger size, dummies and well, common to every transistor
+# primitive. The name suffix tells a pfet with its own well port apart.
+proc colmatch::device_params {procname opts} {
+    set device [dict get $opts -device]
+    set model [colmatch::model $procname $device]
+    set w [colmatch::length_nm $procname -w [dict get $opts -w]]
+    set l [colmatch::length_nm $procname -l [dict get $opts -l]]
+    if {$w < [dict get $model wmin]} {
+        error "colmatch::$procname: -w [dict get $opts -w] um is under the $device minimum of [colmatch::netlist::um [dict get $model wmin]] um"
+    }
+    if {$l < [dict get $model lmin]} {
+        error "colmatch::$procname: -l [dict get $opts -l] um is under the $device minimum of [colmatch::netlist::um [dict get $model lmin]] um"
+    }
+    if {$w > $::colmatch::rules::wmax} {
+        error "colmatch::$procname: -w [dict get $opts -w] um is over the largest finger of [colmatch::netlist::um $::colmatch::rules::wmax] um"
+    }
+    if {$l > $::colmatch::rules::lmax} {
+        error "colmatch::$procname: -l [dict get $opts -l] um is over the longest finger of [colmatch::netlist::um $::colmatch::rules::lmax] um"
+    }
+    set dummies [colmatch::count $procname -dummies [dict get $opts -dummies] 1 $::colmatch::rules::dummies_max]
+    set well [dict get $opts -well]
+    if {$well ni {source vdd}} {
+        error "colmatch::$procname: -well must be source or vdd, got $well"
+    }
+    set type [dict get $model type]
+    set suffix [expr {$type eq "p" && $well eq "vdd" ? "_wvdd" : ""}]
+    return [dict create device $device type $type lvt [dict get $model lvt] w $w l $l \
+                dummies $dummies well $well body_on_source [expr {$type eq "p" && $well eq "source"}] \
+                suffix $suffix outdir [dict get $opts -outdir]]
+}

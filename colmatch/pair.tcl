@@ -10,53 +10,30 @@ proc colmatch::pair_defaults {} {
 # Parameters checked and turned to nm, before anything is drawn.
 proc colmatch::pair_params {arguments} {
     set opts [colmatch::options pair $arguments [colmatch::pair_defaults]]
-    set device [dict get $opts -device]
-    set model [colmatch::model pair $device]
-    set w [colmatch::length_nm pair -w [dict get $opts -w]]
-    set l [colmatch::length_nm pair -l [dict get $opts -l]]
-    if {$w < [dict get $model wmin]} {
-        error "colmatch::pair: -w [dict get $opts -w] um is under the $device minimum of [colmatch::netlist::um [dict get $model wmin]] um"
-    }
-    if {$l < [dict get $model lmin]} {
-        error "colmatch::pair: -l [dict get $opts -l] um is under the $device minimum of [colmatch::netlist::um [dict get $model lmin]] um"
-    }
-    if {$w > $::colmatch::rules::wmax} {
-        error "colmatch::pair: -w [dict get $opts -w] um is over the largest finger of [colmatch::netlist::um $::colmatch::rules::wmax] um"
-    }
-    if {$l > $::colmatch::rules::lmax} {
-        error "colmatch::pair: -l [dict get $opts -l] um is over the longest finger of [colmatch::netlist::um $::colmatch::rules::lmax] um"
-    }
+    set p [colmatch::device_params pair $opts]
     set fingers [dict get $opts -fingers]
     if {![string is integer -strict $fingers] || $fingers < 2 || $fingers % 2} {
         error "colmatch::pair: -fingers must be even and at least 2, got $fingers"
     }
     colmatch::count pair -fingers $fingers 2 $::colmatch::rules::fingers_max
-    set dummies [colmatch::count pair -dummies [dict get $opts -dummies] 1 $::colmatch::rules::dummies_max]
     set split [dict get $opts -split]
     if {$split ni {0 1}} {
         error "colmatch::pair: -split must be 0 or 1, got $split"
     }
-    set well [dict get $opts -well]
-    if {$well ni {source vdd}} {
-        error "colmatch::pair: -well must be source or vdd, got $well"
-    }
-    set type [dict get $model type]
-    if {$type eq "p" && $split && $well eq "source"} {
+    if {$split && [dict get $p body_on_source]} {
         error "colmatch::pair: -well source needs one common source, so -split 1 takes -well vdd"
     }
-    set body_on_source [expr {$type eq "p" && $well eq "source"}]
-
-    set name [format "cm_pair_%s_w%s_l%s_f%dx2_d%d" [colmatch::short_device $device] \
-                  [colmatch::name_number $w] [colmatch::name_number $l] $fingers $dummies]
+    set name [format "cm_pair_%s_w%s_l%s_f%dx2_d%d" [colmatch::short_device [dict get $p device]] \
+                  [colmatch::name_number [dict get $p w]] [colmatch::name_number [dict get $p l]] \
+                  $fingers [dict get $p dummies]]
     if {$split} {
         append name _split
     }
-    if {$type eq "p" && $well eq "vdd"} {
-        append name _wvdd
-    }
-    return [dict create device $device type $type lvt [dict get $model lvt] w $w l $l \
-                fingers $fingers dummies $dummies split $split body_on_source $body_on_source \
-                name $name outdir [dict get $opts -outdir]]
+    append name [dict get $p suffix]
+    dict set p fingers $fingers
+    dict set p split $split
+    dict set p name $name
+    return $p
 }
 
 proc colmatch::pair_name {args} {

@@ -68,3 +68,58 @@ proc colmatch::pattern::runs {row} {
     }
     return $runs
 }
+
+# MIRROR ROWS
+# The branches of a ratio list are spread along the first row: slots are
+# taken from the centre outwards and handed out in proportion to each
+# branch's count. The second row is the first reversed, which puts every
+# branch's centroid on the array centre whatever the order of the first.
+proc colmatch::pattern::mirror_rows {ratio {most 32}} {
+    if {[llength $ratio] < 2} {
+        error "colmatch: -ratio needs two or more branches, got {$ratio}"
+    }
+    foreach count $ratio {
+        if {![string is integer -strict $count] || $count < 1} {
+            error "colmatch: -ratio holds whole unit counts of at least 1, got $count in {$ratio}"
+        }
+    }
+    set total [tcl::mathop::+ {*}$ratio]
+    if {$total > $most} {
+        error "colmatch: -ratio {$ratio} needs $total units a row, over the $most that colmatch draws"
+    }
+
+    # Slots from the centre outwards
+    set slots {}
+    set low [expr {($total - 1) / 2}]
+    set high [expr {$low + 1}]
+    while {[llength $slots] < $total} {
+        if {$low >= 0} {
+            lappend slots $low
+            incr low -1
+        }
+        if {$high < $total && [llength $slots] < $total} {
+            lappend slots $high
+            incr high
+        }
+    }
+
+    # Proportional hand-out
+    set used [lrepeat [llength $ratio] 0]
+    set row [lrepeat $total {}]
+    for {set k 0} {$k < $total} {incr k} {
+        set best -1
+        set best_lag {}
+        for {set b 0} {$b < [llength $ratio]} {incr b} {
+            set count [lindex $ratio $b]
+            if {[lindex $used $b] >= $count} continue
+            set lag [expr {double($count) * ($k + 1) / $total - [lindex $used $b]}]
+            if {$best < 0 || $lag > $best_lag} {
+                set best $b
+                set best_lag $lag
+            }
+        }
+        lset used $best [expr {[lindex $used $best] + 1}]
+        lset row [lindex $slots $k] $best
+    }
+    return [list $row [lreverse $row]]
+}

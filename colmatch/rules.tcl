@@ -80,6 +80,8 @@ namespace eval colmatch::rules {
     }
     variable wmax 10000
     variable lmax 8000
-    variable fingers_max 16
+    variable fingers_max 16             ;# pair, per half in each row
+    variable fet_fingers_max 32
+    variable mirror_units_max 32        ;# two-finger units in each row
     variable dummies_max 4
 }
