@@ -129,6 +129,64 @@ foreach {arguments fingers dummies breaks ports} $built {
     } 1
 }
 
+# MIRROR AND FET
+set refused {
+    "mirror zero ratio"          mirror {-ratio {1 0}}                      "*-ratio holds whole unit counts*"
+    "mirror fraction ratio"      mirror {-ratio {1 1.5}}                    "*-ratio holds whole unit counts*"
+    "mirror single branch"       mirror {-ratio 3}                          "*-ratio needs two or more branches*"
+    "mirror width under minimum" mirror {-w 0.4}                            "*-w 0.4 um is under the nfet_01v8 minimum*"
+    "mirror length under minimum" mirror {-device pfet_01v8_lvt -l 0.34}    "*-l 0.34 um is under the pfet_01v8_lvt minimum*"
+    "mirror unknown device"      mirror {-device pfet_nokit}                "*-device pfet_nokit is not one of*"
+    "fet odd fingers"            fet {-fingers 5}                           "*-fingers must be even*"
+    "fet too many fingers"       fet {-fingers 34}                          "*-fingers 34 is outside*"
+    "fet width under minimum"    fet {-w 0.3}                               "*-w 0.3 um is under the nfet_01v8 minimum*"
+    "fet length under minimum"   fet {-l 0.1}                               "*-l 0.1 um is under the nfet_01v8 minimum*"
+    "fet unknown device"         fet {-device nfet_nokit}                   "*-device nfet_nokit is not one of*"
+    "fet zero dummies"           fet {-dummies 0}                           "*-dummies 0 is outside*"
+}
+foreach {what generator arguments pattern} $refused {
+    set before [cellname list allcells]
+    set files [glob -nocomplain -directory $out -tails */*]
+    harness::expect_error "$generator refuses $what" {
+        colmatch::$generator {*}$arguments -outdir $out
+    } $pattern
+    harness::expect "$generator draws nothing for $what" {
+        list [expr {[cellname list allcells] eq $before}] [expr {[glob -nocomplain -directory $out -tails */*] eq $files}]
+    } {1 1}
+}
+
+# generator, arguments, devices, ports
+set built {
+    mirror {-device nfet_01v8 -w 1 -l 1 -ratio {1 1}}                       {2 * (2 * 2 + 2)}        {ref out1 s b}
+    mirror {-device pfet_01v8_lvt -w 0.5 -l 0.5 -ratio {1 3 4} -dummies 2}  {2 * (2 * 8 + 4)}        {ref out1 out2 s}
+    mirror {-device pfet_01v8 -w 0.5 -l 0.5 -ratio {2 1} -well vdd}          {2 * (2 * 3 + 2)}        {ref out1 s b}
+    fet    {-device nfet_01v8 -w 2 -l 0.5 -fingers 8}                       {8 + 2}                  {d g s b}
+    fet    {-device pfet_01v8 -w 1 -l 0.15 -fingers 4 -dummies 2}           {4 + 4}                  {d g s}
+}
+foreach {generator arguments count ports} $built {
+    set cell [colmatch::$generator {*}$arguments -outdir $out]
+    set lines [spice_lines $cell]
+    set expected [expr $count]
+    harness::expect "$cell: netlist holds every finger and dummy" {spice_devices $lines} $expected
+    harness::expect "$cell: Magic extracts the same count" {extracted_devices $cell} $expected
+    harness::expect "$cell: no m= in the netlist" {llength [lsearch -all -regexp $lines {\ym=}]} 0
+    harness::expect "$cell: subckt ports" {spice_ports $lines} $ports
+    harness::expect "$cell: labelled ports in the same order" {mag_ports [file join $out mag $cell.mag]} $ports
+    harness::expect "$cell: file name follows the parameters" {
+        expr {$cell eq [colmatch::${generator}_name {*}$arguments]}
+    } 1
+}
+harness::expect "mirror: units of each branch in the netlist" {
+    set lines [spice_lines [colmatch::mirror_name -device pfet_01v8_lvt -w 0.5 -l 0.5 -ratio {1 3 4} -dummies 2]]
+    list [llength [lsearch -all -regexp $lines {^XR\d+ ref ref s s }]] \
+         [llength [lsearch -all -regexp $lines {^XO1_\d+ out1 ref s s }]] \
+         [llength [lsearch -all -regexp $lines {^XO2_\d+ out2 ref s s }]]
+} {4 12 16}
+harness::expect "mirror name of the 1:6:25 lvt mirror" {
+    colmatch::mirror_name -device pfet_01v8_lvt -w 1 -l 1 -ratio {1 6 25}
+} cm_mirror_pfetlvt_w1_l1_r1x6x25_d1
+harness::expect "fet name of M6" {colmatch::fet_name -device nfet_01v8 -w 5 -l 0.5 -fingers 8} cm_fet_nfet_w5_l0p5_f8_d1
+
 # TAP DISTANCE
 set ring {0 0 40000 40000}
 harness::expect "tap distance: 15 um passes" {
