@@ -33,12 +33,13 @@ Findings of the first review
      - high
      - ``colmatch::pair -split 1`` breaks the diffusion between the A and B
        halves with a dummy gate on each side of every break, and its ports
-       become ``da db ga gb sa sb b``. ``fet`` will draw single devices.
-     - LVS of ``cm_pair_nfetlvt_w1_l0p15_f2x2_d1_split`` in ``signoff run
-       signoff/miller_ota.toml``. The generator test extracts a four-finger
-       split pair and counts its devices. The layout check cases
-       ``split_ok.mag`` (passes) and ``split_missing.mag`` (a break without
-       its dummy, fails). ``fet`` is pending (``colmatch:cell:fet``).
+       become ``da db ga gb sa sb b``. ``colmatch::fet`` draws single
+       devices such as M6, switches and the latch tail.
+     - LVS of ``cm_pair_nfetlvt_w1_l0p15_f2x2_d1_split`` and of the three
+       fet cells in ``signoff run signoff/miller_ota.toml``. The generator
+       test extracts a four-finger split pair and counts its devices. The
+       layout check cases ``split_ok.mag`` (passes) and ``split_missing.mag``
+       (a break without its dummy, fails).
    * - 3
      - The phase-margin budget left out the mirror pole, the pair's gate
        capacitance on the follower output and the real Cn1, and the noise

@@ -52,6 +52,8 @@ cm_pair_pfet_w5_l2_f4x2_d1
 | Proc | Options (defaults) | Ports |
 |---|---|---|
 | `colmatch::pair` | `-device nfet_01v8`, `-w 1`, `-l 0.15`, `-fingers 2` (per half in each row, even), `-dummies 1` (per row end), `-split 0`, `-well source` (pfet only: `source` or `vdd`), `-outdir build` | `da db ga gb s b`; `da db ga gb s` for a pfet with its well on the source; `da db ga gb sa sb b` split |
+| `colmatch::mirror` | `-device nfet_01v8`, `-w 1`, `-l 1`, `-ratio {1 1}` (units per branch, the first diode-connected), `-dummies 1`, `-well source`, `-outdir build` | `ref out1 ... outN s b`; `ref out1 ... outN s` for a pfet with its well on the source |
+| `colmatch::fet` | `-device nfet_01v8`, `-w 1`, `-l 0.15`, `-fingers 2` (even), `-dummies 1`, `-well source`, `-outdir build` | `d g s b`; `d g s` for a pfet with its well on the source |
 | `colmatch::guard_ring` | `-type ptap`, `-box {x1 y1 x2 y2}` (nm, inner edge), `-net`, `-width 410` (nm) | the ring net |
 
 The devices are nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt. A
@@ -61,6 +63,14 @@ two rows in cross-coupled order (ABBA over BAAB) of two-finger units that
 share their drain, so both halves have one centroid. In split-source mode the
 diffusion breaks between every A and B unit, with a dummy gate on each side of
 the break. Dummy gates sit on the body net, which turns them off.
+
+The mirror draws two rows of two-finger units. The first row spreads the
+branches from the centre outwards in proportion to their counts, and the
+second row is the first reversed, so every branch has its centroid on the
+array centre. Each branch has 2 r units, where r is its entry in the ratio
+list, and at most 32 units stand in a row. The fet is one row of two-finger
+units. Every primitive is drawn by one engine (`colmatch/array.tcl`) from a
+plan of rows, so all share the same rails, straps, dummy bar and ring.
 
 The cells built by `make` are listed in `blocks/gallery/cells.tcl`.
 
