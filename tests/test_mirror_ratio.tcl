@@ -48,13 +48,17 @@ proc read_figures {path} {
     return $figures
 }
 
-# Tcl takes nan and inf as doubles, so the number is matched by hand.
+# Tcl takes nan and inf as doubles, so a number is matched by hand.
+proc is_number {value} {
+    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value
+}
+
 proc figure {figures name} {
     if {![dict exists $figures $name]} {
         error "no figure $name"
     }
     set value [dict get $figures $name]
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+    if {![is_number $value]} {
         error "figure $name is not a number: $value"
     }
     expr {double($value)}
@@ -63,7 +67,7 @@ proc figure {figures name} {
 # Relative difference of two current ratios, taken against the smaller one
 proc ratios_agree {first second tolerance} {
     foreach value [list $first $second] {
-        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value] || $value <= 0} {
+        if {![is_number $value] || $value <= 0} {
             error "ratio $value is not a positive number"
         }
     }

@@ -260,11 +260,100 @@ proc colmatch::check::neighbour_island {devices islands index side} {
 
 # CENTROIDS
 
-# Gates that share a label text form one group even when the cell does not
-# join them, as the text is what the designer matched.
-proc colmatch::check::centroids {extraction bodies} {
+# Branches of one gate group, as a dict from drain name to members. The
+# common source is the terminal most members touch, ties going to a labelled
+# net and then to the first name; a member's drain is its other terminal, or
+# its least shared one when it is off the source. Drains without a label all
+# map to the empty name: hand-drawn and partly wired rows leave drain strips
+# floating, and those must not split a group.
+proc colmatch::check::branches {extraction members} {
+    set devices [dict get $extraction devices]
+
+    # Terminal counts
+    set count {}
+    set labelled {}
+    set keys_of {}
+    foreach member $members {
+        set keys {}
+        foreach node [dict get [lindex $devices $member] terminals] {
+            set name [net_name $extraction $node]
+            if {$name eq ""} {
+                lappend keys $node
+            } else {
+                lappend keys $name
+                dict set labelled $name 1
+            }
+        }
+        set keys [lsort -unique $keys]
+        dict set keys_of $member $keys
+        foreach key $keys {
+            dict incr count $key
+        }
+    }
+
+    # Ranking
+    set ranked {}
+    dict for {key number} $count {
+        lappend ranked [list $key $number [dict exists $labelled $key]]
+    }
+    set ranked [lsort -dictionary -index 0 $ranked]
+    set ranked [lsort -integer -decreasing -index 2 $ranked]
+    set ranked [lsort -integer -decreasing -index 1 $ranked]
+    set order [lmap entry $ranked {lindex $entry 0}]
+    set source [lindex $order 0]
+
+    # Drains
+    set result {}
+    foreach member $members {
+        set keys [dict get $keys_of $member]
+        set others [lsearch -all -inline -exact -not $keys $source]
+        set drain [lindex $keys 0]
+        if {[llength $others] > 0} {
+            set drain [lindex [lsort -integer [lmap key $others {lsearch -exact $order $key}]] end]
+            set drain [lindex $order $drain]
+        }
+        if {![dict exists $labelled $drain]} {
+            set drain ""
+        }
+        dict lappend result $drain $member
+    }
+    return $result
+}
+
+proc colmatch::check::position_name {extraction prefix member} {
+    set device [lindex [dict get $extraction devices] $member]
+    set unit [dict get $extraction unit]
+    return $prefix@[um [expr {[dict get $device x] * $unit}]],[um [expr {[dict get $device y] * $unit}]]
+}
+
+# Area-weighted centre of the members and its offset from the given centre.
+proc colmatch::check::centroid_entry {extraction members centre grouping gate drain} {
     set devices [dict get $extraction devices]
     set unit [dict get $extraction unit]
+    lassign $centre centre_x centre_y
+    set area 0
+    set sum_x 0.0
+    set sum_y 0.0
+    foreach member $members {
+        set device [lindex $devices $member]
+        set area [expr {$area + [dict get $device area]}]
+        set sum_x [expr {$sum_x + [dict get $device area] * [dict get $device x]}]
+        set sum_y [expr {$sum_y + [dict get $device area] * [dict get $device y]}]
+    }
+    set x [expr {$sum_x / $area}]
+    set y [expr {$sum_y / $area}]
+    dict create net [expr {$grouping eq "branch" ? $drain : $gate}] \
+        grouping $grouping gate $gate drain $drain \
+        x [expr {$x * $unit}] y [expr {$y * $unit}] \
+        dx [expr {($x - $centre_x) * $unit}] dy [expr {($y - $centre_y) * $unit}] \
+        fingers [llength $members] area [expr {$area * $unit * $unit}]
+}
+
+# Gates that share a label text form one group even when the cell does not
+# join them, as the text is what the designer matched. A group whose members
+# drive more than one drain, as in a current mirror, is reported by branch.
+proc colmatch::check::centroids {extraction bodies} {
+    set devices [dict get $extraction devices]
     if {[llength $devices] == 0} {
         return {}
     }
@@ -273,9 +362,9 @@ proc colmatch::check::centroids {extraction bodies} {
         set box [box_extend $box [dict get $device box]]
     }
     lassign $box x1 y1 x2 y2
-    set centre_x [expr {($x1 + $x2) / 2.0}]
-    set centre_y [expr {($y1 + $y2) / 2.0}]
+    set centre [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
 
+    # Gate groups
     set groups {}
     set index 0
     foreach device $devices {
@@ -290,30 +379,27 @@ proc colmatch::check::centroids {extraction bodies} {
         incr index
     }
 
-    set result {}
+    # Branches
+    set keyed {}
     dict for {key members} $groups {
-        set area 0
-        set sum_x 0.0
-        set sum_y 0.0
-        foreach member $members {
-            set device [lindex $devices $member]
-            set area [expr {$area + [dict get $device area]}]
-            set sum_x [expr {$sum_x + [dict get $device area] * [dict get $device x]}]
-            set sum_y [expr {$sum_y + [dict get $device area] * [dict get $device y]}]
-        }
-        set name $key
+        set gate $key
         if {[string match gate@* $key]} {
-            set first [lindex $devices [lindex $members 0]]
-            set name gate@[um [expr {[dict get $first x] * $unit}]],[um [expr {[dict get $first y] * $unit}]]
+            set gate [position_name $extraction gate [lindex $members 0]]
         }
-        set x [expr {$sum_x / $area}]
-        set y [expr {$sum_y / $area}]
-        lappend result [dict create net $name \
-            x [expr {$x * $unit}] y [expr {$y * $unit}] \
-            dx [expr {($x - $centre_x) * $unit}] dy [expr {($y - $centre_y) * $unit}] \
-            fingers [llength $members] area [expr {$area * $unit * $unit}]]
+        set branches [branches $extraction $members]
+        if {[dict size $branches] < 2} {
+            lappend keyed [list $gate $gate [centroid_entry $extraction $members $centre gate $gate ""]]
+            continue
+        }
+        dict for {drain part} $branches {
+            if {$drain eq ""} {
+                set drain [position_name $extraction drain [lindex $part 0]]
+            }
+            lappend keyed [list $gate $drain [centroid_entry $extraction $part $centre branch $gate $drain]]
+        }
     }
-    return [lsort -dictionary -index 1 $result]
+    set keyed [lsort -dictionary -index 0 [lsort -dictionary -index 1 $keyed]]
+    return [lmap entry $keyed {lindex $entry 2}]
 }
 
 # CHECK
@@ -382,7 +468,8 @@ proc colmatch::check::report_lines {result} {
     }
     foreach centroid [dict get $result centroids] {
         dict with centroid {
-            lappend lines "$cell: centroid $net x=[um $x] y=[um $y] um offset dx=[um $dx] dy=[um $dy] um"
+            set label [expr {$grouping eq "branch" ? "branch $net" : $net}]
+            lappend lines "$cell: centroid $label x=[um $x] y=[um $y] um offset dx=[um $dx] dy=[um $dy] um"
         }
     }
     return $lines

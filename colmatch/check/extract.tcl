@@ -291,8 +291,10 @@ proc colmatch::check::net_name {extraction node} {
 
 # DEVICES
 
+# A device's terminals are the nets of the diffusion beside its channel.
 proc colmatch::check::devices {extraction} {
     variable fet_polarity
+    variable type_layers
     set tiles [dict get $extraction tiles]
     set piece_of [dict get $extraction piece_of]
     set net_of [dict get $extraction net_of]
@@ -301,8 +303,30 @@ proc colmatch::check::devices {extraction} {
     foreach id [dict get $extraction layer_tiles fet] {
         dict lappend members [dict get $piece_of fet,$id] $id
     }
+    # Diffusion pieces touching each device
+    set diffusion {}
+    foreach layer {ndiff pdiff} {
+        lappend diffusion {*}[layer_rects $extraction $layer]
+    }
+    set fet_root {}
+    foreach id [dict get $extraction layer_tiles fet] {
+        dict set fet_root $id [dict get $piece_of fet,$id]
+    }
+    set touched {}
+    foreach pair [touch_pairs_across [layer_rects $extraction fet] $diffusion] {
+        lassign $pair fet_id diffusion_id
+        set layer [lindex [dict get $type_layers [lindex $tiles $diffusion_id 0]] 0]
+        dict lappend touched [dict get $fet_root $fet_id] [dict get $piece_of $layer,$diffusion_id]
+    }
+
     set devices {}
     dict for {root ids} $members {
+        set pieces {}
+        set terminals {}
+        if {[dict exists $touched $root]} {
+            set pieces [lsort -unique [dict get $touched $root]]
+            set terminals [lsort -unique [lmap piece $pieces {dict get $net_of $piece}]]
+        }
         set area 0
         set sum_x 0.0
         set sum_y 0.0
@@ -321,6 +345,8 @@ proc colmatch::check::devices {extraction} {
             tiles $ids \
             polarity [dict get $fet_polarity [lindex $tiles $first 0]] \
             gate [dict get $net_of poly,$first] \
+            diffusion $pieces \
+            terminals $terminals \
             box $box \
             area $area \
             x [expr {$sum_x / $area}] \
@@ -360,13 +386,12 @@ proc colmatch::check::islands {extraction} {
     set devices [dict get $extraction devices]
 
     array set island {}
-    set device_of {}
     set index 0
     foreach device $devices {
-        foreach id [dict get $device tiles] {
-            dict set device_of $id $index
-        }
         find island device,$index
+        foreach piece [dict get $device diffusion] {
+            union island device,$index diffusion,$piece
+        }
         incr index
     }
 
@@ -377,13 +402,6 @@ proc colmatch::check::islands {extraction} {
             lappend diffusion $rect
             dict set piece_layer [lindex $rect 0] $layer
         }
-    }
-    set pairs [touch_pairs_across [layer_rects $extraction fet] $diffusion]
-    foreach pair $pairs {
-        lassign $pair fet_id diffusion_id
-        set layer [dict get $piece_layer $diffusion_id]
-        set piece [dict get $piece_of $layer,$diffusion_id]
-        union island device,[dict get $device_of $fet_id] diffusion,$piece
     }
 
     # Extent of each island's diffusion, for the gap at a break
