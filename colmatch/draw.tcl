@@ -10,14 +10,17 @@ namespace eval colmatch::draw {
     variable paint_order {
         nwell
         ndiff pdiff psd nsd
-        poly
+        poly xres
         nfet pfet nfetlvt pfetlvt
-        ndc pdc psc nsc pc
+        ndc pdc psc nsc pc xpc
         li
         mcon
         m1
         via1
         m2
+        m3 m4 m5
+        mimcap
+        via2 via3 mimcc via4
     }
 }
 
