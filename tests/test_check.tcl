@@ -31,6 +31,15 @@ proc centroid {name net key} {
     error "no centroid for $net in $name"
 }
 
+proc branch {name drain key} {
+    foreach entry [dict get [colmatch::check::check_file [case $name]] centroids] {
+        if {[dict get $entry grouping] eq "branch" && [dict get $entry drain] eq $drain} {
+            return [dict get $entry $key]
+        }
+    }
+    error "no branch $drain in $name"
+}
+
 proc centroid_nets {name} {
     lmap entry [dict get [colmatch::check::check_file [case $name]] centroids] {dict get $entry net}
 }
@@ -211,6 +220,63 @@ harness::expect_true centroid_groups_differ {
     expr {abs([centroid extra_a ga dx] - [centroid extra_a gb dx]) > 0.3}
 }
 
+# MIRROR BRANCHES
+
+# D R R O O O O D in one row, fingers at 88 unit pitch, device box centre at
+# x = 381 units: ref fingers at 161 and 249, out fingers at 337, 425, 513
+# and 601. mirror_2x1 is its mirror image with the roles swapped,
+# D R R R R O O D, so there ref is the heavier branch.
+harness::expect branch_nets {centroid_nets mirror_1x2} {out ref}
+harness::expect branch_keys {
+    lmap entry [dict get [colmatch::check::check_file [case mirror_1x2]] centroids] {
+        dict filter $entry key grouping gate drain fingers
+    }
+} {{grouping branch gate ref drain out fingers 4} {grouping branch gate ref drain ref fingers 2}}
+harness::expect_near branch_out_x {branch mirror_1x2 out x} 2.345 0.001
+harness::expect_near branch_out_dx {branch mirror_1x2 out dx} 0.44 0.001
+harness::expect_near branch_ref_x {branch mirror_1x2 ref x} 1.025 0.001
+harness::expect_near branch_ref_dx {branch mirror_1x2 ref dx} -0.88 0.001
+harness::expect_near branch_ref_dy {branch mirror_1x2 ref dy} 0.0 0.001
+harness::expect_near branch_heavy_ref_dx {branch mirror_2x1 ref dx} -0.44 0.001
+harness::expect_near branch_light_out_dx {branch mirror_2x1 out dx} 0.88 0.001
+harness::expect_near branch_light_out_x {branch mirror_2x1 out x} 2.785 0.001
+harness::expect_true branch_heavier_out_nearer {
+    expr {abs([branch mirror_1x2 out dx]) < abs([branch mirror_1x2 ref dx])}
+}
+harness::expect_true branch_heavier_ref_nearer {
+    expr {abs([branch mirror_2x1 ref dx]) < abs([branch mirror_2x1 out dx])}
+}
+harness::expect_near branch_orders_mirror {
+    expr {[branch mirror_1x2 out dx] + [branch mirror_2x1 ref dx]}
+} 0.0 0.001
+harness::expect branch_row_dummies {messages mirror_1x2} {}
+harness::expect branch_no_left_dummy {messages mirror_no_left_dummy} {{dummy missing (left end of island at x=0.805 y=0.600 um)}}
+harness::expect branch_no_right_dummy {messages mirror_no_right_dummy} {{dummy missing (right end of island at x=3.005 y=0.600 um)}}
+
+# An unlabelled drain still splits the group from a labelled one; drains
+# sharing a label text join.
+set mirror [case_text mirror_1x2]
+harness::expect branch_unlabelled_drain {
+    regsub {flabel metal1 [^\n]* out\nport [^\n]*\n} $mirror {} text
+    set path [temporary_case $text]
+    lmap entry [dict get [colmatch::check::check_file $path] centroids] {dict get $entry net}
+} {drain@1.685,0.600 ref}
+harness::expect branch_same_text_joins {
+    set path [temporary_case [string map {" 0 FreeSans 80 0 0 0 out" " 0 FreeSans 80 0 0 0 ref"} $mirror]]
+    lmap entry [dict get [colmatch::check::check_file $path] centroids] {dict filter $entry key net grouping drain}
+} {{net ref grouping gate drain {}}}
+harness::expect gate_group_keys {
+    lmap entry [dict get [colmatch::check::check_file [case nfet_ring]] centroids] {dict filter $entry key grouping drain}
+} {{grouping gate drain {}} {grouping gate drain {}}}
+
+# Fingers alternating between d and s touch both equally: the source goes to
+# the first name and the group keeps one drain.
+harness::expect branch_tie_first_name {
+    colmatch::check::branches [dict create \
+        devices {{terminals {n1 n2}} {terminals {n2 n3}} {terminals {n3 n4}}} \
+        net_names {n1 d n2 s n3 d n4 s}] {0 1 2}
+} {s {0 1 2}}
+
 # COMMAND LINE
 
 harness::expect script_clean {run_script [case nfet_ring]} [list 0 [list \
@@ -225,6 +291,11 @@ harness::expect script_a_heavier {lindex [run_script [case extra_a]] 1} [list \
 harness::expect script_b_heavier {lindex [run_script [case extra_b]] 1} [list \
     "extra_b: centroid ga x=1.905 y=0.210 um offset dx=0.220 dy=0.000 um" \
     "extra_b: centroid gb x=1.538 y=0.210 um offset dx=-0.147 dy=0.000 um"]
+harness::expect script_branches {run_script [case mirror_1x2]} [list 0 [list \
+    "mirror_1x2: centroid branch out x=2.345 y=0.600 um offset dx=0.440 dy=0.000 um" \
+    "mirror_1x2: centroid branch ref x=1.025 y=0.600 um offset dx=-0.880 dy=0.000 um"]]
+harness::expect script_branch_no_left_dummy {lindex [run_script [case mirror_no_left_dummy]] 0} 1
+harness::expect script_branch_no_right_dummy {lindex [run_script [case mirror_no_right_dummy]] 0} 1
 harness::expect script_ring_gap {lindex [run_script [case ring_gap]] 0} 1
 harness::expect script_ring_gap_metal1 {lrange [lindex [run_script [case ring_gap_metal1]] 1] 0 0} {{ring_gap_metal1: ring open (metal1)}}
 harness::expect script_no_left_dummy {lindex [run_script [case no_left_dummy]] 0} 1

@@ -309,8 +309,8 @@ proc colmatch::check::branches {extraction members} {
         set others [lsearch -all -inline -exact -not $keys $source]
         set drain [lindex $keys 0]
         if {[llength $others] > 0} {
-            set drain [lindex [lsort -integer [lmap key $others {lsearch -exact $order $key}]] end]
-            set drain [lindex $order $drain]
+            set ranks [lmap key $others {lsearch -exact $order $key}]
+            set drain [lindex $order [tcl::mathfunc::max {*}$ranks]]
         }
         if {![dict exists $labelled $drain]} {
             set drain ""

@@ -303,20 +303,17 @@ proc colmatch::check::devices {extraction} {
     foreach id [dict get $extraction layer_tiles fet] {
         dict lappend members [dict get $piece_of fet,$id] $id
     }
+
     # Diffusion pieces touching each device
     set diffusion {}
     foreach layer {ndiff pdiff} {
         lappend diffusion {*}[layer_rects $extraction $layer]
     }
-    set fet_root {}
-    foreach id [dict get $extraction layer_tiles fet] {
-        dict set fet_root $id [dict get $piece_of fet,$id]
-    }
     set touched {}
     foreach pair [touch_pairs_across [layer_rects $extraction fet] $diffusion] {
         lassign $pair fet_id diffusion_id
         set layer [lindex [dict get $type_layers [lindex $tiles $diffusion_id 0]] 0]
-        dict lappend touched [dict get $fet_root $fet_id] [dict get $piece_of $layer,$diffusion_id]
+        dict lappend touched [dict get $piece_of fet,$fet_id] [dict get $piece_of $layer,$diffusion_id]
     }
 
     set devices {}
