@@ -142,6 +142,18 @@ proc colmatch::array::levels {plan} {
     return $level
 }
 
+# The fields of a plan that come from the checked device parameters.
+proc colmatch::array::plan {p args} {
+    set plan [dict create cell [dict get $p name] device [dict get $p device] type [dict get $p type] \
+                  lvt [dict get $p lvt] w [dict get $p w] l [dict get $p l] dummies [dict get $p dummies] \
+                  outdir [dict get $p outdir] body [body $p]]
+    dict merge $plan [dict create {*}$args]
+}
+
+proc colmatch::array::body {p} {
+    expr {[dict get $p body_on_source] ? "s" : "b"}
+}
+
 proc colmatch::array::draw {plan} {
     dict with plan {}
     colmatch::draw::begin $cell

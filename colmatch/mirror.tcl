@@ -7,11 +7,7 @@ proc colmatch::mirror_params {arguments} {
     set p [colmatch::device_params mirror $opts]
     set ratio [dict get $opts -ratio]
     set rows [colmatch::pattern::mirror_rows $ratio $::colmatch::rules::mirror_units_max]
-    set name [format "cm_mirror_%s_w%s_l%s_r%s_d%d" [colmatch::short_device [dict get $p device]] \
-                  [colmatch::name_number [dict get $p w]] [colmatch::name_number [dict get $p l]] \
-                  [join $ratio x] [dict get $p dummies]]
-    append name [dict get $p suffix]
-    dict set p name $name
+    dict set p name [colmatch::device_name mirror $p r[join $ratio x]]
     dict set p ratio $ratio
     dict set p rows $rows
     return $p
@@ -24,7 +20,6 @@ proc colmatch::mirror_name {args} {
 # Branch 0 is the diode: its drain is the common gate, named ref.
 proc colmatch::mirror {args} {
     set p [colmatch::mirror_params $args]
-    set body [expr {[dict get $p body_on_source] ? "s" : "b"}]
     set branches [llength [dict get $p ratio]]
     set units {}
     set drains {ref}
@@ -47,10 +42,7 @@ proc colmatch::mirror {args} {
         lappend right s
         lappend ports s b
     }
-    set plan [dict create \
-        cell [dict get $p name] device [dict get $p device] type [dict get $p type] lvt [dict get $p lvt] \
-        w [dict get $p w] l [dict get $p l] dummies [dict get $p dummies] outdir [dict get $p outdir] \
-        rows [dict get $p rows] units $units top ref bottom "" drains $drains sources {s} body $body \
+    colmatch::array::draw [colmatch::array::plan $p \
+        rows [dict get $p rows] units $units top ref bottom "" drains $drains sources {s} \
         left $left right $right ports $ports]
-    colmatch::array::draw $plan
 }

@@ -84,3 +84,17 @@ proc colmatch::device_params {procname opts} {
                 dummies $dummies well $well body_on_source [expr {$type eq "p" && $well eq "source"}] \
                 suffix $suffix outdir [dict get $opts -outdir]]
 }
+
+proc colmatch::even_fingers {procname value maximum} {
+    if {![string is integer -strict $value] || $value < 2 || $value % 2} {
+        error "colmatch::$procname: -fingers must be even and at least 2, got $value"
+    }
+    colmatch::count $procname -fingers $value 2 $maximum
+}
+
+# cm_KIND_DEVICE_wW_lL_ARRANGEMENT_dDUMMIES, then the split and well marks
+proc colmatch::device_name {kind p arrangement {mark ""}} {
+    format "cm_%s_%s_w%s_l%s_%s_d%d%s%s" $kind [colmatch::short_device [dict get $p device]] \
+        [colmatch::name_number [dict get $p w]] [colmatch::name_number [dict get $p l]] \
+        $arrangement [dict get $p dummies] $mark [dict get $p suffix]
+}

@@ -64,6 +64,18 @@ namespace eval colmatch::rules {
     variable m2_space 140               ;# m2.2
     variable m2_min_area 67600          ;# m2.6, nm2
 
+    # POLY RESISTOR
+    # A head is Magic's xpc, which writes one 0.19 x 2.0 um licon slot with
+    # 0.08 um of li around it, at least 0.08 um inside the head's edges.
+    variable res_widths {350 690 1410 2850 5730}   ;# res_xhigh_po_0p35 to _5p73
+    variable res_head_length 2160       ;# licon.1c plus 2 li.5
+    variable res_space 350              ;# licon.2c less the 0.08 um slot inset of both heads
+    variable res_diff_space 480         ;# poly.9
+    variable res_length_extra 160       ;# Magic extracts l as the drawn body plus 0.16 um
+    variable res_length_min 340         ;# the kit generator's least l of 0.5 um, as a body
+    variable res_length_max 50000
+    variable res_segments_max 16
+
     # LATCH-UP
     variable tap_distance 15000         ;# LU.2 and LU.3, diffusion to the nearest tap
 }
