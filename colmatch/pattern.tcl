@@ -123,3 +123,185 @@ proc colmatch::pattern::mirror_rows {ratio {most 32}} {
     }
     return [list $row [lreverse $row]]
 }
+
+# MIM GROUPS
+# Common centroid by point reflection: each unit is paired with its image
+# through the array centre, and a group made of whole pairs has its centroid
+# on the centre. A group of odd count takes the centre unit. Further odd
+# groups go two at a time: one takes three units whose offsets from the
+# centre add up to nothing, the other their images.
+proc colmatch::pattern::common_centroid {rows columns groups} {
+    foreach {option value} [list -rows $rows -columns $columns] {
+        if {![string is integer -strict $value] || $value < 1} {
+            error "colmatch: $option must be a whole number of at least 1, got $value"
+        }
+    }
+    if {![llength $groups]} {
+        error "colmatch: -groups needs one unit count or more, got {$groups}"
+    }
+    foreach count $groups {
+        if {![string is integer -strict $count] || $count < 1} {
+            error "colmatch: -groups holds whole unit counts of at least 1, got $count in {$groups}"
+        }
+    }
+    set total [expr {$rows * $columns}]
+    set sum [tcl::mathop::+ {*}$groups]
+    if {$sum != $total} {
+        error "colmatch: -groups {$groups} sums to $sum units, not the $total of $rows x $columns"
+    }
+
+    # Odd groups
+    set odd {}
+    for {set g 0} {$g < [llength $groups]} {incr g} {
+        if {[lindex $groups $g] % 2} {
+            lappend odd $g
+        }
+    }
+    set has_centre [expr {$rows % 2 && $columns % 2}]
+    if {[llength $odd] && !$has_centre} {
+        error "colmatch: -groups {$groups} has a group of odd count, which needs the centre unit, and a $rows x $columns array has none"
+    }
+    set singles [lmap g $odd {expr {[lindex $groups $g] == 1 ? $g : [continue]}}]
+    if {[llength $singles] > 1} {
+        error "colmatch: -groups {$groups} has [llength $singles] groups of one unit, and only one can sit on the centre"
+    }
+
+    # Centred offsets; rows and columns both odd wherever they are used
+    set hr [expr {($rows - 1) / 2.0}]
+    set hc [expr {($columns - 1) / 2.0}]
+    set owner [lrepeat $total -1]
+    set used [lrepeat [llength $groups] 0]
+    if {[llength $odd]} {
+        set centre_group [expr {[llength $singles] ? [lindex $singles 0] : [lindex $odd 0]}]
+        set centre [expr {($rows / 2) * $columns + $columns / 2}]
+        lset owner $centre $centre_group
+        lset used $centre_group 1
+        set rest [lsearch -all -inline -not -exact $odd $centre_group]
+        set triples [balanced_triples $rows $columns [expr {[llength $rest] / 2}] $owner]
+        if {[llength $triples] < [llength $rest] / 2} {
+            error "colmatch: -groups {$groups} has [llength $odd] groups of odd count, more than colmatch can place in common centroid in a $rows x $columns array"
+        }
+        foreach {first second} $rest triple $triples {
+            foreach cell $triple {
+                lset owner $cell $first
+                lset owner [expr {$total - 1 - $cell}] $second
+            }
+            lset used $first 3
+            lset used $second 3
+        }
+    }
+
+    # Pairs from the centre outwards
+    set pairs {}
+    for {set cell 0} {$cell < $total} {incr cell} {
+        set image [expr {$total - 1 - $cell}]
+        if {$image <= $cell || [lindex $owner $cell] >= 0} continue
+        set dy [expr {$cell / $columns - $hr}]
+        set dx [expr {$cell % $columns - $hc}]
+        lappend pairs [list [expr {$dx * $dx + $dy * $dy}] $cell $image]
+    }
+    set pairs [lsort -real -index 0 [lsort -integer -index 1 $pairs]]
+
+    # Proportional hand-out
+    set needs {}
+    for {set g 0} {$g < [llength $groups]} {incr g} {
+        lappend needs [expr {([lindex $groups $g] - [lindex $used $g]) / 2}]
+    }
+    set given [lrepeat [llength $groups] 0]
+    set count [llength $pairs]
+    for {set k 0} {$k < $count} {incr k} {
+        set best -1
+        set best_lag {}
+        for {set g 0} {$g < [llength $groups]} {incr g} {
+            set need [lindex $needs $g]
+            if {[lindex $given $g] >= $need} continue
+            set lag [expr {double($need) * ($k + 1) / $count - [lindex $given $g]}]
+            if {$best < 0 || $lag > $best_lag} {
+                set best $g
+                set best_lag $lag
+            }
+        }
+        lset given $best [expr {[lindex $given $best] + 1}]
+        lassign [lindex $pairs $k] distance cell image
+        lset owner $cell $best
+        lset owner $image $best
+    }
+
+    set result {}
+    for {set r 0} {$r < $rows} {incr r} {
+        lappend result [lrange $owner [expr {$r * $columns}] [expr {($r + 1) * $columns - 1}]]
+    }
+    return $result
+}
+
+# Wanted triples of free cells, none the centre, whose offsets from the
+# centre add up to nothing and whose images are free as well, nearest the
+# centre first; fewer when no such set is found. Cells are numbered row by
+# row. The search backs up over its choices, within a bounded count of steps.
+proc colmatch::pattern::balanced_triples {rows columns wanted owner} {
+    set total [expr {$rows * $columns}]
+    set hr [expr {$rows / 2}]
+    set hc [expr {$columns / 2}]
+    set free {}
+    for {set cell 0} {$cell < $total} {incr cell} {
+        if {[lindex $owner $cell] < 0} {
+            lappend free $cell
+        }
+    }
+    set candidates {}
+    foreach p $free {
+        set py [expr {$p / $columns - $hr}]
+        set px [expr {$p % $columns - $hc}]
+        foreach q $free {
+            if {$q <= $p} continue
+            set qy [expr {$q / $columns - $hr}]
+            set qx [expr {$q % $columns - $hc}]
+            set sy [expr {-$py - $qy}]
+            set sx [expr {-$px - $qx}]
+            if {abs($sy) > $hr || abs($sx) > $hc} continue
+            set s [expr {($sy + $hr) * $columns + $sx + $hc}]
+            if {$s <= $q || [lindex $owner $s] >= 0} continue
+            set cells [list $p $q $s [expr {$total - 1 - $p}] [expr {$total - 1 - $q}] [expr {$total - 1 - $s}]]
+            if {[llength [lsort -unique $cells]] < 6} continue
+            set cost [expr {$px * $px + $py * $py + $qx * $qx + $qy * $qy + $sx * $sx + $sy * $sy}]
+            lappend candidates [list $cost $cells]
+        }
+    }
+    set candidates [lmap candidate [lsort -integer -index 0 $candidates] {lindex $candidate 1}]
+    set steps 100000
+    set best {}
+    search_triples $candidates 0 {} {} $wanted steps best
+    return [lmap cells $best {lrange $cells 0 2}]
+}
+
+proc colmatch::pattern::search_triples {candidates start chosen taken wanted stepsvar bestvar} {
+    upvar 1 $stepsvar steps $bestvar best
+    if {[llength $chosen] > [llength $best]} {
+        set best $chosen
+    }
+    if {[llength $chosen] >= $wanted} {
+        return 1
+    }
+    for {set i $start} {$i < [llength $candidates]} {incr i} {
+        if {[incr steps -1] < 0} {
+            return 0
+        }
+        set cells [lindex $candidates $i]
+        set clash 0
+        foreach cell $cells {
+            if {[dict exists $taken $cell]} {
+                set clash 1
+                break
+            }
+        }
+        if {$clash} continue
+        set next $taken
+        foreach cell $cells {
+            dict set next $cell 1
+        }
+        if {[search_triples $candidates [expr {$i + 1}] [concat $chosen [list $cells]] $next $wanted steps best]} {
+            return 1
+        }
+    }
+    return 0
+}

@@ -65,16 +65,38 @@ namespace eval colmatch::rules {
     variable m2_min_area 67600          ;# m2.6, nm2
 
     # POLY RESISTOR
-    # A head is Magic's xpc, which writes one 0.19 x 2.0 um licon slot with
-    # 0.08 um of li around it, at least 0.08 um inside the head's edges.
+    # A head is Magic's xpc, in which Magic cuts 0.19 x 2.0 um licon slots
+    # at least 0.08 um inside the head's edges.
     variable res_widths {350 690 1410 2850 5730}   ;# res_xhigh_po_0p35 to _5p73
     variable res_head_length 2160       ;# licon.1c plus 2 li.5
     variable res_space 350              ;# licon.2c less the 0.08 um slot inset of both heads
     variable res_diff_space 480         ;# poly.9
     variable res_length_extra 160       ;# Magic extracts l as the drawn body plus 0.16 um
-    variable res_length_min 340         ;# the kit generator's least l of 0.5 um, as a body
-    variable res_length_max 50000
+    variable res_length_min 350         ;# poly.1a as Magic applies it to uhrpoly, along the body too
+    variable res_length_max 50000       ;# longest body that colmatch draws
     variable res_segments_max 16
+
+    # METAL4, METAL5 AND THEIR VIAS (drawn as cut plus enclosure)
+    variable m4_space 300               ;# met4.2
+    variable m4_wide 3000               ;# met4.5b holds for metal4 wider than this
+    variable m4_wide_space 400          ;# met4.5b
+    variable via3_size 320              ;# via3.1 plus 2 via3.4
+    variable via4_size 1180             ;# via4.1 plus 2 via4.4
+    variable via4_space 420             ;# via4.2 less 2 via4.4
+    variable m5_width 1600              ;# met5.1
+    variable m5_space 1600              ;# met5.2
+    variable m5_over_via4 120           ;# met5.3 less via4.4
+
+    # MIM (Magic's mimcc is the via3 cut plus its via3.4 enclosure)
+    variable mim_width 1000             ;# capm.1
+    variable mim_space 840              ;# capm.2a
+    variable m3_over_mim 140            ;# capm.3
+    variable mim_over_mimcc 80          ;# capm.4 less via3.4
+    variable mimcc_size 320             ;# via3.1 plus 2 via3.4
+    variable m4_over_mimcc 5            ;# met4.3 less via3.4, on every side as the KLayout deck wants
+    variable mim_unit_max 20000
+    variable mim_rows_max 6
+    variable mim_columns_max 6
 
     # LATCH-UP
     variable tap_distance 15000         ;# LU.2 and LU.3, diffusion to the nearest tap

@@ -79,4 +79,95 @@ harness::expect_error "mirror: one branch refused" {colmatch::pattern::mirror_ro
 harness::expect_error "mirror: 33 units a row refused" {colmatch::pattern::mirror_rows {1 32}} "*needs 33 units a row, over the 32*"
 harness::expect "mirror: 32 units a row accepted" {llength [lindex [colmatch::pattern::mirror_rows {1 31}] 0]} 32
 
+# MIM GROUPS
+proc unit_counts {placed count} {
+    set cells [concat {*}$placed]
+    set counts {}
+    for {set g 0} {$g < $count} {incr g} {
+        lappend counts [llength [lsearch -all $cells $g]]
+    }
+    return $counts
+}
+
+foreach {rows columns groups} {
+    2 4 {4 4}
+    3 3 {3 3 3}
+    2 2 {4}
+    4 4 {4 4 4 4}
+    3 5 {5 5 5}
+    1 9 {3 3 3}
+    3 5 {3 3 3 3 3}
+    8 8 {8 8 8 8 8 8 8 8}
+    7 7 {1 6 12 30}
+} {
+    set placed [colmatch::pattern::common_centroid $rows $columns $groups]
+    set centre [list [expr {($columns - 1) / 2.0}] [expr {($rows - 1) / 2.0}]]
+    harness::expect_true "mim {$groups} in $rows x $columns: every group on the array centre" {
+        set worst 0.0
+        dict for {g point} [colmatch::pattern::centroids $placed] {
+            lassign $point x y
+            set worst [expr {max($worst, abs($x - [lindex $centre 0]), abs($y - [lindex $centre 1]))}]
+        }
+        expr {$worst < 1e-9}
+    }
+    harness::expect "mim {$groups} in $rows x $columns: units of each group" {
+        unit_counts $placed [llength $groups]
+    } $groups
+    harness::expect "mim {$groups} in $rows x $columns: shape of the plan" {
+        list [llength $placed] [lsort -unique [lmap row $placed {llength $row}]]
+    } [list $rows $columns]
+}
+
+harness::expect "mim {4 4} in 2 x 4: hand-placed AABB over BBAA" {
+    colmatch::pattern::common_centroid 2 4 {4 4}
+} {{0 0 1 1} {1 1 0 0}}
+harness::expect "mim {4 4} in 2 x 4: each unit's image is of its group" {
+    set placed [colmatch::pattern::common_centroid 2 4 {4 4}]
+    set cells [concat {*}$placed]
+    set odd 0
+    for {set k 0} {$k < 8} {incr k} {
+        if {[lindex $cells $k] ne [lindex $cells [expr {7 - $k}]]} {
+            incr odd
+        }
+    }
+    set odd
+} 0
+harness::expect "mim {1 8} in 3 x 3: the single unit takes the centre" {
+    lindex [colmatch::pattern::common_centroid 3 3 {8 1}] 1 1
+} 1
+harness::expect "mim: the same plan twice" {
+    expr {[colmatch::pattern::common_centroid 4 4 {6 6 4}] eq [colmatch::pattern::common_centroid 4 4 {6 6 4}]}
+} 1
+
+harness::expect_error "mim: odd group without a centre unit refused" {
+    colmatch::pattern::common_centroid 2 4 {3 5}
+} "*-groups {3 5} has a group of odd count, which needs the centre unit, and a 2 x 4 array has none"
+harness::expect_error "mim: odd group in odd rows and even columns refused" {
+    colmatch::pattern::common_centroid 3 2 {3 3}
+} "*-groups {3 3}*needs the centre unit*"
+harness::expect_error "mim: two single units refused" {
+    colmatch::pattern::common_centroid 3 3 {1 1 7}
+} "*-groups {1 1 7} has 2 groups of one unit*"
+harness::expect_error "mim: more odd groups than places refused" {
+    colmatch::pattern::common_centroid 5 5 {3 3 3 3 3 3 3 3 1}
+} "*-groups {3 3 3 3 3 3 3 3 1} has 9 groups of odd count*"
+harness::expect_error "mim: zero group refused" {
+    colmatch::pattern::common_centroid 2 2 {0 4}
+} "*-groups holds whole unit counts of at least 1, got 0*"
+harness::expect_error "mim: fractional group refused" {
+    colmatch::pattern::common_centroid 2 2 {2.5 1.5}
+} "*-groups holds whole unit counts of at least 1, got 2.5*"
+harness::expect_error "mim: groups short of the array refused" {
+    colmatch::pattern::common_centroid 2 4 {4 3}
+} "*-groups {4 3} sums to 7 units, not the 8 of 2 x 4"
+harness::expect_error "mim: groups over the array refused" {
+    colmatch::pattern::common_centroid 2 4 {4 5}
+} "*-groups {4 5} sums to 9 units, not the 8 of 2 x 4"
+harness::expect_error "mim: no group refused" {
+    colmatch::pattern::common_centroid 2 2 {}
+} "*-groups needs one unit count or more*"
+harness::expect_error "mim: zero rows refused" {
+    colmatch::pattern::common_centroid 0 2 {4}
+} "*-rows must be a whole number*"
+
 harness::summary

@@ -25,3 +25,19 @@ mirror -device nfet_01v8 -w 0.42 -l 0.15 -ratio {1 1} -dummies 1
 mirror -device nfet_01v8 -w 10 -l 8 -ratio {1 6 25} -dummies 4
 fet -device nfet_01v8 -w 0.42 -l 0.15 -fingers 2 -dummies 1
 fet -device nfet_01v8 -w 10 -l 8 -fingers 32 -dummies 4
+
+# Bias core R (about 27 kOhm) and the OTA's nulling resistor Rz (about 5 kOhm)
+res_array -width 1.41 -length 4.375 -segments 4
+res_array -width 1.41 -length 1.5 -segments 2
+
+# Gallery: smallest and largest legal resistor array
+res_array -width 0.35 -length 0.35 -segments 1
+res_array -width 5.73 -length 50 -segments 16 -taps {4 8 12} -dummy vss
+
+# MiM arrays: one 1 pF group of 2 x 2 units, and two 1 pF groups in common centroid
+mimcap_array -unit 11.03 -rows 2 -columns 2 -groups {4}
+mimcap_array -unit 11.03 -rows 2 -columns 4 -groups {4 4}
+
+# Gallery: smallest and largest legal MiM array
+mimcap_array -unit 1 -rows 1 -columns 1 -groups {1}
+mimcap_array -unit 20 -rows 6 -columns 6 -groups {6 6 6 6 6 6}
