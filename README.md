@@ -54,6 +54,8 @@ cm_pair_pfet_w5_l2_f4x2_d1
 | `colmatch::pair` | `-device nfet_01v8`, `-w 1`, `-l 0.15`, `-fingers 2` (per half in each row, even), `-dummies 1` (per row end), `-split 0`, `-well source` (pfet only: `source` or `vdd`), `-outdir build` | `da db ga gb s b`; `da db ga gb s` for a pfet with its well on the source; `da db ga gb sa sb b` split |
 | `colmatch::mirror` | `-device nfet_01v8`, `-w 1`, `-l 1`, `-ratio {1 1}` (units per branch, the first diode-connected), `-dummies 1`, `-well source`, `-outdir build` | `ref out1 ... outN s b`; `ref out1 ... outN s` for a pfet with its well on the source |
 | `colmatch::fet` | `-device nfet_01v8`, `-w 1`, `-l 0.15`, `-fingers 2` (even), `-dummies 1`, `-well source`, `-outdir build` | `d g s b`; `d g s` for a pfet with its well on the source |
+| `colmatch::mimcap_array` | `-unit 10` (side of a square cap_mim_m3_1 unit, 1 to 20 um), `-rows 2`, `-columns 2` (inner units, up to 6 each), `-groups {4}` (units per group, summing to rows x columns), `-outdir build` | `top1 ... topN bot` |
+| `colmatch::res_array` | `-width 1.41` (0.35, 0.69, 1.41, 2.85 or 5.73 um), `-length 10` (body of one segment), `-segments 2`, `-taps {}` (segment boundaries brought out), `-dummy sub`, `-outdir build` | `a b t1 ... sub`, and the dummy net when it is not `sub` |
 | `colmatch::guard_ring` | `-type ptap`, `-box {x1 y1 x2 y2}` (nm, inner edge), `-net`, `-width 410` (nm) | the ring net |
 
 The devices are nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt. A
@@ -71,6 +73,15 @@ array centre. Each branch has 2 r units, where r is its entry in the ratio
 list, and at most 32 units stand in a row. The fet is one row of two-finger
 units. Every primitive is drawn by one engine (`colmatch/array.tcl`) from a
 plan of rows, so all share the same rails, straps, dummy bar and ring.
+
+The MiM array places its groups in common centroid, each unit paired with
+its point reflection through the array centre, inside a ring of dummy units
+whose plates both sit on `bot`. The bottom plate is one metal3 sheet, and
+each group's top plates are strapped on metal5 over the rows to a metal4 bus
+of that group. The resistor array stands equal res_xhigh_po segments side by
+side, joins them in series on metal1 and flanks them with a dummy segment on
+each side, inside a p-tap ring on `sub`, which is the resistors' third
+terminal.
 
 The cells built by `make` are listed in `blocks/gallery/cells.tcl`.
 
