@@ -277,6 +277,93 @@ harness::expect branch_tie_first_name {
         net_names {n1 d n2 s n3 d n4 s}] {0 1 2}
 } {s {0 1 2}}
 
+# MIM ARRAYS
+
+# 5 um plates at a 6 um pitch in a four by four grid whose outer places are
+# dummies; plate centres at 2.5 + 6 i um, all units' box centre at 11.5 um.
+# In mim_abba each group has one unit in each inner row and column, so both
+# centroids sit on the centre. mim_aabb holds top1 in the upper inner row at
+# y = 14.5 um and top2 in the lower one at y = 8.5 um; mim_bbaa swaps them.
+harness::expect mim_units_counted {
+    set units [dict get [colmatch::check::check_file [case mim_abba]] capacitors]
+    list [llength $units] [tcl::mathop::+ {*}[lmap unit $units {dict get $unit dummy}]]
+} {16 12}
+harness::expect mim_dummies_on_bottom {
+    set units [dict get [colmatch::check::check_file [case mim_abba]] capacitors]
+    lsort -unique [lmap unit $units {expr {[dict get $unit dummy] ? "[dict get $unit top]/[dict get $unit bottom]" : "-"}}]
+} {- bot/bot}
+harness::expect mim_ring_complete {messages mim_abba} {}
+harness::expect mim_group_nets {centroid_nets mim_abba} {top1 top2}
+harness::expect mim_group_units {
+    lmap entry [dict get [colmatch::check::check_file [case mim_abba]] centroids] {dict filter $entry key grouping units}
+} {{grouping group units 2} {grouping group units 2}}
+harness::expect_near mim_abba_top1_x {centroid mim_abba top1 x} 11.5 0.0005
+harness::expect_near mim_abba_top1_y {centroid mim_abba top1 y} 11.5 0.0005
+harness::expect_near mim_abba_top1_dx {centroid mim_abba top1 dx} 0.0 0.0005
+harness::expect_near mim_abba_top1_dy {centroid mim_abba top1 dy} 0.0 0.0005
+harness::expect_near mim_abba_top2_dx {centroid mim_abba top2 dx} 0.0 0.0005
+harness::expect_near mim_abba_top2_dy {centroid mim_abba top2 dy} 0.0 0.0005
+harness::expect_near mim_abba_top1_area {centroid mim_abba top1 area} 50.0 0.0005
+harness::expect_near mim_aabb_top1_y {centroid mim_aabb top1 y} 14.5 0.0005
+harness::expect_near mim_aabb_top1_dx {centroid mim_aabb top1 dx} 0.0 0.0005
+harness::expect_near mim_aabb_top1_dy {centroid mim_aabb top1 dy} 3.0 0.0005
+harness::expect_near mim_aabb_top2_y {centroid mim_aabb top2 y} 8.5 0.0005
+harness::expect_near mim_aabb_top2_dy {centroid mim_aabb top2 dy} -3.0 0.0005
+harness::expect_near mim_bbaa_top1_dy {centroid mim_bbaa top1 dy} -3.0 0.0005
+harness::expect_near mim_bbaa_top2_dy {centroid mim_bbaa top2 dy} 3.0 0.0005
+harness::expect_near mim_bbaa_top2_dx {centroid mim_bbaa top2 dx} 0.0 0.0005
+harness::expect_near mim_orders_mirror {
+    expr {[centroid mim_aabb top1 dy] + [centroid mim_bbaa top1 dy]}
+} 0.0 0.0005
+harness::expect_near mim_orders_swap {
+    expr {[centroid mim_aabb top1 dy] - [centroid mim_bbaa top2 dy]}
+} 0.0 0.0005
+harness::expect mim_uneven_ring_complete {list [messages mim_aabb] [messages mim_bbaa]} {{} {}}
+
+# The right-hand dummy of the lower inner row, at x = 20.5 um and y = 8.5 um,
+# is left out; its place still counts from the units above and below it.
+harness::expect mim_ring_missing_dummy {messages mim_ring_missing} {{dummy missing (MiM ring at x=20.500 y=8.500 um, no unit)}}
+harness::expect_near mim_ring_missing_centre_kept {centroid mim_ring_missing top1 dx} 0.0 0.0005
+
+# Without its via3 the metal4 ring of dummy pads floats: all twelve ring
+# units leave the bottom plate and form one unlabelled group.
+set mim_text [case_text mim_abba]
+harness::expect mim_ring_floating {
+    set found [findings [temporary_case [without_sections $mim_text via3]]]
+    list [llength $found] [lsort -unique [lmap message $found {regsub {at x=\S+ y=\S+ um} $message {at}}]]
+} {12 {{dummy missing (MiM ring at, top plate on top@2.500,2.500)}}}
+harness::expect mim_ring_floating_group {
+    set result [colmatch::check::check_file [temporary_case [without_sections $mim_text via3]]]
+    list [lmap entry [dict get $result centroids] {dict get $entry net}] \
+        [tcl::mathop::+ {*}[lmap unit [dict get $result capacitors] {dict get $unit dummy}]]
+} {{top1 top2 top@2.500,2.500} 0}
+harness::expect_error mim_garbled_rect_api {
+    colmatch::check::parse_mag [temporary_case [string map {"\nrect 0 0 1000 16\n" "\nrect 0 0 1000\n"} $mim_text]]
+} "*:56: malformed rect line"
+harness::expect mim_garbled_type {
+    lassign [run_script [temporary_case [string map {"<< mimcapcontact >>" "<< mimcapcontac >>"} $mim_text]]] status lines
+    list $status [string match "*unknown layer type 'mimcapcontac'*" $lines]
+} {2 1}
+
+# RESISTOR ARRAYS
+
+# D R R D: 0.69 um segments at a 1.04 um pitch in a p-tap ring, the dummies'
+# heads tied to the ring on metal1.
+harness::expect res_row_clean {messages res_row} {}
+harness::expect res_row_dummies {
+    lmap resistor [dict get [colmatch::check::check_file [case res_row]] resistors] {dict get $resistor dummy}
+} {1 0 0 1}
+harness::expect res_row_terminals {
+    lmap resistor [dict get [colmatch::check::check_file [case res_row]] resistors] {dict get $resistor terminals}
+} {sub {a {}} {{} b} sub}
+harness::expect res_no_left_dummy {messages res_no_left_dummy} {{dummy missing (resistor left side)}}
+harness::expect res_no_right_dummy {messages res_no_right_dummy} {{dummy missing (resistor right side)}}
+harness::expect res_ring_gap {messages res_ring_gap} {{ring open (ptap)} {ring open (locali)} {ring open (metal1)}}
+harness::expect res_ring_none {
+    findings [temporary_case [without_sections [case_text res_row] {psubdiff psubdiffcont}]]
+} {{ring open (no ring)}}
+harness::expect res_rings_judged {dict get [colmatch::check::check_file [case res_row]] rings} 1
+
 # COMMAND LINE
 
 harness::expect script_clean {run_script [case nfet_ring]} [list 0 [list \
@@ -319,6 +406,20 @@ harness::expect script_reports_each {
         lindex [split $line :] 0
     }
 } {nfet_ring nfet_ring check_layout row_dummies row_dummies}
+harness::expect script_mim_lines {run_script [case mim_aabb]} [list 0 [list \
+    "mim_aabb: centroid group top1 x=11.500 y=14.500 um offset dx=0.000 dy=3.000 um" \
+    "mim_aabb: centroid group top2 x=11.500 y=8.500 um offset dx=0.000 dy=-3.000 um"]]
+harness::expect script_mim_mirror_lines {lindex [run_script [case mim_bbaa]] 1} [list \
+    "mim_bbaa: centroid group top1 x=11.500 y=8.500 um offset dx=0.000 dy=-3.000 um" \
+    "mim_bbaa: centroid group top2 x=11.500 y=14.500 um offset dx=0.000 dy=3.000 um"]
+harness::expect script_mim_ring_missing {lindex [run_script [case mim_ring_missing]] 0} 1
+harness::expect script_mim_garbled {
+    lassign [run_script [temporary_case [string map {"\nrect 0 0 1000 16\n" "\nrect 0 0 1000\n"} $mim_text]]] status lines
+    list $status [string match "*:56: malformed rect line*" $lines]
+} {2 1}
+harness::expect script_res_row {run_script [case res_row]} {0 {}}
+harness::expect script_res_no_left_dummy {run_script [case res_no_left_dummy]} {1 {{res_no_left_dummy: dummy missing (resistor left side)}}}
+harness::expect script_res_no_right_dummy {lindex [run_script [case res_no_right_dummy]] 0} 1
 harness::expect script_no_arguments {lindex [run_script] 0} 2
 harness::expect script_no_pdk {
     set saved $env(PDK_ROOT)

@@ -130,23 +130,26 @@ proc colmatch::check::box_area {box} {
     expr {($x2 - $x1) * ($y2 - $y1)}
 }
 
-# A candidate is judged only against the transistors within its bounding
-# box; a tap strip with none there is not a ring and is skipped.
+# A candidate is judged only against the transistors and resistor bodies
+# within its bounding box; a tap strip with neither there is not a ring and
+# is skipped.
 proc colmatch::check::judge_rings {extraction} {
-    set devices [dict get $extraction devices]
     set judged {}
     foreach ring [dict get $extraction rings] {
-        set inside {}
         set boxes {}
-        set index 0
-        foreach device $devices {
-            if {[box_inside [dict get $device box] [dict get $ring box]]} {
-                lappend inside $index
-                lappend boxes [dict get $device box]
+        foreach kind {devices resistors} {
+            set inside {}
+            set index 0
+            foreach item [dict get $extraction $kind] {
+                if {[box_inside [dict get $item box] [dict get $ring box]]} {
+                    lappend inside $index
+                    lappend boxes [dict get $item box]
+                }
+                incr index
             }
-            incr index
+            dict set ring $kind $inside
         }
-        if {[llength $inside] == 0} {
+        if {[llength $boxes] == 0} {
             continue
         }
         set open {}
@@ -155,7 +158,6 @@ proc colmatch::check::judge_rings {extraction} {
                 lappend open $layer
             }
         }
-        dict set ring devices $inside
         dict set ring open $open
         lappend judged $ring
     }
@@ -256,6 +258,68 @@ proc colmatch::check::neighbour_island {devices islands index side} {
         incr other
     }
     return $best
+}
+
+# RESISTOR DUMMIES
+
+# The innermost judged ring around each resistor, or "" when none is.
+proc colmatch::check::resistor_rings {extraction rings} {
+    set result {}
+    set index 0
+    foreach resistor [dict get $extraction resistors] {
+        set around {}
+        set number 0
+        foreach ring $rings {
+            if {$index in [dict get $ring resistors]} {
+                lappend around [list [box_area [dict get $ring box]] $number]
+            }
+            incr number
+        }
+        lappend result [lindex [lsort -integer -index 0 $around] 0 1]
+        incr index
+    }
+    return $result
+}
+
+# Segments in one ring whose bodies overlap in y stand in one row, and the
+# outermost segment at each end of a row must be a dummy. A row of dummies
+# alone needs none.
+proc colmatch::check::resistor_findings {extraction ring_of} {
+    set resistors [dict get $extraction resistors]
+    set count [llength $resistors]
+
+    # Rows
+    array set row {}
+    for {set i 0} {$i < $count} {incr i} {
+        find row $i
+        lassign [dict get [lindex $resistors $i] box] - y1 - y2
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            lassign [dict get [lindex $resistors $j] box] - d1 - d2
+            if {[lindex $ring_of $i] eq [lindex $ring_of $j] && min($y2, $d2) > max($y1, $d1)} {
+                union row $i $j
+            }
+        }
+    }
+    set rows {}
+    for {set i 0} {$i < $count} {incr i} {
+        dict lappend rows [find row $i] $i
+    }
+
+    set findings {}
+    dict for {root members} $rows {
+        set dummies [lmap member $members {dict get [lindex $resistors $member] dummy}]
+        if {0 ni $dummies} {
+            continue
+        }
+        set members [lsort -command [list colmatch::check::compare_x $resistors] $members]
+        foreach side {left right} member [list [lindex $members 0] [lindex $members end]] {
+            if {![dict get [lindex $resistors $member] dummy]} {
+                lappend findings [dict create kind dummy_missing where resistor side $side \
+                    message "dummy missing (resistor $side side)"]
+            }
+        }
+    }
+    return $findings
 }
 
 # CENTROIDS
@@ -402,6 +466,162 @@ proc colmatch::check::centroids {extraction bodies} {
     return [lmap entry $keyed {lindex $entry 2}]
 }
 
+# MIM ARRAYS
+
+# Name of each top-plate net: its label, or else the place of its first unit.
+proc colmatch::check::mim_top_names {extraction} {
+    set scale [dict get $extraction unit]
+    set names {}
+    foreach unit [dict get $extraction capacitors] {
+        set node [dict get $unit top]
+        if {[dict exists $names $node]} {
+            continue
+        }
+        set name [net_name $extraction $node]
+        if {$name eq ""} {
+            set name top@[um [expr {[dict get $unit x] * $scale}]],[um [expr {[dict get $unit y] * $scale}]]
+        }
+        dict set names $node $name
+    }
+    return $names
+}
+
+# Each group of units on one top-plate net, dummies apart, with its
+# area-weighted centre and that centre's offset from the middle of the box
+# around every unit. As for gates, a shared label text joins nets.
+proc colmatch::check::mim_centroids {extraction} {
+    set units [dict get $extraction capacitors]
+    if {[llength $units] == 0} {
+        return {}
+    }
+    set scale [dict get $extraction unit]
+    set box {}
+    foreach unit $units {
+        set box [box_extend $box [dict get $unit box]]
+    }
+    lassign $box x1 y1 x2 y2
+    set centre_x [expr {($x1 + $x2) / 2.0}]
+    set centre_y [expr {($y1 + $y2) / 2.0}]
+
+    set names [mim_top_names $extraction]
+    set groups {}
+    foreach unit $units {
+        if {![dict get $unit dummy]} {
+            dict lappend groups [dict get $names [dict get $unit top]] $unit
+        }
+    }
+
+    set entries {}
+    foreach key [lsort -dictionary [dict keys $groups]] {
+        set members [dict get $groups $key]
+        set area 0
+        set sum_x 0.0
+        set sum_y 0.0
+        foreach unit $members {
+            set area [expr {$area + [dict get $unit area]}]
+            set sum_x [expr {$sum_x + [dict get $unit area] * [dict get $unit x]}]
+            set sum_y [expr {$sum_y + [dict get $unit area] * [dict get $unit y]}]
+        }
+        set x [expr {$sum_x / $area}]
+        set y [expr {$sum_y / $area}]
+        lappend entries [dict create net $key grouping group \
+            x [expr {$x * $scale}] y [expr {$y * $scale}] \
+            dx [expr {($x - $centre_x) * $scale}] dy [expr {($y - $centre_y) * $scale}] \
+            units [llength $members] area [expr {$area * $scale * $scale}]]
+    }
+    return $entries
+}
+
+# Centres of runs of sorted values, a new run starting past a gap wider
+# than tolerance.
+proc colmatch::check::grid_lines {values tolerance} {
+    set lines {}
+    set run {}
+    foreach value [lsort -real $values] {
+        if {[llength $run] > 0 && $value - [lindex $run end] > $tolerance} {
+            lappend lines [expr {[tcl::mathop::+ {*}$run] / double([llength $run])}]
+            set run {}
+        }
+        lappend run $value
+    }
+    lappend lines [expr {[tcl::mathop::+ {*}$run] / double([llength $run])}]
+    return $lines
+}
+
+proc colmatch::check::nearest_line {lines value} {
+    set best 0
+    set index 0
+    foreach line $lines {
+        if {abs($line - $value) < abs([lindex $lines $best] - $value)} {
+            set best $index
+        }
+        incr index
+    }
+    return $best
+}
+
+# Units on one bottom-plate net form an array. Its columns and rows come
+# from the centres of the units' boxes, so a unit left out still leaves its
+# place, and every place in the outer columns and rows must hold a dummy.
+proc colmatch::check::mim_ring_findings {extraction} {
+    set units [dict get $extraction capacitors]
+    set scale [dict get $extraction unit]
+    set arrays {}
+    foreach unit $units {
+        dict lappend arrays [dict get $unit bottom] $unit
+    }
+
+    set names [mim_top_names $extraction]
+    set findings {}
+    dict for {bottom members} $arrays {
+        set xs {}
+        set ys {}
+        set widths {}
+        set heights {}
+        foreach unit $members {
+            lassign [dict get $unit box] x1 y1 x2 y2
+            lappend xs [expr {($x1 + $x2) / 2.0}]
+            lappend ys [expr {($y1 + $y2) / 2.0}]
+            lappend widths [expr {$x2 - $x1}]
+            lappend heights [expr {$y2 - $y1}]
+        }
+        set columns [grid_lines $xs [expr {[tcl::mathfunc::min {*}$widths] / 2.0}]]
+        set rows [grid_lines $ys [expr {[tcl::mathfunc::min {*}$heights] / 2.0}]]
+        set places {}
+        foreach unit $members x $xs y $ys {
+            dict lappend places [nearest_line $columns $x],[nearest_line $rows $y] $unit
+        }
+        set last_column [expr {[llength $columns] - 1}]
+        set last_row [expr {[llength $rows] - 1}]
+        for {set row 0} {$row <= $last_row} {incr row} {
+            for {set column 0} {$column <= $last_column} {incr column} {
+                if {$column != 0 && $column != $last_column && $row != 0 && $row != $last_row} {
+                    continue
+                }
+                set why ""
+                if {![dict exists $places $column,$row]} {
+                    set why "no unit"
+                } else {
+                    foreach unit [dict get $places $column,$row] {
+                        if {![dict get $unit dummy]} {
+                            set why "top plate on [dict get $names [dict get $unit top]]"
+                            break
+                        }
+                    }
+                }
+                if {$why eq ""} {
+                    continue
+                }
+                set x [expr {[lindex $columns $column] * $scale}]
+                set y [expr {[lindex $rows $row] * $scale}]
+                lappend findings [dict create kind dummy_missing where mim x $x y $y \
+                    message "dummy missing (MiM ring at x=[um $x] y=[um $y] um, $why)"]
+            }
+        }
+    }
+    return $findings
+}
+
 # CHECK
 
 proc colmatch::check::um {value} {
@@ -428,10 +648,13 @@ proc colmatch::check::check_layout {layout} {
             }
         }
     }
-    if {"" in $bodies} {
+    set ring_of [resistor_rings $extraction $rings]
+    if {"" in $bodies || "" in $ring_of} {
         lappend findings [dict create kind ring_open layer none message "ring open (no ring)"]
     }
     lappend findings {*}[dummy_findings $extraction $bodies]
+    lappend findings {*}[resistor_findings $extraction $ring_of]
+    lappend findings {*}[mim_ring_findings $extraction]
 
     set unit [dict get $extraction unit]
     set listed {}
@@ -446,12 +669,30 @@ proc colmatch::check::check_layout {layout} {
         incr index
     }
 
+    set resistors [lmap resistor [dict get $extraction resistors] {
+        dict create \
+            x [expr {[dict get $resistor x] * $unit}] \
+            y [expr {[dict get $resistor y] * $unit}] \
+            terminals [lmap node [dict get $resistor terminals] {net_name $extraction $node}] \
+            dummy [dict get $resistor dummy]
+    }]
+    set capacitors [lmap capacitor [dict get $extraction capacitors] {
+        dict create \
+            x [expr {[dict get $capacitor x] * $unit}] \
+            y [expr {[dict get $capacitor y] * $unit}] \
+            top [net_name $extraction [dict get $capacitor top]] \
+            bottom [net_name $extraction [dict get $capacitor bottom]] \
+            dummy [dict get $capacitor dummy]
+    }]
+
     return [dict create \
         file [dict get $layout file] \
         cell [dict get $layout cell] \
         findings $findings \
-        centroids [centroids $extraction $bodies] \
+        centroids [concat [centroids $extraction $bodies] [mim_centroids $extraction]] \
         transistors $listed \
+        resistors $resistors \
+        capacitors $capacitors \
         islands [llength [dict get $extraction islands]] \
         rings [llength $rings]]
 }
@@ -468,7 +709,7 @@ proc colmatch::check::report_lines {result} {
     }
     foreach centroid [dict get $result centroids] {
         dict with centroid {
-            set label [expr {$grouping eq "branch" ? "branch $net" : $net}]
+            set label [expr {$grouping in {branch group} ? "$grouping $net" : $net}]
             lappend lines "$cell: centroid $label x=[um $x] y=[um $y] um offset dx=[um $dx] dy=[um $dy] um"
         }
     }

@@ -1,10 +1,15 @@
 namespace eval colmatch::check {
     # Conducting layers of each type; a type on two layers is a contact.
     # Transistor tiles sit on poly (the gate) and on fet (to group the
-    # tiles of one device), never on the diffusion around them.
+    # tiles of one device), never on the diffusion around them. A resistor
+    # body is on a layer of its own, joined to nothing; its heads are poly.
     variable type_layers {
         poly {poly}
         polycont {poly locali}
+        xpolycontact {poly locali}
+        npolyres {resistor}
+        ppolyres {resistor}
+        xpolyres {resistor}
         nmos {poly fet}
         nmoslvt {poly fet}
         nnmos {poly fet}
@@ -42,6 +47,8 @@ namespace eval colmatch::check {
         metal4 {metal4}
         via4 {metal4 metal5}
         metal5 {metal5}
+        mimcap {mimcap}
+        mimcapcontact {mimcap metal4}
         nwell {nwell}
         pwell {pwell}
     }
@@ -177,7 +184,7 @@ proc colmatch::check::extract {layout} {
     # Tiles by conducting layer
     set tiles [dict get $layout rects]
     set layer_tiles {}
-    foreach layer {poly fet ndiff pdiff ptap ntap locali metal1 metal2 metal3 metal4 metal5 nwell pwell} {
+    foreach layer {poly fet resistor ndiff pdiff ptap ntap locali metal1 metal2 metal3 metal4 mimcap metal5 nwell pwell} {
         dict set layer_tiles $layer {}
     }
     set id 0
@@ -232,6 +239,8 @@ proc colmatch::check::extract {layout} {
 
     dict set extraction net_names [label_nets $extraction [dict get $layout labels]]
     dict set extraction devices [devices $extraction]
+    dict set extraction resistors [resistors $extraction]
+    dict set extraction capacitors [capacitors $extraction]
     dict set extraction islands [islands $extraction]
     dict set extraction rings [ring_candidates $extraction]
     return $extraction
@@ -324,32 +333,43 @@ proc colmatch::check::devices {extraction} {
             set pieces [lsort -unique [dict get $touched $root]]
             set terminals [lsort -unique [lmap piece $pieces {dict get $net_of $piece}]]
         }
-        set area 0
-        set sum_x 0.0
-        set sum_y 0.0
-        set box {}
-        foreach id $ids {
-            lassign [lindex $tiles $id] type x1 y1 x2 y2
-            set tile_area [expr {($x2 - $x1) * ($y2 - $y1)}]
-            incr area $tile_area
-            set sum_x [expr {$sum_x + $tile_area * ($x1 + $x2) / 2.0}]
-            set sum_y [expr {$sum_y + $tile_area * ($y1 + $y2) / 2.0}]
-            set box [box_extend $box [list $x1 $y1 $x2 $y2]]
-        }
         set first [lindex $ids 0]
-        lappend devices [dict create \
+        lappend devices [dict merge [dict create \
             id $root \
             tiles $ids \
             polarity [dict get $fet_polarity [lindex $tiles $first 0]] \
             gate [dict get $net_of poly,$first] \
             diffusion $pieces \
-            terminals $terminals \
-            box $box \
-            area $area \
-            x [expr {$sum_x / $area}] \
-            y [expr {$sum_y / $area}]]
+            terminals $terminals] [tile_extent $tiles $ids]]
     }
     return [lsort -command colmatch::check::compare_position $devices]
+}
+
+# Bounding box, area and area-weighted centre of some tiles.
+proc colmatch::check::tile_extent {tiles ids} {
+    set area 0
+    set sum_x 0.0
+    set sum_y 0.0
+    set box {}
+    foreach id $ids {
+        lassign [lindex $tiles $id] type x1 y1 x2 y2
+        set tile_area [expr {($x2 - $x1) * ($y2 - $y1)}]
+        incr area $tile_area
+        set sum_x [expr {$sum_x + $tile_area * ($x1 + $x2) / 2.0}]
+        set sum_y [expr {$sum_y + $tile_area * ($y1 + $y2) / 2.0}]
+        set box [box_extend $box [list $x1 $y1 $x2 $y2]]
+    }
+    dict create box $box area $area x [expr {$sum_x / $area}] y [expr {$sum_y / $area}]
+}
+
+# Tile ids of one layer by the piece they belong to.
+proc colmatch::check::layer_pieces {extraction layer} {
+    set piece_of [dict get $extraction piece_of]
+    set members {}
+    foreach id [dict get $extraction layer_tiles $layer] {
+        dict lappend members [dict get $piece_of $layer,$id] $id
+    }
+    return $members
 }
 
 proc colmatch::check::compare_position {first second} {
@@ -372,6 +392,89 @@ proc colmatch::check::box_extend {box rect} {
     lassign $box x1 y1 x2 y2
     lassign $rect rx1 ry1 rx2 ry2
     list [expr {min($x1, $rx1)}] [expr {min($y1, $ry1)}] [expr {max($x2, $rx2)}] [expr {max($y2, $ry2)}]
+}
+
+# RESISTORS
+
+# A resistor is one connected body; its heads are the pieces of poly that
+# touch the body, and it is a dummy when two or more heads share one net.
+proc colmatch::check::resistors {extraction} {
+    set tiles [dict get $extraction tiles]
+    set piece_of [dict get $extraction piece_of]
+    set net_of [dict get $extraction net_of]
+
+    set touched {}
+    foreach pair [touch_pairs_across [layer_rects $extraction resistor] [layer_rects $extraction poly]] {
+        lassign $pair body_id head_id
+        dict lappend touched [dict get $piece_of resistor,$body_id] [dict get $piece_of poly,$head_id]
+    }
+
+    set resistors {}
+    dict for {root ids} [layer_pieces $extraction resistor] {
+        set heads {}
+        if {[dict exists $touched $root]} {
+            set heads [lsort -unique [dict get $touched $root]]
+        }
+        set terminals [lsort -unique [lmap head $heads {dict get $net_of $head}]]
+        lappend resistors [dict merge [dict create \
+            id $root \
+            tiles $ids \
+            heads $heads \
+            terminals $terminals \
+            dummy [expr {[llength $heads] >= 2 && [llength $terminals] == 1}]] [tile_extent $tiles $ids]]
+    }
+    return [lsort -command colmatch::check::compare_position $resistors]
+}
+
+# MIM CAPACITORS
+
+# A unit is one connected top plate, its mimcap and mimcc tiles together.
+# Its bottom plate is the metal3 net under most of its area, and a unit whose
+# top plate is on that net is a dummy.
+proc colmatch::check::capacitors {extraction} {
+    set tiles [dict get $extraction tiles]
+    set piece_of [dict get $extraction piece_of]
+    set net_of [dict get $extraction net_of]
+
+    # Metal3 area under each plate
+    set under {}
+    foreach pair [touch_pairs_across [layer_rects $extraction mimcap] [layer_rects $extraction metal3]] {
+        lassign $pair plate_id metal_id
+        lassign [lindex $tiles $plate_id] - ax1 ay1 ax2 ay2
+        lassign [lindex $tiles $metal_id] - bx1 by1 bx2 by2
+        set area [expr {(min($ax2, $bx2) - max($ax1, $bx1)) * (min($ay2, $by2) - max($ay1, $by1))}]
+        if {$area <= 0} {
+            continue
+        }
+        set root [dict get $piece_of mimcap,$plate_id]
+        set node [dict get $net_of metal3,$metal_id]
+        if {[dict exists $under $root $node]} {
+            set area [expr {$area + [dict get $under $root $node]}]
+        }
+        dict set under $root $node $area
+    }
+
+    set units {}
+    dict for {root ids} [layer_pieces $extraction mimcap] {
+        set bottom ""
+        if {[dict exists $under $root]} {
+            set most 0
+            dict for {node area} [dict get $under $root] {
+                if {$area > $most} {
+                    set bottom $node
+                    set most $area
+                }
+            }
+        }
+        set top [dict get $net_of $root]
+        lappend units [dict merge [dict create \
+            id $root \
+            tiles $ids \
+            top $top \
+            bottom $bottom \
+            dummy [expr {$top eq $bottom}]] [tile_extent $tiles $ids]]
+    }
+    return [lsort -command colmatch::check::compare_position $units]
 }
 
 # DIFFUSION ISLANDS

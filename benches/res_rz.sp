@@ -1,0 +1,16 @@
+res_rz: resistance of the 5 kOhm two-segment res_xhigh_po array
+
+.param vab=0.1
+
+XARRAY a b 0 cm_res_xhpo_w1p41_l1p5_s2
+
+VDRIVE a 0 {vab}
+VMETER_B b 0 0
+
+.control
+op
+let r_kohm = (v(a) - v(b)) / i(vmeter_b) / 1e3
+print r_kohm
+.endc
+
+.end

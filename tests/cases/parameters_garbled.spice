@@ -1,0 +1,3 @@
+* parameters_cap_nom.spice with its area value cut short
+.param sw_cap_mim_ca = {2e-15+corner_factor*}
+.param sw_cap_mim_dw = {1.5e-07+corner_factor*0.0}
