@@ -142,3 +142,14 @@ built and the shortest simulation that shows it has run.
      - Amplify stays on until the latch has decided. The RTL and the order
        checker share one timing table that requires this overlap and forbids
        only auto-zero together with amplify or latch.
+
+Further notes of the first review
+---------------------------------
+
+- ``mim_spacing`` lowers ``mim_space`` in ``colmatch/rules.tcl`` from 840 to
+  700 nm, below capm.2a. The spacing is not a parameter of
+  ``colmatch::mimcap_array``, so the proc's own checks let the tight array
+  through, and ``signoff run`` catches the fault in DRC.
+- ``pair_missized`` needs a width change of at least 4.3 % to move the offset
+  past 2 mV at every corner. It waits for the OTA
+  (``colmatch:fault:pair_missized``).
