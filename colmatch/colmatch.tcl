@@ -3,7 +3,7 @@ namespace eval colmatch {
     variable home [file dirname [file normalize [info script]]]
 }
 
-foreach part {rules options pattern draw netlist emit guard_ring array pair mirror fet res_array mimcap_array} {
+foreach part {rules options pattern draw netlist emit guard_ring array pair mirror fet res_array mimcap_array pnp_array block} {
     source [file join $colmatch::home $part.tcl]
 }
 

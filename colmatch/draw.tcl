@@ -6,9 +6,10 @@ namespace eval colmatch::draw {
     variable cell ""
     variable shapes {}
     variable labels {}
+    variable instances {}
 
     variable paint_order {
-        nwell
+        nwell pnp
         ndiff pdiff psd nsd
         poly xres
         nfet pfet nfetlvt pfetlvt
@@ -28,6 +29,13 @@ proc colmatch::draw::begin {name} {
     variable cell $name
     variable shapes {}
     variable labels {}
+    variable instances {}
+}
+
+# A subcell placed with its own origin at x y; bbox is its drawn box.
+proc colmatch::draw::instance {child directory x y bbox} {
+    variable instances
+    lappend instances [list $child $directory $x $y $bbox]
 }
 
 proc colmatch::draw::on_grid {value} {
@@ -121,7 +129,15 @@ proc colmatch::draw::render {} {
     variable labels
     variable paint_order
 
+    variable instances
     ::magic::load $cell -silent
+    foreach item $instances {
+        lassign $item child directory x y bbox
+        ::magic::addpath $directory
+        lassign $bbox bx1 by1
+        ::magic::box values [um [expr {$x + $bx1}]] [um [expr {$y + $by1}]] [um [expr {$x + $bx1}]] [um [expr {$y + $by1}]]
+        ::magic::getcell $child
+    }
     foreach layer $paint_order {
         foreach shape $shapes {
             lassign $shape kind x1 y1 x2 y2

@@ -64,6 +64,16 @@ namespace eval colmatch::rules {
     variable m2_space 140               ;# m2.2
     variable m2_min_area 67600          ;# m2.6, nm2
 
+    # VIA2 AND METAL3 (via2 drawn as cut plus enclosure)
+    variable via2_size 280              ;# via2.1a plus 2 via2.4
+    variable m2_over_via2_end 45        ;# via2.4a less via2.4, one direction
+    variable m3_over_via2 25            ;# met3.4
+    variable m3_width 300               ;# met3.1
+    variable m3_space 300               ;# met3.2
+    variable m3_over_via3_end 30        ;# via3.4a less via3.4, one direction
+    variable m4_width 300               ;# met4.1
+    variable m4_over_via3 5             ;# met4.3 less via3.4
+
     # POLY RESISTOR
     # A head is Magic's xpc, in which Magic cuts 0.19 x 2.0 um licon slots
     # at least 0.08 um inside the head's edges.
@@ -97,6 +107,13 @@ namespace eval colmatch::rules {
     variable mim_unit_max 20000
     variable mim_rows_max 6
     variable mim_columns_max 6
+
+    # PNP
+    # Magic tells the two fixed pnp_05v5 sizes apart by emitter area. In its
+    # GDS it writes the pnp well type as NWELL under PNPID, the pnp grown by
+    # 0.4 um, and it reads pnp back as NWELL inside PNPID.
+    variable pnp_emitters {pnp_05v5_W3p40L3p40 3400 pnp_05v5_W0p68L0p68 680}
+    variable pnp_mark_grow 400          ;# PNPID in Magic's GDS output
 
     # LATCH-UP
     variable tap_distance 15000         ;# LU.2 and LU.3, diffusion to the nearest tap

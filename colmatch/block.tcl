@@ -1,0 +1,91 @@
+namespace eval colmatch::block {}
+
+# Draw a primitive and keep what a block needs of it: the cell, its drawn
+# box and its port rectangles, all in the primitive's own nm.
+proc colmatch::block::primitive {procname args} {
+    set cell [colmatch::$procname {*}$args]
+    set ports {}
+    foreach item $::colmatch::draw::labels {
+        lassign $item text layer x1 y1 x2 y2 port
+        if {$port} {
+            dict set ports $text [list $layer $x1 $y1 $x2 $y2]
+        }
+    }
+    return [dict create cell $cell bbox [colmatch::draw::bbox] ports $ports]
+}
+
+# Place a primitive with its origin at x y in the block being drawn, and
+# return its ports moved to the block's coordinates.
+proc colmatch::block::place {primitive x y directory} {
+    colmatch::draw::instance [dict get $primitive cell] $directory $x $y [dict get $primitive bbox]
+    set moved {}
+    dict for {name rect} [dict get $primitive ports] {
+        lassign $rect layer x1 y1 x2 y2
+        dict set moved $name [list $layer [expr {$x1 + $x}] [expr {$y1 + $y}] [expr {$x2 + $x}] [expr {$y2 + $y}]]
+    }
+    return $moved
+}
+
+proc colmatch::block::box_of {primitive x y} {
+    lassign [dict get $primitive bbox] x1 y1 x2 y2
+    list [expr {$x1 + $x}] [expr {$y1 + $y}] [expr {$x2 + $x}] [expr {$y2 + $y}]
+}
+
+# CONTACTS
+# Via stack at x y from the pin's layer up to the routing layer, each via
+# with a square pad of the metal above it that holds its enclosure.
+proc colmatch::block::stack {x y from to} {
+    set order {m1 m2 m3 m4}
+    set first [lsearch $order $from]
+    set last [lsearch $order $to]
+    if {$first < 0 || $last < 0 || $last < $first} {
+        error "colmatch::block: no via stack from $from to $to"
+    }
+    set via1 $::colmatch::rules::via1_size
+    set via2 $::colmatch::rules::via2_size
+    set via3 $::colmatch::rules::via3_size
+    set pad2 [expr {$via2 + 2 * $::colmatch::rules::m2_over_via2_end}]
+    set pad3 [expr {$via3 + 2 * $::colmatch::rules::m3_over_via3_end}]
+    set pad4 [expr {$via3 + 2 * $::colmatch::rules::m4_over_via3}]
+    set pad4 [expr {max($pad4, $::colmatch::rules::m4_width)}]
+    for {set k $first} {$k < $last} {incr k} {
+        switch -- [lindex $order $k] {
+            m1 {
+                colmatch::draw::square via1 $x $y $via1
+                colmatch::draw::square m1 $x $y [expr {$via1 + 2 * $::colmatch::rules::m1_over_via1_end}]
+                colmatch::draw::square m2 $x $y $pad2
+            }
+            m2 {
+                colmatch::draw::square m2 $x $y $pad2
+                colmatch::draw::square via2 $x $y $via2
+                colmatch::draw::square m3 $x $y $pad3
+            }
+            m3 {
+                colmatch::draw::square m3 $x $y $pad3
+                colmatch::draw::square via3 $x $y $via3
+                colmatch::draw::square m4 $x $y $pad4
+            }
+        }
+    }
+}
+
+# WIRES
+proc colmatch::block::wire {layer x1 y1 x2 y2 {width 400}} {
+    set half [expr {$width / 2}]
+    if {$x1 == $x2} {
+        colmatch::draw::rect $layer [expr {$x1 - $half}] [expr {min($y1, $y2) - $half}] \
+            [expr {$x1 + $width - $half}] [expr {max($y1, $y2) + $width - $half}]
+    } elseif {$y1 == $y2} {
+        colmatch::draw::rect $layer [expr {min($x1, $x2) - $half}] [expr {$y1 - $half}] \
+            [expr {max($x1, $x2) + $width - $half}] [expr {$y1 + $width - $half}]
+    } else {
+        error "colmatch::block: $layer wire from $x1 $y1 to $x2 $y2 is neither horizontal nor vertical"
+    }
+}
+
+# Centre of a port rectangle on the grid
+proc colmatch::block::pin_centre {rect} {
+    lassign $rect layer x1 y1 x2 y2
+    set grid $::colmatch::rules::grid
+    list $layer [expr {($x1 + $x2) / 2 / $grid * $grid}] [expr {($y1 + $y2) / 2 / $grid * $grid}]
+}
