@@ -277,7 +277,9 @@ proc colmatch::array::draw {plan} {
     # VERTICALS ON METAL2
     set via $::colmatch::rules::via1_size
     set strip 300
-    set step [expr {$strip + $::colmatch::rules::m2_space}]
+    # Verticals stand at a pitch that lets a block stack a via up to metal4 on
+    # each of them at one height (metal3 pads of 380 with 300 between).
+    set step 700
     set verticals {}
     set k 0
     foreach net $left {
