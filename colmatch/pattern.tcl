@@ -305,3 +305,25 @@ proc colmatch::pattern::search_triples {candidates start chosen taken wanted ste
     }
     return 0
 }
+
+# PNP ARRAY
+# The single unit in the middle of a 3 x 3 block and the eight around it,
+# inside rings of dummies. Both groups are symmetric about the centre in x
+# and in y, so their centroids sit on it.
+proc colmatch::pattern::pnp_grid {dummies} {
+    if {![string is integer -strict $dummies] || $dummies < 1} {
+        error "colmatch: -dummies must be a whole number of at least 1, got $dummies"
+    }
+    set size [expr {3 + 2 * $dummies}]
+    set centre [expr {$size / 2}]
+    set rows {}
+    for {set j 0} {$j < $size} {incr j} {
+        set row {}
+        for {set i 0} {$i < $size} {incr i} {
+            set ring [expr {max(abs($i - $centre), abs($j - $centre))}]
+            lappend row [expr {$ring == 0 ? "e1" : $ring == 1 ? "e8" : "d"}]
+        }
+        lappend rows $row
+    }
+    return $rows
+}

@@ -170,4 +170,27 @@ harness::expect_error "mim: zero rows refused" {
     colmatch::pattern::common_centroid 0 2 {4}
 } "*-rows must be a whole number*"
 
+# PNP ARRAY
+foreach dummies {1 2 3} {
+    set grid [colmatch::pattern::pnp_grid $dummies]
+    set size [expr {3 + 2 * $dummies}]
+    set centre [expr {($size - 1) / 2.0}]
+    harness::expect "pnp -dummies $dummies: e1 and e8 on the array centre" {
+        set centroids [colmatch::pattern::centroids $grid]
+        list [dict get $centroids e1] [dict get $centroids e8]
+    } [list [list $centre $centre] [list $centre $centre]]
+    harness::expect "pnp -dummies $dummies: 1, 8 and the dummies" {
+        set cells [concat {*}$grid]
+        lmap name {e1 e8 d} {llength [lsearch -all $cells $name]}
+    } [list 1 8 [expr {$size * $size - 9}]]
+}
+harness::expect "pnp: hand-placed 5 x 5" {
+    colmatch::pattern::pnp_grid 1
+} {{d d d d d} {d e8 e8 e8 d} {d e8 e1 e8 d} {d e8 e8 e8 d} {d d d d d}}
+harness::expect "pnp: centroid of a hand-placed grid with e1 off the centre" {
+    colmatch::pattern::centroids {{e8 e8 e8} {e8 e8 e1} {e8 e8 e8}}
+} {e1 {2.0 1.0} e8 {0.875 1.0}}
+harness::expect_error "pnp: no dummy ring refused" {colmatch::pattern::pnp_grid 0} "*-dummies must be a whole number of at least 1, got 0"
+harness::expect_error "pnp: fraction of a ring refused" {colmatch::pattern::pnp_grid 1.5} "*-dummies must be a whole number*got 1.5"
+
 harness::summary

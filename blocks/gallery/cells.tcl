@@ -41,3 +41,7 @@ mimcap_array -unit 11.03 -rows 2 -columns 4 -groups {4 4}
 # Gallery: smallest and largest legal MiM array
 mimcap_array -unit 1 -rows 1 -columns 1 -groups {1}
 mimcap_array -unit 20 -rows 6 -columns 6 -groups {6 6 6 6 6 6}
+
+# Bias core PNPs, 1:8 in common centroid, and the smaller emitter
+pnp_array -device pnp_05v5_W3p40L3p40
+pnp_array -device pnp_05v5_W0p68L0p68
