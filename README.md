@@ -56,6 +56,7 @@ cm_pair_pfet_w5_l2_f4x2_d1
 | `colmatch::fet` | `-device nfet_01v8`, `-w 1`, `-l 0.15`, `-fingers 2` (even), `-dummies 1`, `-well source`, `-outdir build` | `d g s b`; `d g s` for a pfet with its well on the source |
 | `colmatch::mimcap_array` | `-unit 10` (side of a square cap_mim_m3_1 unit, 1 to 20 um), `-rows 2`, `-columns 2` (inner units, up to 6 each), `-groups {4}` (units per group, summing to rows x columns), `-outdir build` | `top1 ... topN bot` |
 | `colmatch::res_array` | `-width 1.41` (0.35, 0.69, 1.41, 2.85 or 5.73 um), `-length 10` (body of one segment), `-segments 2`, `-taps {}` (segment boundaries brought out), `-dummy sub`, `-outdir build` | `a b t1 ... sub`, and the dummy net when it is not `sub` |
+| `colmatch::pnp_array` | `-device pnp_05v5_W3p40L3p40` (or `pnp_05v5_W0p68L0p68`), `-dummies 1` (rings of dummy devices), `-outdir build` | `e1 e8 b c` |
 | `colmatch::guard_ring` | `-type ptap`, `-box {x1 y1 x2 y2}` (nm, inner edge), `-net`, `-width 410` (nm) | the ring net |
 
 The devices are nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt. A
@@ -82,6 +83,12 @@ of that group. The resistor array stands equal res_xhigh_po segments side by
 side, joins them in series on metal1 and flanks them with a dummy segment on
 each side, inside a p-tap ring on `sub`, which is the resistors' third
 terminal.
+
+The pnp array is a 3 x 3 of the kit's emitter size with e1 in the middle
+and the eight e8 around it, inside a ring of dummy devices whose emitters sit
+on the base. The base is one n-well with n-tap stripes between all emitters
+and a closed base ring; the collector is the substrate with a closed p-tap
+ring.
 
 The cells built by `make` are listed in `blocks/gallery/cells.tcl`.
 
