@@ -48,6 +48,8 @@ proc colmatch::block::stack {x y from to} {
     set pad3 [expr {$via3 + 2 * $::colmatch::rules::m3_over_via3_end}]
     set pad4 [expr {$via3 + 2 * $::colmatch::rules::m4_over_via3}]
     set pad4 [expr {max($pad4, $::colmatch::rules::m4_width)}]
+    set tall3 [expr {($::colmatch::rules::m3_min_area + $pad3 - 1) / $pad3}]
+    set tall3 [expr {($tall3 + 9) / 10 * 10}]
     for {set k $first} {$k < $last} {incr k} {
         switch -- [lindex $order $k] {
             m1 {
@@ -58,15 +60,24 @@ proc colmatch::block::stack {x y from to} {
             m2 {
                 colmatch::draw::square m2 $x $y $pad2
                 colmatch::draw::square via2 $x $y $via2
-                colmatch::draw::square m3 $x $y $pad3
+                pad m3 $x $y $pad3 $tall3
             }
             m3 {
-                colmatch::draw::square m3 $x $y $pad3
+                pad m3 $x $y $pad3 $tall3
                 colmatch::draw::square via3 $x $y $via3
                 colmatch::draw::square m4 $x $y $pad4
             }
         }
     }
+}
+
+# A pad of width by height centred on x y; metal3 alone in a stack must
+# still meet its minimum area, so its pad runs tall.
+proc colmatch::block::pad {layer x y width height} {
+    set half_width [expr {$width / 2}]
+    set half_height [expr {$height / 2}]
+    colmatch::draw::rect $layer [expr {$x - $half_width}] [expr {$y - $half_height}] \
+        [expr {$x + $width - $half_width}] [expr {$y + $height - $half_height}]
 }
 
 # WIRES

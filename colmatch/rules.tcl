@@ -70,6 +70,7 @@ namespace eval colmatch::rules {
     variable m3_over_via2 25            ;# met3.4
     variable m3_width 300               ;# met3.1
     variable m3_space 300               ;# met3.2
+    variable m3_min_area 240000         ;# met3.6, nm2
     variable m3_over_via3_end 30        ;# via3.4a less via3.4, one direction
     variable m4_width 300               ;# met4.1
     variable m4_over_via3 5             ;# met4.3 less via3.4
