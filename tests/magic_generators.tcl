@@ -3,66 +3,13 @@ set tests [file dirname [file normalize [info script]]]
 set root [file dirname $tests]
 if {[catch {
 source [file join $tests harness.tcl]
+source [file join $tests generators.tcl]
 lappend auto_path [file join $root colmatch]
 package require colmatch
 set out [file join [pwd] build]
 
-proc spice_lines {cell} {
-    global out
-    set handle [open [file join $out spice $cell.spice]]
-    set lines [split [read $handle] \n]
-    close $handle
-    return $lines
-}
-
-proc spice_devices {lines} {
-    llength [lsearch -all -regexp $lines {^X}]
-}
-
-proc spice_ports {lines} {
-    lrange [lsearch -inline -regexp $lines {^\.subckt}] 2 end
-}
-
-# Ports of a .mag file in the order of their port numbers.
-proc mag_ports {path} {
-    set handle [open $path]
-    set lines [split [read $handle] \n]
-    close $handle
-    set ports {}
-    for {set i 0} {$i < [llength $lines]} {incr i} {
-        set line [lindex $lines $i]
-        if {[regexp {^flabel } $line] || [regexp {^rlabel } $line]} {
-            set next [lindex $lines [expr {$i + 1}]]
-            if {[regexp {^port (\d+)} $next -> number]} {
-                lappend ports [list $number [lindex $line end]]
-            }
-        }
-    }
-    lmap port [lsort -integer -index 0 $ports] {lindex $port 1}
-}
-
-# Devices that Magic extracts from the saved cell.
-proc extracted_devices {cell} {
-    global out
-    set folder [file join [pwd] extract]
-    file mkdir $folder
-    load [file join $out mag $cell]
-    select top cell
-    set here [pwd]
-    cd $folder
-    extract all
-    ext2spice lvs
-    ext2spice -o $cell.spice
-    cd $here
-    set handle [open [file join $folder $cell.spice]]
-    set count [llength [lsearch -all -regexp [split [read $handle] \n] {^X}]]
-    close $handle
-    return $count
-}
-
 # REFUSALS
-# Each call must fail naming its parameter, and leave no cell behind.
-set refused {
+expect_refusals pair {
     "odd fingers"            {-fingers 3}                    "*-fingers must be even*"
     "zero fingers"           {-fingers 0}                    "*-fingers must be even*"
     "too many fingers"       {-fingers 18}                   "*-fingers 18 is outside*"
@@ -78,16 +25,6 @@ set refused {
     "unknown option"         {-width 2}                      "*unknown option -width*"
     "split on source well"   {-device pfet_01v8 -split 1}    "*-well source needs one common source*"
     "bad well"               {-device pfet_01v8 -well vss}   "*-well must be source or vdd*"
-}
-foreach {what arguments pattern} $refused {
-    set before [cellname list allcells]
-    set files [glob -nocomplain -directory $out -tails */*]
-    harness::expect_error "pair refuses $what" {
-        colmatch::pair {*}$arguments -outdir $out
-    } $pattern
-    harness::expect "pair draws nothing for $what" {
-        list [expr {[cellname list allcells] eq $before}] [expr {[glob -nocomplain -directory $out -tails */*] eq $files}]
-    } {1 1}
 }
 
 # NAMES
@@ -116,8 +53,8 @@ foreach {arguments fingers dummies breaks ports} $built {
     set cell [colmatch::pair {*}$arguments -outdir $out]
     set lines [spice_lines $cell]
     set expected [expr {2 * (2 * $fingers + 2 * $dummies + 2 * $breaks)}]
-    harness::expect "$cell: netlist holds every finger and dummy" {spice_devices $lines} $expected
-    harness::expect "$cell: Magic extracts the same count" {extracted_devices $cell} $expected
+    harness::expect "$cell: netlist holds every finger and dummy" {llength [device_lines $lines]} $expected
+    harness::expect "$cell: Magic extracts the same count" {llength [device_lines [extracted_lines $cell]]} $expected
     harness::expect "$cell: no m= in the netlist" {llength [lsearch -all -regexp $lines {\ym=}]} 0
     harness::expect "$cell: every device has nf=1" {
         llength [lsearch -all -regexp $lines {^X.* nf=1$}]
@@ -130,29 +67,21 @@ foreach {arguments fingers dummies breaks ports} $built {
 }
 
 # MIRROR AND FET
-set refused {
-    "mirror zero ratio"          mirror {-ratio {1 0}}                      "*-ratio holds whole unit counts*"
-    "mirror fraction ratio"      mirror {-ratio {1 1.5}}                    "*-ratio holds whole unit counts*"
-    "mirror single branch"       mirror {-ratio 3}                          "*-ratio needs two or more branches*"
-    "mirror width under minimum" mirror {-w 0.4}                            "*-w 0.4 um is under the nfet_01v8 minimum*"
-    "mirror length under minimum" mirror {-device pfet_01v8_lvt -l 0.34}    "*-l 0.34 um is under the pfet_01v8_lvt minimum*"
-    "mirror unknown device"      mirror {-device pfet_nokit}                "*-device pfet_nokit is not one of*"
-    "fet odd fingers"            fet {-fingers 5}                           "*-fingers must be even*"
-    "fet too many fingers"       fet {-fingers 34}                          "*-fingers 34 is outside*"
-    "fet width under minimum"    fet {-w 0.3}                               "*-w 0.3 um is under the nfet_01v8 minimum*"
-    "fet length under minimum"   fet {-l 0.1}                               "*-l 0.1 um is under the nfet_01v8 minimum*"
-    "fet unknown device"         fet {-device nfet_nokit}                   "*-device nfet_nokit is not one of*"
-    "fet zero dummies"           fet {-dummies 0}                           "*-dummies 0 is outside*"
+expect_refusals mirror {
+    "mirror zero ratio"           {-ratio {1 0}}                    "*-ratio holds whole unit counts*"
+    "mirror fraction ratio"       {-ratio {1 1.5}}                  "*-ratio holds whole unit counts*"
+    "mirror single branch"        {-ratio 3}                        "*-ratio needs two or more branches*"
+    "mirror width under minimum"  {-w 0.4}                          "*-w 0.4 um is under the nfet_01v8 minimum*"
+    "mirror length under minimum" {-device pfet_01v8_lvt -l 0.34}   "*-l 0.34 um is under the pfet_01v8_lvt minimum*"
+    "mirror unknown device"       {-device pfet_nokit}              "*-device pfet_nokit is not one of*"
 }
-foreach {what generator arguments pattern} $refused {
-    set before [cellname list allcells]
-    set files [glob -nocomplain -directory $out -tails */*]
-    harness::expect_error "$generator refuses $what" {
-        colmatch::$generator {*}$arguments -outdir $out
-    } $pattern
-    harness::expect "$generator draws nothing for $what" {
-        list [expr {[cellname list allcells] eq $before}] [expr {[glob -nocomplain -directory $out -tails */*] eq $files}]
-    } {1 1}
+expect_refusals fet {
+    "fet odd fingers"             {-fingers 5}                      "*-fingers must be even*"
+    "fet too many fingers"        {-fingers 34}                     "*-fingers 34 is outside*"
+    "fet width under minimum"     {-w 0.3}                          "*-w 0.3 um is under the nfet_01v8 minimum*"
+    "fet length under minimum"    {-l 0.1}                          "*-l 0.1 um is under the nfet_01v8 minimum*"
+    "fet unknown device"          {-device nfet_nokit}              "*-device nfet_nokit is not one of*"
+    "fet zero dummies"            {-dummies 0}                      "*-dummies 0 is outside*"
 }
 
 # generator, arguments, devices, ports
@@ -167,8 +96,8 @@ foreach {generator arguments count ports} $built {
     set cell [colmatch::$generator {*}$arguments -outdir $out]
     set lines [spice_lines $cell]
     set expected [expr $count]
-    harness::expect "$cell: netlist holds every finger and dummy" {spice_devices $lines} $expected
-    harness::expect "$cell: Magic extracts the same count" {extracted_devices $cell} $expected
+    harness::expect "$cell: netlist holds every finger and dummy" {llength [device_lines $lines]} $expected
+    harness::expect "$cell: Magic extracts the same count" {llength [device_lines [extracted_lines $cell]]} $expected
     harness::expect "$cell: no m= in the netlist" {llength [lsearch -all -regexp $lines {\ym=}]} 0
     harness::expect "$cell: subckt ports" {spice_ports $lines} $ports
     harness::expect "$cell: labelled ports in the same order" {mag_ports [file join $out mag $cell.mag]} $ports

@@ -3,43 +3,10 @@ set tests [file dirname [file normalize [info script]]]
 set root [file dirname $tests]
 if {[catch {
 source [file join $tests harness.tcl]
+source [file join $tests generators.tcl]
 lappend auto_path [file join $root colmatch]
 package require colmatch
 set out [file join [pwd] build]
-
-proc spice_lines {cell} {
-    global out
-    set handle [open [file join $out spice $cell.spice]]
-    set lines [split [read $handle] \n]
-    close $handle
-    return $lines
-}
-
-proc device_lines {lines} {
-    lsearch -all -inline -regexp $lines {^X}
-}
-
-proc spice_ports {lines} {
-    lrange [lsearch -inline -regexp $lines {^\.subckt}] 2 end
-}
-
-# Ports of a .mag file in the order of their port numbers.
-proc mag_ports {path} {
-    set handle [open $path]
-    set lines [split [read $handle] \n]
-    close $handle
-    set ports {}
-    for {set i 0} {$i < [llength $lines]} {incr i} {
-        set line [lindex $lines $i]
-        if {[regexp {^flabel } $line] || [regexp {^rlabel } $line]} {
-            set next [lindex $lines [expr {$i + 1}]]
-            if {[regexp {^port (\d+)} $next -> number]} {
-                lappend ports [list $number [lindex $line end]]
-            }
-        }
-    }
-    lmap port [lsort -integer -index 0 $ports] {lindex $port 1}
-}
 
 # Left edges of the MiM plates of the cell drawn last, in nm.
 proc plate_edges {} {
@@ -52,25 +19,6 @@ proc plate_edges {} {
     lsort -integer -unique $edges
 }
 
-# Device lines that Magic extracts from the saved cell.
-proc extracted_lines {cell} {
-    global out
-    set folder [file join [pwd] extract]
-    file mkdir $folder
-    load [file join $out mag $cell]
-    select top cell
-    set here [pwd]
-    cd $folder
-    extract all
-    ext2spice lvs
-    ext2spice -o $cell.spice
-    cd $here
-    set handle [open [file join $folder $cell.spice]]
-    set lines [lsearch -all -inline -regexp [split [read $handle] \n] {^X}]
-    close $handle
-    return $lines
-}
-
 proc group_counts {lines count} {
     set counts {}
     for {set g 1} {$g <= $count} {incr g} {
@@ -80,8 +28,7 @@ proc group_counts {lines count} {
 }
 
 # REFUSALS
-# Each call must fail naming its parameter, and leave no cell behind.
-set refused {
+expect_refusals mimcap_array {
     "unit under minimum"       {-unit 0.995}                                 "*-unit 0.995 um is under the capm.1 minimum of 1 um"
     "unit over maximum"        {-unit 20.005}                                "*-unit 20.005 um is over the largest unit of 20 um"
     "off-grid unit"            {-unit 10.0012}                               "*-unit 10.0012 um is off the 0.005 um grid"
@@ -96,16 +43,6 @@ set refused {
     "unit too small to strap"  {-unit 3.955 -rows 2 -columns 4 -groups {4 4}} "*-unit 3.955 um leaves no room for the metal5 straps of -groups {4 4}; 2 groups need a unit of at least 3.96 um"
     "too many groups to strap" {-unit 20 -rows 6 -columns 6 -groups {4 4 4 4 4 4 4 4 4}} "*has 9 groups, too many to strap on metal5 even on the largest unit of 20 um"
     "unknown option"           {-units 4}                                    "*unknown option -units*"
-}
-foreach {what arguments pattern} $refused {
-    set before [cellname list allcells]
-    set files [glob -nocomplain -directory $out -tails */*]
-    harness::expect_error "mimcap_array refuses $what" {
-        colmatch::mimcap_array {*}$arguments -outdir $out
-    } $pattern
-    harness::expect "mimcap_array draws nothing for $what" {
-        list [expr {[cellname list allcells] eq $before}] [expr {[glob -nocomplain -directory $out -tails */*] eq $files}]
-    } {1 1}
 }
 
 # NAMES
@@ -149,7 +86,7 @@ foreach arguments $built {
     set edges [plate_edges]
     set lines [spice_lines $cell]
     set devices [device_lines $lines]
-    set extracted [extracted_lines $cell]
+    set extracted [device_lines [extracted_lines $cell]]
     harness::expect "$cell: netlist holds every unit and dummy" {llength $devices} $units
     harness::expect "$cell: Magic extracts the same count" {llength $extracted} $units
     harness::expect "$cell: units of each group in the netlist" {group_counts $devices [llength $groups]} $groups

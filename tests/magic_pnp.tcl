@@ -3,29 +3,10 @@ set tests [file dirname [file normalize [info script]]]
 set root [file dirname $tests]
 if {[catch {
 source [file join $tests harness.tcl]
+source [file join $tests generators.tcl]
 lappend auto_path [file join $root colmatch]
 package require colmatch
 set out [file join [pwd] build]
-
-proc read_lines {path} {
-    set handle [open $path]
-    set lines [split [read $handle] \n]
-    close $handle
-    return $lines
-}
-
-proc spice_lines {cell} {
-    global out
-    read_lines [file join $out spice $cell.spice]
-}
-
-proc device_lines {lines} {
-    lsearch -all -inline -regexp $lines {^X}
-}
-
-proc spice_ports {lines} {
-    lrange [lsearch -inline -regexp $lines {^\.subckt}] 2 end
-}
 
 # Collector, base, emitter and model of every device line, counted.
 proc terminals {lines} {
@@ -36,43 +17,8 @@ proc terminals {lines} {
     lsort -stride 2 -index 0 $counts
 }
 
-# Ports of a .mag file in the order of their port numbers, with their layers.
-proc mag_ports {path} {
-    set lines [read_lines $path]
-    set ports {}
-    for {set i 0} {$i < [llength $lines]} {incr i} {
-        set line [lindex $lines $i]
-        if {[regexp {^flabel } $line] || [regexp {^rlabel } $line]} {
-            set next [lindex $lines [expr {$i + 1}]]
-            if {[regexp {^port (\d+)} $next -> number]} {
-                lappend ports [list $number [lindex $line end] [lindex $line 1]]
-            }
-        }
-    }
-    lmap port [lsort -integer -index 0 $ports] {lrange $port 1 2}
-}
-
-# The netlist that Magic extracts from the saved cell. A DRC run in the same
-# Magic before the extraction can leave devices out of it, so this script
-# runs none.
-proc extracted_lines {cell} {
-    global out
-    set folder [file join [pwd] extract]
-    file mkdir $folder
-    load [file join $out mag $cell]
-    select top cell
-    set here [pwd]
-    cd $folder
-    extract all
-    ext2spice lvs
-    ext2spice -o $cell.spice
-    cd $here
-    read_lines [file join $folder $cell.spice]
-}
-
 # REFUSALS
-# Each call must fail naming its parameter, and leave no cell behind.
-set refused {
+expect_refusals pnp_array {
     "the generic pnp"           {-device pnp_05v5}                       "*-device pnp_05v5 is not one of pnp_05v5_W3p40L3p40, pnp_05v5_W0p68L0p68"
     "a size with no model"      {-device pnp_05v5_W1p00L1p00}            "*-device pnp_05v5_W1p00L1p00 is not one of*"
     "the kit's full name"       {-device sky130_fd_pr__pnp_05v5_W3p40L3p40} "*-device sky130_fd_pr__pnp_05v5_W3p40L3p40 is not one of*"
@@ -85,16 +31,6 @@ set refused {
     "negative rings"            {-dummies -1}                            "*-dummies must be a whole number, got -1"
     "unknown option"            {-w 3.4}                                 "*unknown option -w*"
     "unpaired option"           {-device}                                "*options come in pairs*"
-}
-foreach {what arguments pattern} $refused {
-    set before [cellname list allcells]
-    set files [glob -nocomplain -directory $out -tails */*]
-    harness::expect_error "pnp_array refuses $what" {
-        colmatch::pnp_array {*}$arguments -outdir $out
-    } $pattern
-    harness::expect "pnp_array draws nothing for $what" {
-        list [expr {[cellname list allcells] eq $before}] [expr {[glob -nocomplain -directory $out -tails */*] eq $files}]
-    } {1 1}
 }
 
 # NAMES
@@ -140,7 +76,7 @@ foreach {arguments dummies} $built {
     harness::expect "$cell: no m= in the netlist" {llength [lsearch -all -regexp $lines {\ym=}]} 0
     harness::expect "$cell: subckt ports" {spice_ports $lines} {e1 e8 b c}
     harness::expect "$cell: labelled ports in the same order, on metal" {
-        mag_ports [file join $out mag $cell.mag]
+        mag_port_labels [file join $out mag $cell.mag]
     } {{e1 metal2} {e8 metal2} {b metal1} {c metal1}}
     harness::expect "$cell: Magic's ports in the same order" {spice_ports $extracted} {e1 e8 b c}
     harness::expect "$cell: file name follows the parameters" {

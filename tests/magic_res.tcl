@@ -3,29 +3,10 @@ set tests [file dirname [file normalize [info script]]]
 set root [file dirname $tests]
 if {[catch {
 source [file join $tests harness.tcl]
+source [file join $tests generators.tcl]
 lappend auto_path [file join $root colmatch]
 package require colmatch
 set out [file join [pwd] build]
-
-proc read_lines {path} {
-    set handle [open $path]
-    set lines [split [read $handle] \n]
-    close $handle
-    return $lines
-}
-
-proc spice_lines {cell} {
-    global out
-    read_lines [file join $out spice $cell.spice]
-}
-
-proc device_lines {lines} {
-    lsearch -all -inline -regexp $lines {^X}
-}
-
-proc spice_ports {lines} {
-    lrange [lsearch -inline -regexp $lines {^\.subckt}] 2 end
-}
 
 # Model and l of every device line, sorted and without repeats.
 proc sizes {lines} {
@@ -37,43 +18,8 @@ proc sizes {lines} {
     lsort -unique $result
 }
 
-# Ports of a .mag file in the order of their port numbers.
-proc mag_ports {path} {
-    set lines [read_lines $path]
-    set ports {}
-    for {set i 0} {$i < [llength $lines]} {incr i} {
-        set line [lindex $lines $i]
-        if {[regexp {^flabel } $line] || [regexp {^rlabel } $line]} {
-            set next [lindex $lines [expr {$i + 1}]]
-            if {[regexp {^port (\d+)} $next -> number]} {
-                lappend ports [list $number [lindex $line end]]
-            }
-        }
-    }
-    lmap port [lsort -integer -index 0 $ports] {lindex $port 1}
-}
-
-# The netlist that Magic extracts from the saved cell. A DRC run in the same
-# Magic before the extraction can leave the resistors out of it, so this
-# script runs none.
-proc extracted_lines {cell} {
-    global out
-    set folder [file join [pwd] extract]
-    file mkdir $folder
-    load [file join $out mag $cell]
-    select top cell
-    set here [pwd]
-    cd $folder
-    extract all
-    ext2spice lvs
-    ext2spice -o $cell.spice
-    cd $here
-    read_lines [file join $folder $cell.spice]
-}
-
 # REFUSALS
-# Each call must fail naming its parameter, and leave no cell behind.
-set refused {
+expect_refusals res_array {
     "width 1.0"                 {-width 1.0}                      "*-width 1.0 um has no res_xhigh_po model*"
     "width 0.34"                {-width 0.34}                     "*-width 0.34 um has no res_xhigh_po model*"
     "width 0.36"                {-width 0.36}                     "*-width 0.36 um has no res_xhigh_po model*"
@@ -100,16 +46,6 @@ set refused {
     "dummy in capitals"         {-dummy VSS}                      "*-dummy must be sub or*got VSS"
     "unknown option"            {-w 1.41}                         "*unknown option -w*"
     "unpaired option"           {-width}                          "*options come in pairs*"
-}
-foreach {what arguments pattern} $refused {
-    set before [cellname list allcells]
-    set files [glob -nocomplain -directory $out -tails */*]
-    harness::expect_error "res_array refuses $what" {
-        colmatch::res_array {*}$arguments -outdir $out
-    } $pattern
-    harness::expect "res_array draws nothing for $what" {
-        list [expr {[cellname list allcells] eq $before}] [expr {[glob -nocomplain -directory $out -tails */*] eq $files}]
-    } {1 1}
 }
 
 # NAMES
