@@ -23,6 +23,8 @@ proc run_script {name command} {
         } elseif {[regexp {^not ok } $line]} {
             puts $line
             lappend failures "$name: $line"
+        } elseif {[regexp {^info } $line]} {
+            puts $line
         } elseif {[regexp {^miss } $line]} {
             puts $line
             lappend misses "$name: $line"
