@@ -18,14 +18,19 @@ build/tables/sweep.done: tables/sweep.tcl colmatch/sizing/tables.tcl signoff/mil
 	tclsh tables/sweep.tcl -jobs $(JOBS)
 	touch $@
 
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# One Magic draws the block's primitives, its netlist and its layout.
 ota_bias: cells
-	tclsh blocks/ota_bias/ota_bias.tcl -calls build/ota_bias/cells.tcl
-	tclsh scripts/build_cells.tcl -jobs $(JOBS) -list build/ota_bias/cells.tcl
+	rm -rf build/run/ota_bias && mkdir -p build/run/ota_bias
+	cd build/run/ota_bias && $(MAGIC) $(CURDIR)/blocks/ota_bias/layout.tcl < /dev/null > magic.log 2>&1 \
+		|| { tail -20 magic.log; exit 1; }
+	test -f build/mag/ota_bias.mag && test -f build/spice/ota_bias.spice
 
 check-layout: cells ota_bias
-	tclsh colmatch/check/check_layout.tcl build/mag/*.mag
+	tclsh colmatch/check/check_layout.tcl build/mag/cm_*.mag
 
-test: check-layout
+test: all check-layout
 	tclsh tests/run.tcl
 
 signoff: all

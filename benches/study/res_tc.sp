@@ -1,0 +1,31 @@
+res_tc: core current of the bias cell, its R voltage and the resistance of its array, in the running state
+
+XDUT vdd 0 vbp ota_bias
+VSUPPLY vdd 0 {vdd}
+
+* CORE CURRENT
+XCOPY copy vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 m=4
+VMETER copy copy_hold 0
+EHOLD copy_hold 0 vbp 0 1
+
+* RESISTANCE
+* A copy of the array at 2 uA, its low end near VEB
+XRCOPY rtop rbottom 0 cm_res_xhpo_w1p41_l4p375_s4
+IRCOPY 0 rtop 2u
+VRBOTTOM rbottom 0 0.6
+
+BUT ut_ln8 0 V=8.617333e-5*(temper+273.15)*ln(8)
+
+.control
+op
+let i_core_ua = i(vmeter) * 1e6
+let r_kohm = (v(rtop) - v(rbottom)) / 2e-6 / 1e3
+let vr_mv = (v(xdut.top) - v(xdut.e8)) * 1e3
+let ut_ln8_mv = v(ut_ln8) * 1e3
+print i_core_ua
+print r_kohm
+print vr_mv
+print ut_ln8_mv
+.endc
+
+.end

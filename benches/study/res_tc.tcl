@@ -1,0 +1,249 @@
+# The kit's res_xhigh_po body is an expression of its own terminal voltages,
+# so ngspice drops the temperature coefficient of its model resbody and keeps
+# the body at its tnom value at every temperature. The heads are plain values
+# and keep theirs. This study scales the body length of every segment by the
+# model's coefficient, which scales the body resistance by the same factor,
+# and runs the bias cell with and without it.
+
+source [file join [file dirname [file normalize [info script]]] study.tcl]
+
+namespace eval study::res_tc {
+    variable deck [file join $::study::home res_tc.sp]
+    variable limits [file join $::study::root signoff miller_ota.limits.toml]
+    variable cell cm_res_xhpo_w1p41_l4p375_s4
+    variable boltzmann_ev 8.617333262e-5
+    variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+}
+
+# KIT VALUES
+# A parameter of a parameter file, written {nominal+corner_factor*offset};
+# every section of sky130.lib.spice sets corner_factor to 1.
+proc study::res_tc::parameter {path name} {
+    variable number
+    foreach line [split [study::read_text $path] \n] {
+        if {![regexp "^\\.param\\s+$name\\s*=" $line]} {
+            continue
+        }
+        if {![regexp "=\\s*\\{\\s*($number)\\s*\\+\\s*corner_factor\\s*\\*\\s*($number)\\s*\\}" \
+                $line -> nominal offset]} {
+            error "parameter $name in $path is not readable: [string trim $line]"
+        }
+        return [expr {double($nominal) + double($offset)}]
+    }
+    error "no parameter $name in $path"
+}
+
+# The parameter file of a corner's models whose name matches pattern
+proc study::res_tc::parameter_file {corner pattern} {
+    foreach line [study::models $corner] {
+        if {[regexp "^\\.include\\s+(\\S*$pattern\\S*)" $line -> path]} {
+            return $path
+        }
+    }
+    error "no $pattern file in the models of [dict get $corner name]"
+}
+
+# Coefficients and length offset of sky130_fd_pr__res_xhigh_po, read from
+# models_resistors.spice: tc1 = a - b rs, tc2 and tnom of resbody and
+# reshead, and leff = l - offset.
+proc study::res_tc::model {} {
+    variable number
+    set path [file join [study::combined] continuous models_resistors.spice]
+    set text [study::read_text $path]
+    set start [string first ".subckt  sky130_fd_pr__res_xhigh_po " $text]
+    set end [string first ".ends sky130_fd_pr__res_xhigh_po" $text $start]
+    if {$start < 0 || $end < 0} {
+        error "no sky130_fd_pr__res_xhigh_po subcircuit in $path"
+    }
+    set body [string range $text $start $end]
+    if {![regexp "\\.model resbody r tc1 = \\{($number)-($number)\\*sw_sky130_fd_pr__res_xhigh_po_rs\\} tc2 = ($number) tnom = ($number)" \
+            $body -> a b tc2 tnom]} {
+        error "the resbody model in $path is not readable"
+    }
+    if {![regexp "\\.model reshead r tc1 = ($number) tc2 = ($number) tnom = ($number)" \
+            $body -> head_tc1 head_tc2 head_tnom]} {
+        error "the reshead model in $path is not readable"
+    }
+    if {![regexp "leff = \\{l-($number)\\}" $body -> offset]} {
+        error "the leff of sky130_fd_pr__res_xhigh_po in $path is not readable"
+    }
+    dict create tc1_a $a tc1_b $b tc2 $tc2 tnom $tnom head_tc1 $head_tc1 head_tc2 $head_tc2 \
+        head_tnom $head_tnom offset $offset
+}
+
+proc study::res_tc::sheet {corner} {
+    parameter [parameter_file $corner parameters_res_] sw_sky130_fd_pr__res_xhigh_po_rs
+}
+
+# Body resistance at temp over its tnom value
+proc study::res_tc::body_factor {corner temp} {
+    set m [model]
+    set tc1 [expr {[dict get $m tc1_a] - [dict get $m tc1_b] * [sheet $corner]}]
+    set dt [expr {$temp - [dict get $m tnom]}]
+    expr {1 + $tc1 * $dt + [dict get $m tc2] * $dt * $dt}
+}
+
+proc study::res_tc::head_factor {temp} {
+    set m [model]
+    set dt [expr {$temp - [dict get $m head_tnom]}]
+    expr {1 + [dict get $m head_tc1] * $dt + [dict get $m head_tc2] * $dt * $dt}
+}
+
+# HAND VALUES
+# Resistance of the array's segments in ohm: the body in squares of leff by
+# weff and a head at each end, as in models_resistors.spice, with the voltage
+# and substrate terms left out (under 0.1 % at 14 mV a segment). With scaled
+# false the body keeps its tnom value, as ngspice simulates it.
+proc study::res_tc::array_ohm {corner netlist scaled} {
+    set m [model]
+    set temp [dict get $corner temp]
+    set rs [sheet $corner]
+    set head_res [parameter [parameter_file $corner parameters_res_] sw_poly_head_res]
+    set polycd [parameter [parameter_file $corner parameters_fet_] sw_polycd]
+    set body_factor [expr {$scaled ? [body_factor $corner $temp] : 1.0}]
+    set head_factor [head_factor $temp]
+    set total 0.0
+    foreach segment [segments $netlist] {
+        lassign $segment width length
+        set leff [expr {$length - [dict get $m offset]}]
+        set weff [expr {$width - 0.056 + 2 * $polycd - 0.0672 * max(0.69 - $width, 0)}]
+        set body [expr {$rs * $leff / $weff * $body_factor}]
+        set head [expr {$head_res * 188.2 / ($weff + 1.41) * $head_factor}]
+        set total [expr {$total + $body + 2 * $head}]
+    }
+    return $total
+}
+
+proc study::res_tc::current_ua {corner ohm} {
+    variable boltzmann_ev
+    set ut [expr {$boltzmann_ev * ([dict get $corner temp] + 273.15)}]
+    expr {1e6 * $ut * log(8) / $ohm}
+}
+
+# NETLISTS
+# Width and length of every segment between two nets of the array
+proc study::res_tc::segments {netlist} {
+    set segments {}
+    foreach line [split [study::read_text $netlist] \n] {
+        if {[regexp {^X\S+\s+(\S+)\s+(\S+)\s+\S+\s+sky130_fd_pr__res_xhigh_po_(\w+)\s+l=(\S+)} \
+                $line -> a b width length] && $a ne $b} {
+            lappend segments [list [string map {p .} $width] $length]
+        }
+    }
+    if {![llength $segments]} {
+        error "no res_xhigh_po segments in $netlist"
+    }
+    return $segments
+}
+
+# The array with every body length, dummies too, scaled by factor
+proc study::res_tc::scale {netlist factor} {
+    set offset [dict get [model] offset]
+    set lines {}
+    set count 0
+    foreach line [split [study::read_text $netlist] \n] {
+        if {[regexp {^(X.*sky130_fd_pr__res_xhigh_po_\w+\s+l=)(\S+)(.*)$} $line -> head length tail]} {
+            set scaled [expr {$offset + ($length - $offset) * $factor}]
+            set line $head[format %.6f $scaled]$tail
+            incr count
+        }
+        lappend lines $line
+    }
+    if {!$count} {
+        error "no res_xhigh_po devices in $netlist"
+    }
+    study::write_text $netlist [join $lines \n]
+}
+
+# RUNS
+# One case: the netlists in folder/spice, the array scaled or not, and one
+# run of the deck. The hand values are taken from the array as drawn, before
+# it is scaled. Returns the figures with the hand values beside them.
+proc study::res_tc::run_case {folder corner scaled} {
+    variable deck
+    variable cell
+    set netlists [study::ota_bias $folder]
+    set resistor [file join $folder spice $cell.spice]
+    set hand_ohm [array_ohm $corner $resistor $scaled]
+    if {$scaled} {
+        scale $resistor [body_factor $corner [dict get $corner temp]]
+    }
+    set output [study::run [file join $folder run] $deck $netlists $corner]
+    set figures [study::figures $output]
+    dict create output $output scaled $scaled temp [dict get $corner temp] \
+        i_core_ua [study::figure $figures i_core_ua] r_kohm [study::figure $figures r_kohm] \
+        vr_mv [study::figure $figures vr_mv] ut_ln8_mv [study::figure $figures ut_ln8_mv] \
+        hand_kohm [expr {$hand_ohm / 1e3}] hand_ua [current_ua $corner $hand_ohm]
+}
+
+# Both cases at each corner (all of the limits file unless named), in
+# folders under runs. Returns a dict by corner of the two cases, keyed by
+# signed (without the coefficient) and scaled.
+proc study::res_tc::run_all {runs {names {}}} {
+    variable limits
+    set all [study::corners $limits]
+    if {![llength $names]} {
+        set names [dict keys $all]
+    }
+    set results {}
+    foreach name $names {
+        if {![dict exists $all $name]} {
+            error "no corner $name in $limits"
+        }
+        set corner [dict get $all $name]
+        dict set results $name signed [run_case [file join $runs $name signed] $corner 0]
+        dict set results $name scaled [run_case [file join $runs $name scaled] $corner 1]
+    }
+    return $results
+}
+
+# COMPARISON
+# Simulated current over its hand value UT ln 8 / R. The core itself departs
+# from UT ln 8 / R (its mirror and PNPs), by the same factor with and without
+# the coefficient to first order, so the study compares these ratios.
+proc study::res_tc::ratio {current_ua hand_ua} {
+    foreach value [list $current_ua $hand_ua] {
+        if {![study::is_number $value] || $value <= 0} {
+            error "current $value is not a positive number"
+        }
+    }
+    expr {double($current_ua) / double($hand_ua)}
+}
+
+# Relative difference of two values against the smaller one; an error when
+# it is over tolerance. The kind names the values in the messages.
+proc study::res_tc::agree {first second tolerance {kind ratio}} {
+    foreach value [list $first $second] {
+        if {![study::is_number $value] || $value <= 0} {
+            error "$kind $value is not a positive number"
+        }
+    }
+    set first [expr {double($first)}]
+    set second [expr {double($second)}]
+    set difference [expr {abs($first - $second) / min($first, $second)}]
+    if {$difference > $tolerance} {
+        error [format "%ss %.6g and %.6g differ by %.4f %%, over %.4f %%" \
+            $kind $first $second [expr {100 * $difference}] [expr {100 * $tolerance}]]
+    }
+    return $difference
+}
+
+# MAIN
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set runs [file join $study::root build run study res_tc]
+    if {[catch {study::res_tc::run_all $runs} results]} {
+        puts stderr "res_tc: $results"
+        exit 1
+    }
+    puts [format "%-8s %6s %12s %12s %12s %12s %10s %10s" corner temp \
+              i_signed_ua i_scaled_ua hand_ua r_scaled_k vr_mv ut_ln8_mv]
+    dict for {name cases} $results {
+        set signed [dict get $cases signed]
+        set scaled [dict get $cases scaled]
+        puts [format "%-8s %6s %12.4f %12.4f %12.4f %12.4f %10.3f %10.3f" $name \
+                  [dict get $scaled temp] [dict get $signed i_core_ua] [dict get $scaled i_core_ua] \
+                  [dict get $scaled hand_ua] [dict get $scaled r_kohm] [dict get $scaled vr_mv] \
+                  [dict get $scaled ut_ln8_mv]]
+    }
+    puts "runs in $runs"
+}

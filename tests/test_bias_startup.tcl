@@ -1,0 +1,77 @@
+source [file join [file dirname [info script]] harness.tcl]
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root blocks ota_bias startup.tcl]
+set cases [file join $root tests cases]
+
+proc case {name} {
+    global cases
+    file join $cases $name
+}
+
+# The recorded 1 us ramp at tt 27 C and the running-state current of the same
+# run; the core is within a few ppm of it from 1.1 us on.
+set ramp [case startup_ramp_tt_27.txt]
+set running 2.048467e-6
+set judge 3e-6
+
+# The deck's own figures of the run that wrote the trace
+proc deck_figure {name} {
+    set handle [open [case startup_ramp_tt_27.out]]
+    set text [read $handle]
+    close $handle
+    if {![regexp "(?n)^$name = (\\S+)\$" $text -> value]} {
+        error "no $name in the recorded output"
+    }
+    return $value
+}
+
+# SETTLED TRACE
+harness::expect_true "startup: recorded ramp settles inside 5 %" {
+    expr {[ota_bias::startup::check $ramp $running $judge 5] < 0.001}
+}
+harness::expect_near "startup: settling time agrees with the deck's t_1us_us" {
+    expr {1e6 * [ota_bias::startup::settle_time $ramp $running 0]}
+} [deck_figure t_1us_us] 0.005
+
+# OFFSETS
+# A reference of running / (1 + x) puts the recorded current x off it, above
+# for x > 0 and below for x < 0.
+foreach {label offset} {
+    "4.9 % high" 0.049 "4.9 % low" -0.049
+} {
+    harness::expect_true "startup: current $label passes" {
+        set error [ota_bias::startup::check $ramp [expr {$running / (1 + $offset)}] $judge 5]
+        expr {abs($error - 100 * abs($offset)) < 0.001}
+    }
+}
+foreach {label offset} {
+    "5.1 % high" 0.051 "5.1 % low" -0.051 "6 % high" 0.06 "6 % low" -0.06
+} {
+    harness::expect_error "startup: current $label fails" {
+        ota_bias::startup::check $ramp [expr {$running / (1 + $offset)}] $judge 5
+    } "start-up: the core current is * % off its running state, over 5.000 %"
+}
+harness::expect_error "startup: a core that never starts fails" {
+    ota_bias::startup::check [case startup_dead_ss_m40.txt] 1.300853e-6 $judge 5
+} "start-up: the core current is 100.000 % off*"
+
+# MISSING AND GARBLED INPUT
+foreach {label name pattern} {
+    "missing trace" startup_absent.txt "no trace *"
+    "empty trace" startup_empty.txt "empty trace *"
+    "nan current" startup_nan.txt "*:401: nan is not a number"
+    "line without a current" startup_one_column.txt "*:401: expected a time and a current*"
+    "time running back" startup_time_back.txt "*: time 1.00000000e-06 runs back from *"
+    "trace ending before the judging time" startup_short.txt "trace * ends before the judging time *"
+} {
+    harness::expect_error "startup: $label fails" {
+        ota_bias::startup::check [case $name] $running $judge 5
+    } $pattern
+}
+foreach value {0 -2e-6 nan {}} {
+    harness::expect_error "startup: reference {$value} fails" {
+        ota_bias::startup::check $ramp $value $judge 5
+    } "reference current * is not a positive number"
+}
+
+harness::summary
