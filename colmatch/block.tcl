@@ -71,6 +71,13 @@ proc colmatch::block::stack {x y from to} {
     }
 }
 
+# A riser meets a metal3 track: the track itself holds the via3 enclosure.
+proc colmatch::block::via3 {x y} {
+    set via3 $::colmatch::rules::via3_size
+    colmatch::draw::square via3 $x $y $via3
+    colmatch::draw::square m4 $x $y [expr {max($via3 + 2 * $::colmatch::rules::m4_over_via3, $::colmatch::rules::m4_width)}]
+}
+
 # A pad of width by height centred on x y; metal3 alone in a stack must
 # still meet its minimum area, so its pad runs tall.
 proc colmatch::block::pad {layer x y width height} {

@@ -1,6 +1,7 @@
 # Batch Magic: draws ota_bias from the instances of ota_bias.tcl. The
-# primitives stand in one row, and every net runs on its own metal3 track in a
-# channel above them, reached from each pin by a via stack and a metal4 riser.
+# primitives stand in two rows, and every net runs on its own metal3 track in
+# the channel between them, reached from each pin by a via stack and a metal4
+# riser.
 # Run from build/run/ota_bias: magic -dnull -noconsole -rcfile ... layout.tcl
 
 source [file join [file dirname [file normalize [info script]]] ota_bias.tcl]
@@ -27,30 +28,79 @@ proc ota_bias::layout {outdir} {
     }
 
     # PLACEMENT
-    # Left to right in the order of the instance list, bottoms aligned.
+    # Two rows in the order of the instance list, split where the wider row is
+    # narrowest. The channel runs between them, so risers of the lower row go
+    # up and those of the upper row go down, and no riser crosses a cell.
     colmatch::draw::begin $cell
-    set x 0
-    set pins {}                         ;# net -> list of {layer x y}
-    set top 0
+    set widths {}
+    set heights {}
     foreach {name entry nets} $instances {
+        lassign [dict get [dict get $drawn $entry] bbox] bx1 by1 bx2 by2
+        lappend widths [expr {$bx2 - $bx1}]
+        lappend heights [expr {$by2 - $by1}]
+    }
+    set count [llength $widths]
+    set best {}
+    for {set split 1} {$split < $count} {incr split} {
+        set lower [expr {[tcl::mathop::+ {*}[lrange $widths 0 $split-1]] + ($split - 1) * $gap}]
+        set upper [expr {[tcl::mathop::+ {*}[lrange $widths $split end]] + ($count - $split - 1) * $gap}]
+        set wider [expr {max($lower, $upper)}]
+        if {$best eq {} || $wider < [lindex $best 1]} {
+            set best [list $split $wider]
+        }
+    }
+    set split [lindex $best 0]
+    set lower_top [tcl::mathfunc::max {*}[lrange $heights 0 $split-1]]
+
+    # Tracks, one a net, between the rows
+    set nets_all {}
+    foreach {name entry nets} $instances {
+        foreach net [dict values $nets] {
+            if {$net ni $nets_all} {
+                lappend nets_all $net
+            }
+        }
+    }
+    set nets_all [lsort $nets_all]
+    set track [expr {($lower_top + $channel_clearance + 9) / 10 * 10}]
+    set track_of {}
+    foreach net $nets_all {
+        dict set track_of $net $track
+        incr track $track_pitch
+    }
+    set upper_bottom [expr {$track - $track_pitch + $channel_clearance}]
+    set upper_bottom [expr {($upper_bottom + 9) / 10 * 10}]
+
+    # A riser of the lower row and one of the upper row at one x would
+    # overlap wherever their tracks cross, so the upper row slides right in
+    # small steps until no two risers of other nets stand closer than the
+    # metal4 pitch.
+    set shift [upper_shift $instances $drawn $split]
+
+    set pins {}                         ;# net -> list of {layer x y}
+    set x 0
+    set index 0
+    foreach {name entry nets} $instances {
+        if {$index == $split} {
+            set x $shift
+        }
         set primitive [dict get $drawn $entry]
         lassign [dict get $primitive bbox] bx1 by1 bx2 by2
-        set origin_x [expr {$x - $bx1}]
-        set origin_y [expr {-$by1}]
-        set moved [colmatch::block::place $primitive $origin_x $origin_y $directory]
+        set base [expr {$index < $split ? 0 : $upper_bottom}]
+        set moved [colmatch::block::place $primitive [expr {$x - $bx1}] [expr {$base - $by1}] $directory]
         dict for {port net} $nets {
             dict lappend pins $net [colmatch::block::pin_centre [dict get $moved $port]]
         }
         set x [expr {$x + $bx2 - $bx1 + $gap}]
-        set top [expr {max($top, $by2 - $by1)}]
+        incr index
     }
 
     # ROUTING
     # Pins that share an x share one riser, which suits two rings of one net
     # labelled above each other.
-    set track [expr {($top + $channel_clearance + 9) / 10 * 10}]
     set tracks {}
-    foreach net [lsort [dict keys $pins]] {
+    foreach net $nets_all {
+        set track [dict get $track_of $net]
         set xs {}
         set risers {}
         foreach pin [dict get $pins $net] {
@@ -66,8 +116,8 @@ proc ota_bias::layout {outdir} {
                 # The tall metal3 pads of stacked pins would stand too close
                 colmatch::block::wire m3 $px $low $px $high 380
             }
-            colmatch::block::wire m4 $px $low $px $track
-            colmatch::block::stack $px $track m3 m4
+            colmatch::block::wire m4 $px [expr {min($low, $track)}] $px [expr {max($high, $track)}]
+            colmatch::block::via3 $px $track
         }
         set xs [lsort -integer $xs]
         if {[lindex $xs 0] == [lindex $xs end]} {
@@ -76,7 +126,6 @@ proc ota_bias::layout {outdir} {
             colmatch::block::wire m3 [lindex $xs 0] $track [lindex $xs end] $track
         }
         dict set tracks $net [list $track [lindex $xs 0]]
-        incr track $track_pitch
     }
 
     # PORTS AND NET NAMES
@@ -95,6 +144,53 @@ proc ota_bias::layout {outdir} {
     colmatch::draw::render
     colmatch::draw::save $directory
     return $cell
+}
+
+# Pin x positions of each row, relative to the row's start, by net.
+proc ota_bias::row_pins {instances drawn first last} {
+    variable gap
+    set x 0
+    set index 0
+    set pins {}
+    foreach {name entry nets} $instances {
+        if {$index >= $first && $index < $last} {
+            set primitive [dict get $drawn $entry]
+            lassign [dict get $primitive bbox] bx1 by1 bx2 by2
+            dict for {port net} $nets {
+                lassign [colmatch::block::pin_centre [dict get $primitive ports $port]] layer px py
+                lappend pins [list $net [expr {$x - $bx1 + $px}]]
+            }
+            set x [expr {$x + $bx2 - $bx1 + $gap}]
+        }
+        incr index
+    }
+    return $pins
+}
+
+proc ota_bias::upper_shift {instances drawn split} {
+    set count [expr {[llength $instances] / 3}]
+    set lower [row_pins $instances $drawn 0 $split]
+    set upper [row_pins $instances $drawn $split $count]
+    set pitch 700                       ;# riser of 400 and metal4 space of 300
+    for {set step 0} {$step < 200} {incr step} {
+        set shift [expr {$step * 350}]
+        set clear 1
+        foreach low $lower {
+            lassign $low low_net low_x
+            foreach high $upper {
+                lassign $high high_net high_x
+                if {$low_net ne $high_net && abs($high_x + $shift - $low_x) < $pitch} {
+                    set clear 0
+                    break
+                }
+            }
+            if {!$clear} break
+        }
+        if {$clear} {
+            return $shift
+        }
+    }
+    error "ota_bias: no shift of the upper row clears its risers from the lower row's"
 }
 
 if {[namespace exists ::magic]} {
