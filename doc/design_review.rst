@@ -24,9 +24,11 @@ Findings of the first review
      - high
      - M5 and M7 are pfet_01v8_lvt devices on the core's lvt pfet gate, so the
        bias cell has no output branch.
-     - Not built yet. The ``op`` bench will print the core, tail and M7
-       currents at every corner, and the ``ptat`` bench each branch against
-       UT ln 8 / R (``colmatch:cell:ota_bias``).
+     - ``ota_bias`` has no output branch: its port ``vbp`` is the gate of
+       the core's lvt pfet mirror. The ``ptat`` bench prints the core current,
+       the branch currents and the voltage across R against UT ln 8 at all 17
+       corners on the extracted cell. The ``op`` bench of the OTA will print
+       the tail and M7 currents (``miller_ota:spec:supply_current``).
    * - 2
      - ``pair`` and ``mirror`` gave both halves one source, which shorts the
        StrongARM cross-coupled pair and the PTAT core.
@@ -61,7 +63,10 @@ Findings of the first review
        PTAT current rises 1.69 times from 27 to 125 C.
      - medium
      - A study bench scales R by tc1 and tc2 and compares with the hand value.
-     - Not built yet (``colmatch:study:res_tc``).
+     - ``tclsh benches/study/res_tc.tcl`` and ``tests/test_bias_tc.tcl``, with
+       the report "The res_xhigh_po temperature coefficient in the bias
+       cell" in ``doc/res_tc_study.md``. The OTA's current and GBW at -40 and
+       125 C wait for the OTA.
    * - 6
      - GBW and gamma cross their limits at -40 C with R and C high and at
        125 C with R and C low.
@@ -93,14 +98,17 @@ Findings of the first review
        start-up judged at the ramp's end fails a good cell.
      - low
      - The start-up current is judged 2 us after the ramp ends.
-     - Not built yet (``colmatch:bench:startup``).
+     - The ``startup`` bench at all 17 corners on the extracted ``ota_bias``,
+       with 1 us and 1 ms ramps and a core held off with the supply up,
+       binding rows of our own configuration.
 
 Cases of the second reading
 ---------------------------
 
-Nothing below has been simulated yet, because none of the parts exists. Each
-case stands in ``signoff/pending`` under ``colmatch:case:*`` until its part is
-built and the shortest simulation that shows it has run.
+Case 2 is built into the start-up bench. The other cases concern parts that
+do not exist yet, so nothing of them has been simulated. Each stands in
+``signoff/pending`` under ``colmatch:case:*`` until its part is built and the
+shortest simulation that shows it has run.
 
 .. list-table::
    :header-rows: 1
@@ -120,9 +128,11 @@ built and the shortest simulation that shows it has run.
    * - 2
      - A start-up row judged against the end of its own transient passes a
        core that never starts.
-     - The current 2 us after the ramp is compared with the running-state
-       core current at the same corner, which is itself checked against
-       UT ln 8 / R.
+     - Fixed in the ``startup`` bench: the current from 2 us after the ramp
+       is compared with the running-state core current at the same corner,
+       which is held to at least 1 uA (``startup_running``) and to 0.8 to
+       1.25 times UT ln 8 / R (``startup_ptat``). Without its start-up branch
+       the bench fails 16 of the 17 corners on the schematic.
    * - 3
      - A constant offset of the latch or the comparator passes every sigma
        row, and ``decision`` at one input sign can pass a latch that decides
