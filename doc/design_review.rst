@@ -64,9 +64,8 @@ Findings of the first review
      - medium
      - A study bench scales R by tc1 and tc2 and compares with the hand value.
      - ``tclsh benches/study/res_tc.tcl`` and ``tests/test_bias_tc.tcl``, with
-       the report "The res_xhigh_po temperature coefficient in the bias
-       cell" in ``doc/res_tc_study.md``. The OTA's current and GBW at -40 and
-       125 C wait for the OTA.
+       the report "Temperature coefficient of res_xhigh_po in the bias cell".
+       The OTA's current and GBW at -40 and 125 C wait for the OTA.
    * - 6
      - GBW and gamma cross their limits at -40 C with R and C high and at
        125 C with R and C low.
