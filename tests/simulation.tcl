@@ -1,17 +1,12 @@
 # The procs read the globals root, cases and runs, which the sourcing script sets.
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches figures.tcl]
+
 # FILES AND FIGURES
 
 proc case {name} {
     global cases
     file join $cases $name
-}
-
-proc read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 proc write_text {path text} {
@@ -20,70 +15,13 @@ proc write_text {path text} {
     close $channel
 }
 
-# Figures an ngspice run printed as "name = number"
-proc read_figures {path} {
-    if {![file exists $path]} {
-        error "no ngspice output at $path"
-    }
-    set text [read_text $path]
-    if {[string trim $text] eq ""} {
-        error "empty ngspice output $path"
-    }
-    set figures {}
-    foreach line [split $text \n] {
-        if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            if {[dict exists $figures $name]} {
-                error "figure $name printed twice in $path"
-            }
-            dict set figures $name $value
-        }
-    }
-    return $figures
-}
-
-# Tcl takes nan and inf as doubles, so a number is matched by hand.
-proc is_number {value} {
-    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value
-}
-
-proc figure {figures name} {
-    if {![dict exists $figures $name]} {
-        error "no figure $name"
-    }
-    set value [dict get $figures $name]
-    if {![is_number $value]} {
-        error "figure $name is not a number: $value"
-    }
-    expr {double($value)}
-}
-
 proc output_figure {path name} {
-    figure [read_figures $path] $name
+    figures::value [figures::from_output $path] $name
 }
 
 proc run_figure {name figure} {
     global runs
     output_figure [file join $runs $name output.txt] $figure
-}
-
-# COMPARISON
-
-# Relative difference of two values, taken against the smaller one. The kind
-# names the values in the messages.
-proc values_agree {first second tolerance {kind value}} {
-    foreach value [list $first $second] {
-        if {![is_number $value] || $value <= 0} {
-            error "$kind $value is not a positive number"
-        }
-    }
-    set first [expr {double($first)}]
-    set second [expr {double($second)}]
-    set difference [expr {abs($first - $second) / min($first, $second)}]
-    if {$difference > $tolerance} {
-        error [format "%ss %.6g and %.6g differ by %.4f %%, over %.4f %%" \
-            $kind $first $second [expr {100 * $difference}] [expr {100 * $tolerance}]]
-    }
-    return $difference
 }
 
 # CELLS, EXTRACTION AND SIMULATION
@@ -146,7 +84,7 @@ proc simulate {name deck {netlist ""}} {
     file mkdir $folder
     write_text [file join $folder .spiceinit] \
         "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset rndseed=1\n"
-    set lines [split [read_text $deck] \n]
+    set lines [split [figures::read_text $deck] \n]
     set models [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
     set header [list [lindex $lines 0] ".lib \"$models\" tt" ".temp 27" ".param vdd=1.8"]
     if {$netlist ne ""} {
@@ -157,10 +95,6 @@ proc simulate {name deck {netlist ""}} {
     if {[catch {exec sh -c {cd "$0" && ngspice -b deck.sp > output.txt 2>&1} $folder}]} {
         error "ngspice failed on [file tail $deck], see $output"
     }
-    foreach line [split [read_text $output] \n] {
-        if {[regexp -nocase {^\s*error} $line]} {
-            error "ngspice: [string trim $line], see $output"
-        }
-    }
+    figures::refuse_errors $output
     return $output
 }

@@ -30,7 +30,7 @@ foreach {label first second} {
     "larger second" 1.0 1.0299
 } {
     harness::expect_true "res_tc: 2.99 % apart agrees, $label" {
-        expr {[study::res_tc::agree $first $second $ratio_tolerance] < $ratio_tolerance}
+        expr {[figures::agree $first $second $ratio_tolerance ratio] < $ratio_tolerance}
     }
 }
 foreach {label first second} {
@@ -38,12 +38,12 @@ foreach {label first second} {
     "larger second" 1.0 1.0301
 } {
     harness::expect_error "res_tc: 3.01 % apart refused, $label" {
-        study::res_tc::agree $first $second $ratio_tolerance
+        figures::agree $first $second $ratio_tolerance ratio
     } "ratios * differ by 3.0100 %, over 3.0000 %"
 }
 foreach value {nan -1.0 0 {}} {
     harness::expect_error "res_tc: ratio {$value} refused" {
-        study::res_tc::agree $value 1.0 $ratio_tolerance
+        figures::agree $value 1.0 $ratio_tolerance ratio
     } "ratio * is not a positive number"
     harness::expect_error "res_tc: current {$value} refused" {
         study::res_tc::ratio $value 2.0
@@ -71,7 +71,7 @@ harness::expect_error "res_tc: corner with unpaired res and cap refused" {
 
 # COMPARISON ON GARBLED OUTPUT
 harness::expect_near "res_tc: current read from an ngspice output" {
-    study::figure [study::figures [case res_tc_output_ok.out]] i_core_ua
+    figures::value [figures::from_output [case res_tc_output_ok.out]] i_core_ua
 } 3.789008 1e-9
 foreach {label name pattern} {
     "empty output" res_tc_output_empty.out "empty ngspice output*"
@@ -80,7 +80,7 @@ foreach {label name pattern} {
     "missing output file" res_tc_output_absent.out "no ngspice output at *"
 } {
     harness::expect_error "res_tc: $label refused" {
-        study::figure [study::figures [case $name]] i_core_ua
+        figures::value [figures::from_output [case $name]] i_core_ua
     } $pattern
 }
 
@@ -93,7 +93,7 @@ if {[catch {study::res_tc::run_all $runs} results]} {
         foreach kind {signed scaled} {
             set run [dict get $both $kind]
             harness::expect_true "res_tc: $name $kind, array copy against the kit's formula" {
-                expr {[study::res_tc::agree [dict get $run r_kohm] [dict get $run hand_kohm] $resistance_tolerance resistance] < $resistance_tolerance}
+                expr {[figures::agree [dict get $run r_kohm] [dict get $run hand_kohm] $resistance_tolerance resistance] < $resistance_tolerance}
             }
         }
         set signed [dict get $both signed]
@@ -101,7 +101,7 @@ if {[catch {study::res_tc::run_all $runs} results]} {
         harness::expect_true "res_tc: $name, core current against UT ln 8 / R with and without the coefficient" {
             set with [study::res_tc::ratio [dict get $scaled i_core_ua] [dict get $scaled hand_ua]]
             set without [study::res_tc::ratio [dict get $signed i_core_ua] [dict get $signed hand_ua]]
-            expr {[study::res_tc::agree $with $without $ratio_tolerance] < $ratio_tolerance}
+            expr {[figures::agree $with $without $ratio_tolerance ratio] < $ratio_tolerance}
         }
         set temp [dict get $scaled temp]
         if {$temp != 27} {

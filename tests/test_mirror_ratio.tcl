@@ -11,12 +11,12 @@ set tolerance 0.005
 # HELPERS
 
 proc compare_outputs {first_path second_path name tolerance} {
-    values_agree [output_figure $first_path $name] [output_figure $second_path $name] \
+    figures::agree [output_figure $first_path $name] [output_figure $second_path $name] \
         $tolerance ratio
 }
 
 proc subcircuit_ports {path cell} {
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [figures::read_text $path] \n] {
         if {[regexp -nocase "^\\.subckt\\s+$cell\\s+(.*)\$" $line -> ports]} {
             return [string trim $ports]
         }
@@ -26,33 +26,33 @@ proc subcircuit_ports {path cell} {
 
 # COMPARISON ON HAND NUMBERS
 harness::expect_true "mirror: 0.49 % apart agrees, larger first" {
-    expr {[values_agree 1.0049 1.0 0.005 ratio] < 0.005}
+    expr {[figures::agree 1.0049 1.0 0.005 ratio] < 0.005}
 }
 harness::expect_true "mirror: 0.49 % apart agrees, larger second" {
-    expr {[values_agree 1.0 1.0049 0.005 ratio] < 0.005}
+    expr {[figures::agree 1.0 1.0049 0.005 ratio] < 0.005}
 }
 harness::expect_error "mirror: 0.51 % apart refused, larger first" {
-    values_agree 1.0051 1.0 0.005 ratio
+    figures::agree 1.0051 1.0 0.005 ratio
 } "ratios * differ by 0.5100 %*"
 harness::expect_error "mirror: 0.51 % apart refused, larger second" {
-    values_agree 1.0 1.0051 0.005 ratio
+    figures::agree 1.0 1.0051 0.005 ratio
 } "ratios * differ by 0.5100 %*"
 foreach {label first second} {
     "larger first" 100510 100000
     "larger second" 100000 100510
 } {
     harness::expect_error "mirror: integer ratios 0.51 % apart refused, $label" {
-        values_agree $first $second 0.005 ratio
+        figures::agree $first $second 0.005 ratio
     } "ratios * differ by 0.5100 %*"
 }
 harness::expect_true "mirror: tolerance is the argument" {
-    expr {[values_agree 1.0051 1.0 0.006 ratio] < 0.006}
+    expr {[figures::agree 1.0051 1.0 0.006 ratio] < 0.006}
 }
 harness::expect_error "mirror: negative ratio refused" {
-    values_agree -1.0 -1.0 0.005 ratio
+    figures::agree -1.0 -1.0 0.005 ratio
 } "ratio -1.0 is not a positive number"
 harness::expect_error "mirror: nan ratio refused" {
-    values_agree nan 1.0 0.005 ratio
+    figures::agree nan 1.0 0.005 ratio
 } "ratio nan is not a positive number"
 
 # COMPARISON ON GARBLED OUTPUT

@@ -27,8 +27,8 @@ proc kit_parameter {path name} {
     if {![file exists $path]} {
         error "no parameter file $path"
     }
-    set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
-    foreach line [split [read_text $path] \n] {
+    set number $figures::number
+    foreach line [split [figures::read_text $path] \n] {
         if {![regexp "^\\.param\\s+$name\\s*=" $line]} {
             continue
         }
@@ -79,24 +79,24 @@ foreach {label tolerance agreeing refused} {
     "1 %" 0.01 1009 1011
 } {
     harness::expect_true "passives: $label, $agreeing against 1000 agrees, larger first" {
-        expr {[values_agree $agreeing 1000 $tolerance] < $tolerance}
+        expr {[figures::agree $agreeing 1000 $tolerance] < $tolerance}
     }
     harness::expect_true "passives: $label, $agreeing against 1000 agrees, larger second" {
-        expr {[values_agree 1000 $agreeing $tolerance] < $tolerance}
+        expr {[figures::agree 1000 $agreeing $tolerance] < $tolerance}
     }
     harness::expect_error "passives: $label, $refused against 1000 refused, larger first" {
-        values_agree $refused 1000 $tolerance
+        figures::agree $refused 1000 $tolerance
     } "values * differ by * %, over *"
     harness::expect_error "passives: $label, $refused against 1000 refused, larger second" {
-        values_agree 1000 $refused $tolerance
+        figures::agree 1000 $refused $tolerance
     } "values * differ by * %, over *"
 }
 harness::expect_error "passives: a factor of 2 refused at 10 %" {
-    values_agree 2000 1000 0.10
+    figures::agree 2000 1000 0.10
 } "values * differ by 100.0000 %*"
 foreach value {nan -1000 0 {}} {
     harness::expect_error "passives: value {$value} refused" {
-        values_agree $value 1000 0.10
+        figures::agree $value 1000 0.10
     } "value * is not a positive number"
 }
 
@@ -118,7 +118,7 @@ foreach {label name figure pattern} {
     "missing resistor output file" res_output_absent r_kohm "no ngspice output at *"
 } {
     harness::expect_error "passives: $label refused" {
-        values_agree [output_figure [case $name.out] $figure] 1000 0.10
+        figures::agree [output_figure [case $name.out] $figure] 1000 0.10
     } $pattern
 }
 
@@ -177,38 +177,38 @@ foreach {name deck netlist} [list \
 
 # EXTRACTED AGAINST HAND VALUES
 harness::expect_true "passives: extracted group capacitance within 10 % of the hand value" {
-    set difference [values_agree [run_figure mim_extracted c_group_ff] \
+    set difference [figures::agree [run_figure mim_extracted c_group_ff] \
         [expr {4 * [mim_unit_ff 11.03]}] $hand_tolerance]
     expr {$difference <= $hand_tolerance}
 }
 harness::expect_true "passives: extracted 27 k array within 10 % of the hand value" {
-    set difference [values_agree [run_figure array_extracted r_kohm] \
+    set difference [figures::agree [run_figure array_extracted r_kohm] \
         [res_array_kohm 1.41 4.375 4] $hand_tolerance]
     expr {$difference <= $hand_tolerance}
 }
 harness::expect_true "passives: extracted 5 k array within 10 % of the hand value" {
-    set difference [values_agree [run_figure rz_extracted r_kohm] \
+    set difference [figures::agree [run_figure rz_extracted r_kohm] \
         [res_array_kohm 1.41 1.5 2] $hand_tolerance]
     expr {$difference <= $hand_tolerance}
 }
 
 # UNIT COUNTS
 harness::expect_true "passives: simulated unit within 1 % of its hand value" {
-    set difference [values_agree [run_figure mim_unit c_unit_ff] [mim_unit_ff 11.03] $unit_tolerance]
+    set difference [figures::agree [run_figure mim_unit c_unit_ff] [mim_unit_ff 11.03] $unit_tolerance]
     expr {$difference <= $unit_tolerance}
 }
 harness::expect_true "passives: schematic group is four units within 1 %" {
-    set difference [values_agree [run_figure mim_schematic c_group_ff] \
+    set difference [figures::agree [run_figure mim_schematic c_group_ff] \
         [expr {4 * [run_figure mim_unit c_unit_ff]}] $unit_tolerance]
     expr {$difference <= $unit_tolerance}
 }
 harness::expect_true "passives: simulated segment within 1 % of its hand value" {
-    set difference [values_agree [expr {1e3 * [run_figure segment r_kohm]}] \
+    set difference [figures::agree [expr {1e3 * [run_figure segment r_kohm]}] \
         [res_segment_ohm 1.41 4.535] $unit_tolerance]
     expr {$difference <= $unit_tolerance}
 }
 harness::expect_true "passives: extracted 27 k array is four segments within 1 %" {
-    set difference [values_agree [run_figure array_extracted r_kohm] \
+    set difference [figures::agree [run_figure array_extracted r_kohm] \
         [expr {4 * [run_figure segment r_kohm]}] $unit_tolerance]
     expr {$difference <= $unit_tolerance}
 }

@@ -24,7 +24,7 @@ proc tables::load_case {name} {
 proc limit_corners {path} {
     set corners {}
     set name ""
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [figures::read_text $path] \n] {
         if {[regexp {^\s*\[\[corner\]\]} $line]} {
             set name ""
         } elseif {[regexp {^\s*name\s*=\s*"(\w+)"} $line -> value]} {
@@ -65,7 +65,7 @@ proc operating_point {name device process temperature l vds vgs} {
     if {[catch {exec sh -c {cd "$0" && ngspice -b deck.sp > output.txt 2>&1 < /dev/null} $folder}]} {
         error "ngspice failed, see [file join $folder output.txt]"
     }
-    read_figures [file join $folder output.txt]
+    figures::from_output [file join $folder output.txt]
 }
 
 # READER ON CASES
@@ -157,12 +157,12 @@ harness::expect "tables: a cold corner's file name" {
 # TOLERANCE
 foreach {label first second} {"larger first" 1.0199 1.0 "larger second" 1.0 1.0199} {
     harness::expect_true "tables: 1.99 % apart agrees, $label" {
-        expr {[values_agree $first $second $tolerance] <= $tolerance}
+        expr {[figures::agree $first $second $tolerance] <= $tolerance}
     }
 }
 foreach {label first second} {"larger first" 1.0201 1.0 "larger second" 1.0 1.0201} {
     harness::expect_error "tables: 2.01 % apart refused, $label" {
-        values_agree $first $second $tolerance
+        figures::agree $first $second $tolerance
     } "values * differ by 2.0100 %*"
 }
 
@@ -215,7 +215,7 @@ foreach {device other vds_other} {
                 if {$scale eq "id"} {
                     set value [expr {$value * [dict get $row id_per_w]}]
                 }
-                expr {[values_agree $value [figure $figures $quantity] $tolerance $quantity] <= $tolerance}
+                expr {[figures::agree $value [figures::value $figures $quantity] $tolerance $quantity] <= $tolerance}
             }
         }
     }

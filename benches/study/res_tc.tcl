@@ -12,15 +12,14 @@ namespace eval study::res_tc {
     variable limits [file join $::study::root signoff miller_ota.limits.toml]
     variable cell cm_res_xhpo_w1p41_l4p375_s4
     variable boltzmann_ev 8.617333262e-5
-    variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
 }
 
 # KIT VALUES
 # A parameter of a parameter file, written {nominal+corner_factor*offset};
 # every section of sky130.lib.spice sets corner_factor to 1.
 proc study::res_tc::parameter {path name} {
-    variable number
-    foreach line [split [study::read_text $path] \n] {
+    set number $::figures::number
+    foreach line [split [figures::read_text $path] \n] {
         if {![regexp "^\\.param\\s+$name\\s*=" $line]} {
             continue
         }
@@ -47,9 +46,9 @@ proc study::res_tc::parameter_file {corner pattern} {
 # models_resistors.spice: tc1 = a - b rs, tc2 and tnom of resbody and
 # reshead, and leff = l - offset.
 proc study::res_tc::model {} {
-    variable number
+    set number $::figures::number
     set path [file join [study::combined] continuous models_resistors.spice]
-    set text [study::read_text $path]
+    set text [figures::read_text $path]
     set start [string first ".subckt  sky130_fd_pr__res_xhigh_po " $text]
     set end [string first ".ends sky130_fd_pr__res_xhigh_po" $text $start]
     if {$start < 0 || $end < 0} {
@@ -124,7 +123,7 @@ proc study::res_tc::current_ua {corner ohm} {
 # Width and length of every segment between two nets of the array
 proc study::res_tc::segments {netlist} {
     set segments {}
-    foreach line [split [study::read_text $netlist] \n] {
+    foreach line [split [figures::read_text $netlist] \n] {
         if {[regexp {^X\S+\s+(\S+)\s+(\S+)\s+\S+\s+sky130_fd_pr__res_xhigh_po_(\w+)\s+l=(\S+)} \
                 $line -> a b width length] && $a ne $b} {
             lappend segments [list [string map {p .} $width] $length]
@@ -141,7 +140,7 @@ proc study::res_tc::scale {netlist factor} {
     set offset [dict get [model] offset]
     set lines {}
     set count 0
-    foreach line [split [study::read_text $netlist] \n] {
+    foreach line [split [figures::read_text $netlist] \n] {
         if {[regexp {^(X.*sky130_fd_pr__res_xhigh_po_\w+\s+l=)(\S+)(.*)$} $line -> head length tail]} {
             set scaled [expr {$offset + ($length - $offset) * $factor}]
             set line $head[format %.6f $scaled]$tail
@@ -169,10 +168,10 @@ proc study::res_tc::run_case {folder corner scaled} {
         scale $resistor [body_factor $corner [dict get $corner temp]]
     }
     set output [study::run [file join $folder run] $deck $netlists $corner]
-    set figures [study::figures $output]
+    set figures [figures::from_output $output]
     dict create output $output scaled $scaled temp [dict get $corner temp] \
-        i_core_ua [study::figure $figures i_core_ua] r_kohm [study::figure $figures r_kohm] \
-        vr_mv [study::figure $figures vr_mv] ut_ln8_mv [study::figure $figures ut_ln8_mv] \
+        i_core_ua [figures::value $figures i_core_ua] r_kohm [figures::value $figures r_kohm] \
+        vr_mv [figures::value $figures vr_mv] ut_ln8_mv [figures::value $figures ut_ln8_mv] \
         hand_kohm [expr {$hand_ohm / 1e3}] hand_ua [current_ua $corner $hand_ohm]
 }
 
@@ -203,29 +202,11 @@ proc study::res_tc::run_all {runs {names {}}} {
 # the coefficient to first order, so the study compares these ratios.
 proc study::res_tc::ratio {current_ua hand_ua} {
     foreach value [list $current_ua $hand_ua] {
-        if {![study::is_number $value] || $value <= 0} {
+        if {![figures::is_number $value] || $value <= 0} {
             error "current $value is not a positive number"
         }
     }
     expr {double($current_ua) / double($hand_ua)}
-}
-
-# Relative difference of two values against the smaller one; an error when
-# it is over tolerance. The kind names the values in the messages.
-proc study::res_tc::agree {first second tolerance {kind ratio}} {
-    foreach value [list $first $second] {
-        if {![study::is_number $value] || $value <= 0} {
-            error "$kind $value is not a positive number"
-        }
-    }
-    set first [expr {double($first)}]
-    set second [expr {double($second)}]
-    set difference [expr {abs($first - $second) / min($first, $second)}]
-    if {$difference > $tolerance} {
-        error [format "%ss %.6g and %.6g differ by %.4f %%, over %.4f %%" \
-            $kind $first $second [expr {100 * $difference}] [expr {100 * $tolerance}]]
-    }
-    return $difference
 }
 
 # MAIN

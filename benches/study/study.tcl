@@ -5,15 +5,7 @@ namespace eval study {
     variable root [file dirname [file dirname $home]]
 }
 
-proc study::read_text {path} {
-    if {![file exists $path]} {
-        error "no file $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
+source [file join [file dirname $study::home] figures.tcl]
 
 proc study::write_text {path text} {
     file mkdir [file dirname $path]
@@ -36,7 +28,7 @@ proc study::combined {} {
 proc study::corners {limits} {
     set corners {}
     set current ""
-    foreach line [split [read_text $limits] \n] {
+    foreach line [split [figures::read_text $limits] \n] {
         set line [string trim $line]
         if {[string match {\[*} $line]} {
             if {$current ne ""} {
@@ -73,7 +65,7 @@ proc study::section {name} {
     set library [file join [combined] sky130.lib.spice]
     set lines {}
     set inside 0
-    foreach line [split [read_text $library] \n] {
+    foreach line [split [figures::read_text $library] \n] {
         if {[regexp -nocase "^\\.lib\\s+$name\\s*\$" [string trim $line]]} {
             set inside 1
             continue
@@ -131,7 +123,7 @@ proc study::run {folder deck netlists corner} {
     }
     file delete -force $folder
     file mkdir $folder
-    set lines [split [read_text $deck] \n]
+    set lines [split [figures::read_text $deck] \n]
     set text [list [lindex $lines 0] {*}[models $corner] \
                   ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]"]
     foreach netlist $netlists {
@@ -148,50 +140,8 @@ proc study::run {folder deck netlists corner} {
     if {[catch {exec sh -c {cd "$0" && ngspice -b run.sp > output.txt 2>&1} $folder}]} {
         error "ngspice failed on [file tail $deck] at [dict get $corner name], see $output"
     }
-    foreach line [split [read_text $output] \n] {
-        if {[regexp -nocase {^\s*error} $line]} {
-            error "ngspice: [string trim $line], see $output"
-        }
-    }
+    figures::refuse_errors $output
     return $output
-}
-
-# FIGURES
-# Tcl takes nan and inf as doubles, so a number is matched by hand.
-proc study::is_number {value} {
-    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value
-}
-
-# Figures an ngspice run printed as "name = number"
-proc study::figures {path} {
-    if {![file exists $path]} {
-        error "no ngspice output at $path"
-    }
-    set text [read_text $path]
-    if {[string trim $text] eq ""} {
-        error "empty ngspice output $path"
-    }
-    set figures {}
-    foreach line [split $text \n] {
-        if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            if {[dict exists $figures $name]} {
-                error "figure $name printed twice in $path"
-            }
-            dict set figures $name $value
-        }
-    }
-    return $figures
-}
-
-proc study::figure {figures name} {
-    if {![dict exists $figures $name]} {
-        error "no figure $name"
-    }
-    set value [dict get $figures $name]
-    if {![is_number $value]} {
-        error "figure $name is not a number: $value"
-    }
-    expr {double($value)}
 }
 
 # Netlists of ota_bias and its primitives
