@@ -30,26 +30,30 @@ package provide colmatch::sizing::sansen 0.1
 
 # INPUTS
 
-proc colmatch::sizing::sansen::inputs {procname arguments} {
+# The gm/ID sizing checks its own options here too, with its units and name.
+proc colmatch::sizing::sansen::inputs {procname arguments {known ""} {owner colmatch::sizing::sansen}} {
     variable units
+    if {$known eq ""} {
+        set known $units
+    }
     if {[llength $arguments] % 2} {
-        error "colmatch::sizing::sansen::$procname: options come in pairs, got {$arguments}"
+        error "${owner}::$procname: options come in pairs, got {$arguments}"
     }
     set values {}
     foreach {name value} $arguments {
-        if {![dict exists $units $name]} {
-            error "colmatch::sizing::sansen::$procname: unknown option $name (known: [join [dict keys $units] {, }])"
+        if {![dict exists $known $name]} {
+            error "${owner}::$procname: unknown option $name (known: [join [dict keys $known] {, }])"
         }
-        set unit [dict get $units $name]
+        set unit [dict get $known $name]
         set in_unit [expr {$unit eq "" ? "" : " in $unit"}]
         if {![string is double -strict $value] || !($value > 0 && $value < Inf)} {
-            error "colmatch::sizing::sansen::$procname: $name must be a positive number$in_unit, got {$value}"
+            error "${owner}::$procname: $name must be a positive number$in_unit, got {$value}"
         }
         dict set values [string range $name 1 end] [expr {double($value)}]
     }
-    foreach name [dict keys $units] {
+    foreach name [dict keys $known] {
         if {![dict exists $values [string range $name 1 end]]} {
-            error "colmatch::sizing::sansen::$procname: $name is missing"
+            error "${owner}::$procname: $name is missing"
         }
     }
     return $values

@@ -92,6 +92,25 @@ ring.
 
 The cells built by `make` are listed in `blocks/gallery/cells.tcl`.
 
+## Blocks
+
+Blocks are drawn from the primitives by a generator under `blocks/NAME/`,
+which reads the design choices of its `design.tcl`, draws every primitive,
+writes the block's netlist of primitive instances and, in Magic, places the
+primitives and routes every net on metal3 and metal4 above them
+(`colmatch/block.tcl`). The first block is `ota_bias`, the PTAT bias cell of
+the Miller OTA (`make ota_bias`). Its design note is "PTAT bias cell of the
+Miller OTA" in `doc/`.
+
+## Tables and sizing
+
+`make tables` sweeps nfet_01v8, pfet_01v8 and their lvt variants in ngspice
+at the 15 transistor corners and writes gm/ID, ID/W, gds/ID, fT, Cgg/W, Cgd/W
+and noise tables to `build/tables/` (about 3 minutes on two cores; remade only
+when their sources change). `colmatch/sizing/sansen.tcl` holds Sansen's
+Miller method in the square law and recomputes the worked cases of
+"Systematic Design of Operational Amplifiers" in its tests.
+
 ## Own checks
 
 `make check-layout` runs `colmatch/check/check_layout.tcl` on every built
