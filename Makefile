@@ -4,9 +4,9 @@ JOBS ?= $(shell nproc)
 
 CONFIGS = signoff/miller_ota.toml
 
-.PHONY: all cells tables ota_bias signoff test check-layout clean
+.PHONY: all cells tables sizing ota_bias signoff test check-layout clean
 
-all: cells tables ota_bias
+all: cells tables sizing ota_bias
 
 cells:
 	tclsh scripts/build_cells.tcl -jobs $(JOBS)
@@ -17,6 +17,10 @@ tables: build/tables/sweep.done
 build/tables/sweep.done: tables/sweep.tcl colmatch/sizing/tables.tcl signoff/miller_ota.limits.toml
 	tclsh tables/sweep.tcl -jobs $(JOBS)
 	touch $@
+
+# Writes build/sizing/miller_ota.tcl and doc/sizing.md in a few seconds.
+sizing: tables
+	tclsh colmatch/sizing/miller_ota.tcl
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
