@@ -14,9 +14,9 @@ set ramp [case startup_ramp_tt_27.txt]
 set running 2.048467e-6
 set judge 3e-6
 
-# The deck's own figures of the run that wrote the trace
-proc deck_figure {name} {
-    set handle [open [case startup_ramp_tt_27.out]]
+# The deck's own figures of the run that wrote a trace
+proc deck_figure {name {run startup_ramp_tt_27.out}} {
+    set handle [open [case $run]]
     set text [read $handle]
     close $handle
     if {![regexp "(?n)^$name = (\\S+)\$" $text -> value]} {
@@ -54,6 +54,25 @@ foreach {label offset} {
 harness::expect_error "startup: a core that never starts fails" {
     ota_bias::startup::check [case startup_dead_ss_m40.txt] 1.300853e-6 $judge 5
 } "start-up: the core current is 100.000 % off*"
+
+# LATE START
+# The 1 us ramp at sf -40 C on the first layout, with the start-up of 8 um
+# devices: the core enters the band only at 3.41 us, after the judging time,
+# and ends its trace 1.1 % off.
+set late [case startup_late_sf_m40.txt]
+set late_running 1.294831e-6
+harness::expect_error "startup: a core that starts after the judging time fails" {
+    ota_bias::startup::check $late $late_running $judge 5
+} "start-up: the core current is 53.968 % off its running state*"
+harness::expect_near "startup: late error agrees with the deck's err_1us_pct" {
+    ota_bias::startup::error_pct $late $late_running $judge
+} [deck_figure err_1us_pct startup_late_sf_m40.out] 0.001
+harness::expect_near "startup: late settling time agrees with the deck's t_1us_us" {
+    expr {1e6 * [ota_bias::startup::settle_time $late $late_running 0]}
+} [deck_figure t_1us_us startup_late_sf_m40.out] 0.005
+harness::expect_true "startup: the late start is inside 5 % at the end of its trace" {
+    expr {[ota_bias::startup::error_pct $late $late_running 3.9e-6] < 5}
+}
 
 # MISSING AND GARBLED INPUT
 foreach {label name pattern} {

@@ -13,14 +13,17 @@ namespace eval ota_bias {
     variable pnp {-device pnp_05v5_W3p40L3p40}
 
     # START-UP
-    # Two in series, about 1/120 of the core current
-    variable startup_copy {-device pfet_01v8_lvt -w 0.42 -l 8 -fingers 2}
-
     # Pulls the sense node up to vbp while the nfet gate line is low
-    variable startup_default {-device pfet_01v8 -w 0.42 -l 8 -fingers 2 -well vdd}
+    variable startup_default {-device pfet_01v8 -w 0.42 -l 1 -fingers 2 -well vdd}
+
+    # The hold device and the pull-up of its gate. The hold keeps sense up
+    # until SENSE and FOOT take it down, so the start-up stays on while the
+    # core creeps up with a slow supply ramp.
+    variable startup_hold {-device pfet_01v8 -w 0.42 -l 8 -fingers 2 -well vdd}
 
     # The sense device and the diode under it
-    variable startup_sense {-device nfet_01v8_lvt -w 1 -l 1 -fingers 2}
+    variable startup_sense {-device nfet_01v8_lvt -w 2 -l 1 -fingers 4}
 
-    variable startup_injector {-device nfet_01v8 -w 0.42 -l 8 -fingers 2}
+    # The injector and the pull-down of the hold's gate
+    variable startup_injector {-device nfet_01v8 -w 0.42 -l 1 -fingers 2}
 }
