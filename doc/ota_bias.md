@@ -1,6 +1,6 @@
 # PTAT bias cell of the Miller OTA
 
-The bias cell `ota_bias` sets the current of the Miller OTA. Its core is a self-biased loop of two branches with I = UT ln 8 / R, about 2 uA a branch at tt 27 C. The core's lvt pfet gate is the port `vbp`, which drives M5 and M7 of the OTA directly, as the colmatch architecture asks in its section Bias cell and as finding 1 of the design review of the architecture requires. A start-up branch injects current while the core is off and draws under 0.1 uA once it runs. This note covers the schematic; the layout comes later.
+The bias cell `ota_bias` sets the current of the Miller OTA. Its core is a self-biased loop of two branches with I = UT ln 8 / R, about 2 uA a branch at tt 27 C. The core's lvt pfet gate is the port `vbp`, which drives M5 and M7 of the OTA directly, as the colmatch architecture asks in its section Bias cell and as finding 1 of the design review of the architecture requires. A start-up branch injects current while the core is off and draws under 0.1 uA once it runs. The layout places the primitives in two rows around one routing channel (5606 um2).
 
 | Port | Use |
 |---|---|
@@ -12,7 +12,7 @@ The bias cell `ota_bias` sets the current of the Miller OTA. Its core is a self-
 
 A pfet_01v8_lvt 1:1 mirror sits on top. Its diode (`vbp`) carries the branch with R: the nfet MA of the split-source pair has its source on the top of R (`top`), and R stands on the eight PNPs (`e8`). The mirror's output feeds the other branch (`gate`), where the nfet MB is diode-connected and stands on the single PNP (`e1`). Both nfets share the gate line `gate`. With equal currents the two sources sit at equal voltages, so the body effect of MA and MB cancels and V(R) = VEB1 - VEB8 = UT ln 8.
 
-The start-up has five devices. COPY1 and COPY2 are two long lvt pfets in series on `vbp`, which copy about 1/120 of the core current into the node `sense`. DEFAULT, a pfet_01v8 with its source on `vbp`, its gate on `gate` and its well on `vdd`, pulls `sense` up while the gate line is low. SENSE, an lvt nfet on the gate line, pulls `sense` down through FOOT, an lvt nfet diode, once the gate line has risen past about two thresholds. INJECT, a long nfet_01v8 with its gate on `sense`, draws current from `vbp` to `vss` while `sense` is high.
+The start-up has seven devices. DEFAULT, a pfet_01v8 with its source on `vbp`, its gate on `gate` and its well on `vdd`, pulls the node `sense` up while the gate line is low. HOLD, a long pfet_01v8 beside it, keeps `sense` up while its own gate `hold` is low; HOLD_ON pulls `hold` low while `sense` is high and HOLD_OFF, a long pfet, pulls it back to `vdd` once `sense` falls, so the start-up stays on while the core creeps up with a slow supply ramp and lets go only when the core runs. SENSE, an lvt nfet on the gate line, pulls `sense` down through FOOT, an lvt nfet diode, once the gate line has risen past about two thresholds. INJECT, an nfet_01v8 with its gate on `sense`, draws current from `vbp` to `vss` while `sense` is high. The earlier start-up, two long lvt pfets copying the core current into `sense` with 8 um DEFAULT and INJECT devices, passed on the schematic but missed the 1 us ramp at 8 corners and the 1 ms ramp at ff -40 C on the extracted layout, where the drain junctions and wiring slowed it; the trace of its late start at sf -40 C is kept as a test case.
 
 | Instance | Cell | Devices | Nets |
 |---|---|---|---|
@@ -20,11 +20,13 @@ The start-up has five devices. COPY1 and COPY2 are two long lvt pfets in series 
 | PAIR | `cm_pair_nfetlvt_w5_l2_f4x2_d1_split` | nfet_01v8_lvt, 5 um by 2 um fingers, 8 a half (W/L 20) | A: `vbp`, `gate`, `top`; B: `gate`, `gate`, `e1`; body `vss` |
 | R | `cm_res_xhpo_w1p41_l4p375_s4` | res_xhigh_po_1p41, four 4.375 um segments, 26.99 kOhm at tt | `top` to `e8` |
 | PNP | `cm_pnp_w3p4_l3p4_r1x8_d1` | pnp_05v5_W3p40L3p40, 1 and 8 with 16 dummies | `e1`, `e8`, base and collector `vss` |
-| COPY1, COPY2 | `cm_fet_pfetlvt_w0p42_l8_f2_d1` | pfet_01v8_lvt, 0.42 um by 8 um, 2 fingers each, in series | `vdd` to `sense`, gates `vbp` |
-| DEFAULT | `cm_fet_pfet_w0p42_l8_f2_d1_wvdd` | pfet_01v8, 0.42 um by 8 um, 2 fingers, well on `vdd` | `vbp` to `sense`, gate `gate` |
-| SENSE | `cm_fet_nfetlvt_w1_l1_f2_d1` | nfet_01v8_lvt, 1 um by 1 um, 2 fingers | `sense` to `foot`, gate `gate` |
-| FOOT | `cm_fet_nfetlvt_w1_l1_f2_d1` | as SENSE, diode-connected | `foot` to `vss` |
-| INJECT | `cm_fet_nfet_w0p42_l8_f2_d1` | nfet_01v8, 0.42 um by 8 um, 2 fingers | `vbp` to `vss`, gate `sense` |
+| DEFAULT | `cm_fet_pfet_w0p42_l1_f2_d1_wvdd` | pfet_01v8, 0.42 um by 1 um, 2 fingers, well on `vdd` | `vbp` to `sense`, gate `gate` |
+| HOLD | `cm_fet_pfet_w0p42_l8_f2_d1_wvdd` | pfet_01v8, 0.42 um by 8 um, 2 fingers, well on `vdd` | `vbp` to `sense`, gate `hold` |
+| HOLD_OFF | `cm_fet_pfet_w0p42_l8_f2_d1_wvdd` | as HOLD | `vdd` to `hold`, gate `sense` |
+| HOLD_ON | `cm_fet_nfet_w0p42_l1_f2_d1` | nfet_01v8, 0.42 um by 1 um, 2 fingers | `hold` to `vss`, gate `sense` |
+| SENSE | `cm_fet_nfetlvt_w2_l1_f4_d1` | nfet_01v8_lvt, 2 um by 1 um, 4 fingers | `sense` to `foot`, gate `gate` |
+| FOOT | `cm_fet_nfetlvt_w2_l1_f4_d1` | as SENSE, diode-connected | `foot` to `vss` |
+| INJECT | `cm_fet_nfet_w0p42_l1_f2_d1` | nfet_01v8, 0.42 um by 1 um, 2 fingers | `vbp` to `vss`, gate `sense` |
 
 The design choices live in `blocks/ota_bias/design.tcl`, and `blocks/ota_bias/ota_bias.tcl` writes `build/spice/ota_bias.spice` from them and, in Magic, draws every primitive. `make ota_bias` runs it and builds the primitives' layouts.
 
@@ -127,3 +129,16 @@ The start-up detector `ota_bias::startup` in `blocks/ota_bias/startup.tcl` compu
 - The core current's departure from UT ln 8 / R (-16 % to +22 %) is mostly the 1 um mirror unit's drain-voltage dependence; the stretch rows `ptat_mirror`, `ptat_vr` and `ptat_ratio` show it.
 - The primitives take 2455 um2 before wiring (sign-off's area figures), against 2500 um2 for the bias cell in the area row of the colmatch architecture, section Budgets at tt 27 C. The start-up's four long devices take 658 um2 of it and the pair 746 um2.
 - The benches name the resistor array and the mirror unit of `design.tcl`; a change of either there must be carried into `benches/startup.sp`, `benches/ptat.sp` and the study decks.
+
+## After extraction
+
+The figures below come from `signoff run signoff/miller_ota.toml` inside `.ci/run` on a clean clone of commit b7423a5, on the extracted layout with its drain junctions and wiring capacitance. Every start-up row holds at every corner. The errors are in percent, the running current in uA and the start-up draw in nA. The sizing paragraphs above were written for the earlier start-up and its COPY devices, which the present start-up no longer has; its running draw is under 6 nA.
+
+| Row | tt_m40 | tt_27 | tt_125 | ss_m40 | ss_27 | ss_125 | ff_m40 | ff_27 | ff_125 | sf_m40 | sf_27 | sf_125 | fs_m40 | fs_27 | fs_125 | ss_m40_rchigh | ff_125_rclow |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| startup_1us | 0.0614 | 0.0298 | 0.0102 | 0.0767 | 0.0343 | 0.0103 | 0.0498 | 0.0255 | 0.0073 | 0.0713 | 0.0298 | 0.00886 | 0.0511 | 0.0272 | 0.00628 | 0.0867 | 0.00743 |
+| startup_1ms | 0.00265 | 0.0009 | 0.000242 | 0.00355 | 0.00098 | 0.00044 | 0.00214 | 0.000796 | 0.000122 | 0.00341 | 0.000826 | 0.000302 | 0.00215 | 0.000885 | 0.000135 | 0.00402 | 5.14e-05 |
+| startup_held | 0.0607 | 0.0308 | 0.0109 | 0.0747 | 0.0351 | 0.011 | 0.0501 | 0.0266 | 0.00768 | 0.0716 | 0.0309 | 0.00939 | 0.0518 | 0.0288 | 0.007 | 0.0844 | 0.00783 |
+| startup_running | 1.39 | 2.05 | 3.01 | 1.3 | 1.97 | 2.92 | 1.48 | 2.13 | 3.15 | 1.29 | 1.97 | 2.92 | 1.48 | 2.14 | 3.24 | 1.14 | 3.66 |
+| startup_ptat | 0.898 | 1.03 | 1.14 | 0.84 | 0.988 | 1.1 | 0.953 | 1.07 | 1.19 | 0.836 | 0.986 | 1.1 | 0.956 | 1.07 | 1.22 | 0.845 | 1.17 |
+| startup_current | 0.0388 | 0.0393 | 1.7 | 0.0377 | 0.0381 | 1.53 | 0.0399 | 0.0407 | 3.46 | 0.0376 | 0.0392 | 1.61 | 0.04 | 0.0401 | 5.42 | 0.0378 | 2.66 |
