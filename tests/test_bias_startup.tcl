@@ -56,9 +56,9 @@ harness::expect_error "startup: a core that never starts fails" {
 } "start-up: the core current is 100.000 % off*"
 
 # LATE START
-# The 1 us ramp at sf -40 C on the first layout, with the start-up of 8 um
-# devices: the core enters the band only at 3.41 us, after the judging time,
-# and ends its trace 1.1 % off.
+# The 1 us ramp at sf -40 C on the extracted layout with the first start-up
+# (COPY1 and COPY2, DEFAULT and INJECT of 8 um): the core enters the band only
+# at 3.41 us, after the judging time, and ends its trace 1.1 % off.
 set late [case startup_late_sf_m40.txt]
 set late_running 1.294831e-6
 harness::expect_error "startup: a core that starts after the judging time fails" {

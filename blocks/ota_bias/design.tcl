@@ -13,17 +13,17 @@ namespace eval ota_bias {
     variable pnp {-device pnp_05v5_W3p40L3p40}
 
     # START-UP
-    # Pulls the sense node up to vbp while the nfet gate line is low
-    variable startup_default {-device pfet_01v8 -w 0.42 -l 1 -fingers 2 -well vdd}
+    # DEFAULT pulls the sense node up to vbp while the nfet gate line is low;
+    # INJECT drives the gate line from vdd while the latch line is low.
+    variable startup_switch {-device pfet_01v8 -w 0.42 -l 1 -fingers 2 -well vdd}
 
-    # The hold device and the pull-up of its gate. The hold keeps sense up
-    # until SENSE and FOOT take it down, so the start-up stays on while the
-    # core creeps up with a slow supply ramp.
+    # HOLD keeps sense up once it has risen, and LATCH_UP pulls the latch
+    # line back to vdd once sense has fallen
     variable startup_hold {-device pfet_01v8 -w 0.42 -l 8 -fingers 2 -well vdd}
+
+    # Pulls the latch line down while sense is up
+    variable startup_latch_down {-device nfet_01v8 -w 0.42 -l 1 -fingers 2}
 
     # The sense device and the diode under it
     variable startup_sense {-device nfet_01v8_lvt -w 2 -l 1 -fingers 4}
-
-    # The injector and the pull-down of the hold's gate
-    variable startup_injector {-device nfet_01v8 -w 0.42 -l 1 -fingers 2}
 }

@@ -10,25 +10,25 @@ namespace eval ota_bias {
 
     # INSTANCES
     # Name, entry of design.tcl, and the block net on each primitive port.
-    # The nfet gate line is gate, the top of R is top; sense, hold and foot
+    # The nfet gate line is gate, the top of R is top; sense, latch and foot
     # belong to the start-up.
     variable instances {
-        MIRROR   mirror           {ref vbp out1 gate s vdd}
-        PAIR     pair             {da vbp db gate ga gate gb gate sa top sb e1 b vss}
-        R        resistor         {a top b e8 sub vss}
-        PNP      pnp              {e1 e1 e8 e8 b vss c vss}
-        DEFAULT  startup_default  {d sense g gate s vbp b vdd}
-        HOLD     startup_hold     {d sense g hold s vbp b vdd}
-        HOLD_OFF startup_hold     {d hold g sense s vdd b vdd}
-        HOLD_ON  startup_injector {d hold g sense s vss b vss}
-        SENSE    startup_sense    {d sense g gate s foot b vss}
-        FOOT     startup_sense    {d foot g foot s vss b vss}
-        INJECT   startup_injector {d vbp g sense s vss b vss}
+        MIRROR     mirror             {ref vbp out1 gate s vdd}
+        PAIR       pair               {da vbp db gate ga gate gb gate sa top sb e1 b vss}
+        R          resistor           {a top b e8 sub vss}
+        PNP        pnp                {e1 e1 e8 e8 b vss c vss}
+        DEFAULT    startup_switch     {d sense g gate s vbp b vdd}
+        HOLD       startup_hold       {d sense g latch s vbp b vdd}
+        LATCH_UP   startup_hold       {d latch g sense s vdd b vdd}
+        LATCH_DOWN startup_latch_down {d latch g sense s vss b vss}
+        SENSE      startup_sense      {d sense g gate s foot b vss}
+        FOOT       startup_sense      {d foot g foot s vss b vss}
+        INJECT     startup_switch     {d gate g latch s vdd b vdd}
     }
 
     variable procs {
         mirror mirror pair pair resistor res_array pnp pnp_array
-        startup_default fet startup_hold fet startup_sense fet startup_injector fet
+        startup_switch fet startup_hold fet startup_latch_down fet startup_sense fet
     }
 }
 
