@@ -251,44 +251,9 @@ proc colmatch::sizing::gmid::longest_length {table gm_id vds fT} {
 
 # PASSIVES
 
-# res_array resistance (ohm). Without the coefficient the body keeps its
-# 25 C value, as in ngspice, and only the heads move with temperature.
-proc colmatch::sizing::gmid::resistance {array corner temperature coefficient} {
-    variable sheets
-    variable resistor_extension
-    variable resistor_shortening
-    variable resistor_narrowing
-    variable head_resistance
-    variable head_width
-    variable head_tc
-    variable resistor_tnom
-    set array [entry resistance array $array {-width -length -segments} {-taps -dummy -outdir}]
-    if {![dict exists $sheets $corner]} {
-        error "colmatch::sizing::gmid::resistance: corner $corner is not one of [join [dict keys $sheets] {, }]"
-    }
-    set width [positive resistance -width [dict get $array -width]]
-    set length [positive resistance -length [dict get $array -length]]
-    set segments [whole resistance -segments [dict get $array -segments]]
-    set sheet [dict get $sheets $corner]
-    set weff [expr {$width - $resistor_narrowing - 0.0672 * max(0.69 - $width, 0.0)}]
-    set delta [expr {$temperature - $resistor_tnom}]
-    set body_factor 1.0
-    if {$coefficient} {
-        set tc1 [expr {-1.47e-3 - 5e-7 * $sheet}]
-        set body_factor [expr {1.0 + $tc1 * $delta + 2.7e-6 * $delta ** 2}]
-    }
-    lassign $head_tc head1 head2
-    set head_factor [expr {1.0 + $head1 * $delta + $head2 * $delta ** 2}]
-    set body [expr {$sheet * ($length + $resistor_extension - $resistor_shortening) / $weff}]
-    set head [expr {$head_resistance / ($width - $resistor_narrowing + $head_width)}]
-    expr {$segments * ($body * $body_factor + 2.0 * $head * $head_factor)}
-}
-
-# Length of each segment for a resistance at the nominal sheet
-proc colmatch::sizing::gmid::resistor_length {width segments resistance temperature} {
-    variable sheets
-    variable resistor_extension
-    variable resistor_shortening
+# Effective body width (um) and the resistance of one head (ohm) at a
+# temperature, as the kit's res_xhigh_po model writes them.
+proc colmatch::sizing::gmid::resistor_terms {width temperature} {
     variable resistor_narrowing
     variable head_resistance
     variable head_width
@@ -298,6 +263,41 @@ proc colmatch::sizing::gmid::resistor_length {width segments resistance temperat
     set delta [expr {$temperature - $resistor_tnom}]
     lassign $head_tc head1 head2
     set head [expr {$head_resistance / ($width - $resistor_narrowing + $head_width) * (1.0 + $head1 * $delta + $head2 * $delta ** 2)}]
+    list $weff $head
+}
+
+# res_array resistance (ohm). Without the coefficient the body keeps its
+# 25 C value, as in ngspice, and only the heads move with temperature.
+proc colmatch::sizing::gmid::resistance {array corner temperature coefficient} {
+    variable sheets
+    variable resistor_extension
+    variable resistor_shortening
+    variable resistor_tnom
+    set array [entry resistance array $array {-width -length -segments} {-taps -dummy -outdir}]
+    if {![dict exists $sheets $corner]} {
+        error "colmatch::sizing::gmid::resistance: corner $corner is not one of [join [dict keys $sheets] {, }]"
+    }
+    set width [positive resistance -width [dict get $array -width]]
+    set length [positive resistance -length [dict get $array -length]]
+    set segments [whole resistance -segments [dict get $array -segments]]
+    set sheet [dict get $sheets $corner]
+    lassign [resistor_terms $width $temperature] weff head
+    set body_factor 1.0
+    if {$coefficient} {
+        set delta [expr {$temperature - $resistor_tnom}]
+        set tc1 [expr {-1.47e-3 - 5e-7 * $sheet}]
+        set body_factor [expr {1.0 + $tc1 * $delta + 2.7e-6 * $delta ** 2}]
+    }
+    set body [expr {$sheet * ($length + $resistor_extension - $resistor_shortening) / $weff}]
+    expr {$segments * ($body * $body_factor + 2.0 * $head)}
+}
+
+# Length of each segment for a resistance at the nominal sheet
+proc colmatch::sizing::gmid::resistor_length {width segments resistance temperature} {
+    variable sheets
+    variable resistor_extension
+    variable resistor_shortening
+    lassign [resistor_terms $width $temperature] weff head
     set body [expr {$resistance / $segments - 2.0 * $head}]
     expr {$body * $weff / [dict get $sheets nominal] - $resistor_extension + $resistor_shortening}
 }
