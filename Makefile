@@ -14,7 +14,7 @@ cells:
 # The tables take minutes, so they are remade only when their sources change.
 tables: build/tables/sweep.done
 
-build/tables/sweep.done: tables/sweep.tcl colmatch/sizing/tables.tcl signoff/miller_ota.limits.toml
+build/tables/sweep.done: tables/sweep.tcl scripts/jobs.tcl colmatch/sizing/tables.tcl signoff/miller_ota.limits.toml
 	tclsh tables/sweep.tcl -jobs $(JOBS)
 	touch $@
 

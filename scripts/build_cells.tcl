@@ -52,13 +52,10 @@ quit -noprompt"
 }
 
 # RUN
-set running 0
+source [file join $root scripts jobs.tcl]
 set failed {}
-proc finish {name folder channel} {
-    global running failed root
-    fconfigure $channel -blocking 1
-    set status [catch {close $channel} message]
-    incr running -1
+proc finish {name folder status} {
+    global failed root
     set mag [file join $root build mag $name.mag]
     set spice [file join $root build spice $name.spice]
     if {$status || ![file exists $mag] || ![file exists $spice]} {
@@ -69,26 +66,13 @@ proc finish {name folder channel} {
     }
 }
 
+set tasks {}
 foreach entry $queue {
     lassign $entry name folder
-    while {$running >= $jobs} {
-        vwait running
-    }
-    set log [file join $folder magic.log]
     set command [list magic -dnull -noconsole -rcfile $rcfile [file join $folder build.tcl]]
-    set channel [open |[list sh -c {"$@" > "$0" 2>&1 < /dev/null} $log {*}$command] r]
-    fconfigure $channel -blocking 0
-    incr running
-    fileevent $channel readable [list apply {{name folder channel} {
-        if {[eof $channel] || [catch {read $channel}]} {
-            fileevent $channel readable {}
-            finish $name $folder $channel
-        }
-    }} $name $folder $channel]
+    lappend tasks [list $folder magic.log $command [list finish $name $folder]]
 }
-while {$running > 0} {
-    vwait running
-}
+jobs::run $jobs $tasks
 
 if {[llength $failed]} {
     puts "build_cells: [llength $failed] of [llength $queue] cells failed: [join $failed]"

@@ -363,13 +363,10 @@ dict for {key corner} $tables {
 }
 
 # Job queue
-set running 0
+source [file join $root scripts jobs.tcl]
 set failed {}
-proc finish {name folder lengths channel} {
-    global running failed output
-    fconfigure $channel -blocking 1
-    set status [catch {close $channel} message]
-    incr running -1
+proc finish {name folder lengths status} {
+    global failed output
     set log [file join $folder output.txt]
     if {$status} {
         lappend failed $name
@@ -384,24 +381,12 @@ proc finish {name folder lengths channel} {
     puts "swept $name"
 }
 
+set tasks {}
 foreach entry $queue {
     lassign $entry name folder lengths
-    while {$running >= $jobs} {
-        vwait running
-    }
-    set channel [open |[list sh -c {cd "$0" && ngspice -b deck.sp > output.txt 2>&1 < /dev/null} $folder] r]
-    fconfigure $channel -blocking 0
-    incr running
-    fileevent $channel readable [list apply {{name folder lengths channel} {
-        if {[eof $channel] || [catch {read $channel}]} {
-            fileevent $channel readable {}
-            finish $name $folder $lengths $channel
-        }
-    }} $name $folder $lengths $channel]
+    lappend tasks [list $folder output.txt {ngspice -b deck.sp} [list finish $name $folder $lengths]]
 }
-while {$running > 0} {
-    vwait running
-}
+jobs::run $jobs $tasks
 
 if {[llength $failed]} {
     puts "sweep: [llength $failed] of [llength $queue] tables failed: [join $failed]"
