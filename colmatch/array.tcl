@@ -363,6 +363,7 @@ proc colmatch::array::draw {plan} {
         }
     }
 
+    colmatch::draw::property colmatch_groups $groups
     colmatch::emit $cell [colmatch::draw::ports] $devices $outdir
     return $cell
 }

@@ -14,10 +14,10 @@ proc colmatch::block::primitive {procname args} {
     return [dict create cell $cell bbox [colmatch::draw::bbox] ports $ports]
 }
 
-# Place a primitive with its origin at x y in the block being drawn, and
-# return its ports moved to the block's coordinates.
-proc colmatch::block::place {primitive x y directory} {
-    colmatch::draw::instance [dict get $primitive cell] $directory $x $y [dict get $primitive bbox]
+# Place a primitive as instance name with its origin at x y in the block
+# being drawn, and return its ports moved to the block's coordinates.
+proc colmatch::block::place {name primitive x y directory} {
+    colmatch::draw::instance [dict get $primitive cell] $directory $x $y [dict get $primitive bbox] $name
     set moved {}
     dict for {name rect} [dict get $primitive ports] {
         lassign $rect layer x1 y1 x2 y2

@@ -7,6 +7,7 @@ namespace eval colmatch::draw {
     variable shapes {}
     variable labels {}
     variable instances {}
+    variable properties {}
 
     variable paint_order {
         nwell pnp
@@ -30,12 +31,21 @@ proc colmatch::draw::begin {name} {
     variable shapes {}
     variable labels {}
     variable instances {}
+    variable properties {}
 }
 
-# A subcell placed with its own origin at x y; bbox is its drawn box.
-proc colmatch::draw::instance {child directory x y bbox} {
+# A subcell placed with its own origin at x y; bbox is its drawn box, and
+# name its instance name, as in the block's netlist.
+proc colmatch::draw::instance {child directory x y bbox name} {
     variable instances
-    lappend instances [list $child $directory $x $y $bbox]
+    lappend instances [list $child $directory $x $y $bbox $name]
+}
+
+# A string property saved with the cell, such as the unit counts of the
+# matched groups that the layout check reads.
+proc colmatch::draw::property {key value} {
+    variable properties
+    dict set properties $key $value
 }
 
 proc colmatch::draw::on_grid {value} {
@@ -130,13 +140,15 @@ proc colmatch::draw::render {} {
     variable paint_order
 
     variable instances
+    variable properties
     ::magic::load $cell -silent
     foreach item $instances {
-        lassign $item child directory x y bbox
+        lassign $item child directory x y bbox name
         ::magic::addpath $directory
         lassign $bbox bx1 by1
         ::magic::box values [um [expr {$x + $bx1}]] [um [expr {$y + $by1}]] [um [expr {$x + $bx1}]] [um [expr {$y + $by1}]]
         ::magic::getcell $child
+        ::magic::identify $name
     }
     foreach layer $paint_order {
         foreach shape $shapes {
@@ -158,6 +170,9 @@ proc colmatch::draw::render {} {
             ::magic::port class bidirectional
             ::magic::port use signal
         }
+    }
+    dict for {key value} $properties {
+        ::magic::property $key $value
     }
     ::magic::select clear
 }

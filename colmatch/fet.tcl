@@ -26,6 +26,6 @@ proc colmatch::fet {args} {
     }
     colmatch::array::draw [colmatch::array::plan $p \
         rows [list [lrepeat [expr {[dict get $p fingers] / 2}] A]] \
-        units {A {drain d gate g source s prefix M}} top g bottom "" drains {d} sources {s} \
+        units {A {drain d gate g source s prefix M}} groups [list g [dict get $p fingers]] top g bottom "" drains {d} sources {s} \
         left {g} right $right ports $ports]
 }

@@ -228,5 +228,10 @@ proc colmatch::mimcap_array {args} {
     set mid [expr {($sheet_y2 - $edge) / 2 / 10 * 10}]
     colmatch::draw::label bot m3 -$edge [expr {$mid - 150}] 0 [expr {$mid + 150}] 1
 
+    set stated {}
+    for {set g 0} {$g < $count} {incr g} {
+        lappend stated top[expr {$g + 1}] [lindex $groups $g]
+    }
+    colmatch::draw::property colmatch_groups $stated
     colmatch::emit_lines $name [colmatch::draw::ports] [concat $lines $dummies] $outdir
 }

@@ -26,9 +26,12 @@ proc colmatch::mirror {args} {
     set left {ref}
     set right {}
     dict set units 0 {drain ref gate ref source s prefix R}
+    # A unit of the ratio is a two-finger unit in each of the two rows.
+    set groups [list ref [expr {4 * [lindex [dict get $p ratio] 0]}]]
     for {set b 1} {$b < $branches} {incr b} {
         dict set units $b [list drain out$b gate ref source s prefix O${b}_]
         lappend drains out$b
+        lappend groups out$b [expr {4 * [lindex [dict get $p ratio] $b]}]
         if {$b % 2} {
             lappend right out$b
         } else {
@@ -43,6 +46,6 @@ proc colmatch::mirror {args} {
         lappend ports s b
     }
     colmatch::array::draw [colmatch::array::plan $p \
-        rows [dict get $p rows] units $units top ref bottom "" drains $drains sources {s} \
+        rows [dict get $p rows] units $units groups $groups top ref bottom "" drains $drains sources {s} \
         left $left right $right ports $ports]
 }

@@ -57,7 +57,8 @@ proc colmatch::pair {args} {
             set ports {da db ga gb s b}
         }
     }
+    set fingers [expr {2 * [dict get $p fingers]}]
     colmatch::array::draw [colmatch::array::plan $p \
         rows [colmatch::pattern::pair_rows [dict get $p fingers]] units $units \
-        top ga bottom gb drains {db da} sources $sources left $left right $right ports $ports]
+        groups [list ga $fingers gb $fingers] top ga bottom gb drains {db da} sources $sources left $left right $right ports $ports]
 }

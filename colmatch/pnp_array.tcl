@@ -183,5 +183,6 @@ proc colmatch::pnp_array {args} {
     colmatch::draw::label b m1 [expr {$mid - 500}] $start [expr {$mid + 500}] [expr {$start + $tap}] 1
     colmatch::draw::label c m1 [expr {$mid - 500}] 0 [expr {$mid + 500}] $tap 1
 
+    colmatch::draw::property colmatch_groups {e1 1 e8 8}
     colmatch::emit_lines $name [colmatch::draw::ports] [concat $singles $eights $ties] $outdir
 }

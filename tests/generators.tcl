@@ -41,6 +41,18 @@ proc mag_ports {path} {
     lmap label [mag_port_labels $path] {lindex $label 0}
 }
 
+# Unit counts that the generator states for the layout check
+proc stated_groups {cell} {
+    global out
+    set handle [open [file join $out mag $cell.mag]]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line {^string colmatch_groups (.*)$} $text -> groups]} {
+        error "$cell states no colmatch_groups"
+    }
+    return $groups
+}
+
 # Netlist Magic extracts from the saved cell
 # A `drc check` earlier in the same Magic process can leave the resistors out
 # of the extraction, so the scripts that call this run no DRC.

@@ -64,6 +64,8 @@ foreach {arguments fingers dummies breaks ports} $built {
     harness::expect "$cell: file name follows the parameters" {
         expr {$cell eq [colmatch::pair_name {*}$arguments]}
     } 1
+    harness::expect "$cell: stated units follow -fingers" {stated_groups $cell} \
+        [list ga [expr {2 * $fingers}] gb [expr {2 * $fingers}]]
 }
 
 # MIRROR AND FET
@@ -111,6 +113,21 @@ harness::expect "mirror: units of each branch in the netlist" {
          [llength [lsearch -all -regexp $lines {^XO1_\d+ out1 ref s s }]] \
          [llength [lsearch -all -regexp $lines {^XO2_\d+ out2 ref s s }]]
 } {4 12 16}
+foreach {arguments stated} {
+    {-device nfet_01v8 -w 1 -l 1 -ratio {1 1}}                       {ref 4 out1 4}
+    {-device pfet_01v8_lvt -w 0.5 -l 0.5 -ratio {1 3 4} -dummies 2}  {ref 4 out1 12 out2 16}
+    {-device pfet_01v8 -w 0.5 -l 0.5 -ratio {2 1} -well vdd}          {ref 8 out1 4}
+} {
+    set cell [colmatch::mirror_name {*}$arguments]
+    harness::expect "$cell: stated units follow -ratio" {stated_groups $cell} $stated
+}
+foreach {arguments stated} {
+    {-device nfet_01v8 -w 2 -l 0.5 -fingers 8}              {g 8}
+    {-device pfet_01v8 -w 1 -l 0.15 -fingers 4 -dummies 2}  {g 4}
+} {
+    set cell [colmatch::fet_name {*}$arguments]
+    harness::expect "$cell: stated units follow -fingers" {stated_groups $cell} $stated
+}
 harness::expect "mirror name of the 1:6:25 lvt mirror" {
     colmatch::mirror_name -device pfet_01v8_lvt -w 1 -l 1 -ratio {1 6 25}
 } cm_mirror_pfetlvt_w1_l1_r1x6x25_d1

@@ -87,7 +87,7 @@ proc ota_bias::layout {outdir} {
         set primitive [dict get $drawn $entry]
         lassign [dict get $primitive bbox] bx1 by1 bx2 by2
         set base [expr {$index < $split ? 0 : $upper_bottom}]
-        set moved [colmatch::block::place $primitive [expr {$x - $bx1}] [expr {$base - $by1}] $directory]
+        set moved [colmatch::block::place $name $primitive [expr {$x - $bx1}] [expr {$base - $by1}] $directory]
         dict for {port net} $nets {
             dict lappend pins $net [colmatch::block::pin_centre [dict get $moved $port]]
         }
