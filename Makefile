@@ -33,7 +33,7 @@ ota_bias: cells
 	test -f build/mag/ota_bias.mag && test -f build/spice/ota_bias.spice
 
 check-layout: cells ota_bias
-	tclsh colmatch/check/check_layout.tcl build/mag/cm_*.mag
+	tclsh colmatch/check/check_layout.tcl build/mag/cm_*.mag build/mag/ota_bias.mag
 
 test: all check-layout
 	tclsh tests/run.tcl

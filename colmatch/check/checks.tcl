@@ -3,9 +3,10 @@ namespace eval colmatch::check {}
 # ENCLOSURE
 
 # For each box, 1 when no path from outside reaches it without crossing the
-# shape. Free space is kept as x intervals per y band of the compressed grid;
-# intervals of adjacent bands join when they share a length, so a shape that
-# closes only through a corner still counts as closed.
+# shape. Free space is kept as x intervals per y band of the compressed grid.
+# Intervals of adjacent bands join when they share a length or only a corner
+# point, because Magic does not connect tiles that meet at a corner, so a
+# shape that closes only through a corner is open.
 proc colmatch::check::enclosed {shape boxes} {
     if {[llength $shape] == 0} {
         return [lrepeat [llength $boxes] 0]
@@ -84,7 +85,7 @@ proc colmatch::check::enclosed {shape boxes} {
         while {$i < [llength $below] && $j < [llength $intervals]} {
             lassign [lindex $below $i] a1 a2
             lassign [lindex $intervals $j] b1 b2
-            if {min($a2, $b2) > max($a1, $b1)} {
+            if {min($a2, $b2) >= max($a1, $b1)} {
                 union parent [expr {$band - 1}],$i $band,$j
             }
             if {$a2 < $b2} {
@@ -130,14 +131,18 @@ proc colmatch::check::box_area {box} {
     expr {($x2 - $x1) * ($y2 - $y1)}
 }
 
-# A candidate is judged only against the transistors and resistor bodies
-# within its bounding box; a tap strip with neither there is not a ring and
-# is skipped.
+# A candidate is judged only against the transistors, resistor bodies and
+# pnp emitters within its bounding box; a tap strip with none there is not a
+# ring and is skipped. Where the tap is closed, its locali and metal1 count
+# only over the tap, because other metal of the net, such as a dummy bar or
+# a body line across the array, would bridge a gap in the ring. Where the tap
+# is open, they are judged as drawn, so a gap in the tap alone is reported as
+# the tap's.
 proc colmatch::check::judge_rings {extraction} {
     set judged {}
     foreach ring [dict get $extraction rings] {
         set boxes {}
-        foreach kind {devices resistors} {
+        foreach kind {devices resistors bipolars} {
             set inside {}
             set index 0
             foreach item [dict get $extraction $kind] {
@@ -153,7 +158,16 @@ proc colmatch::check::judge_rings {extraction} {
             continue
         }
         set open {}
-        dict for {layer shape} [dict get $ring shapes] {
+        set shapes [dict get $ring shapes]
+        set tap [dict get $ring layer]
+        if {0 in [enclosed [dict get $shapes $tap] $boxes]} {
+            lappend open $tap
+        }
+        foreach layer {locali metal1} {
+            set shape [dict get $shapes $layer]
+            if {$open eq {}} {
+                set shape [clip $shape [dict get $shapes $tap]]
+            }
             if {0 in [enclosed $shape $boxes]} {
                 lappend open $layer
             }
@@ -410,13 +424,14 @@ proc colmatch::check::centroid_entry {extraction members centre grouping gate dr
         grouping $grouping gate $gate drain $drain \
         x [expr {$x * $unit}] y [expr {$y * $unit}] \
         dx [expr {($x - $centre_x) * $unit}] dy [expr {($y - $centre_y) * $unit}] \
-        fingers [llength $members] area [expr {$area * $unit * $unit}]
+        fingers [llength $members] count [llength $members] area [expr {$area * $unit * $unit}]
 }
 
 # Gates that share a label text form one group even when the cell does not
 # join them, as the text is what the designer matched. A group whose members
-# drive more than one drain, as in a current mirror, is reported by branch.
-proc colmatch::check::centroids {extraction bodies} {
+# drive more than one drain, as in a current mirror, is reported by branch,
+# unless the cell states the gate as a matched group and none of its drains.
+proc colmatch::check::centroids {extraction bodies {stated {}}} {
     set devices [dict get $extraction devices]
     if {[llength $devices] == 0} {
         return {}
@@ -451,7 +466,16 @@ proc colmatch::check::centroids {extraction bodies} {
             set gate [position_name $extraction gate [lindex $members 0]]
         }
         set branches [branches $extraction $members]
-        if {[dict size $branches] < 2} {
+        set split [expr {[dict size $branches] >= 2}]
+        if {[dict exists $stated $gate]} {
+            set stated_drains [lmap drain [dict keys $branches] {
+                expr {$drain ne $gate && [dict exists $stated $drain] ? $drain : [continue]}
+            }]
+            if {[llength $stated_drains] == 0} {
+                set split 0
+            }
+        }
+        if {!$split} {
             lappend keyed [list $gate $gate [centroid_entry $extraction $members $centre gate $gate ""]]
             continue
         }
@@ -494,15 +518,6 @@ proc colmatch::check::mim_centroids {extraction} {
     if {[llength $units] == 0} {
         return {}
     }
-    set scale [dict get $extraction unit]
-    set box {}
-    foreach unit $units {
-        set box [box_extend $box [dict get $unit box]]
-    }
-    lassign $box x1 y1 x2 y2
-    set centre_x [expr {($x1 + $x2) / 2.0}]
-    set centre_y [expr {($y1 + $y2) / 2.0}]
-
     set names [mim_top_names $extraction]
     set groups {}
     foreach unit $units {
@@ -510,24 +525,37 @@ proc colmatch::check::mim_centroids {extraction} {
             dict lappend groups [dict get $names [dict get $unit top]] $unit
         }
     }
+    return [group_centroids $extraction $units $groups group]
+}
 
+# Centroid entries of groups of items, by name, against the middle of the
+# box around all items.
+proc colmatch::check::group_centroids {extraction items groups grouping} {
+    set scale [dict get $extraction unit]
+    set box {}
+    foreach item $items {
+        set box [box_extend $box [dict get $item box]]
+    }
+    lassign $box x1 y1 x2 y2
+    set centre_x [expr {($x1 + $x2) / 2.0}]
+    set centre_y [expr {($y1 + $y2) / 2.0}]
     set entries {}
     foreach key [lsort -dictionary [dict keys $groups]] {
         set members [dict get $groups $key]
         set area 0
         set sum_x 0.0
         set sum_y 0.0
-        foreach unit $members {
-            set area [expr {$area + [dict get $unit area]}]
-            set sum_x [expr {$sum_x + [dict get $unit area] * [dict get $unit x]}]
-            set sum_y [expr {$sum_y + [dict get $unit area] * [dict get $unit y]}]
+        foreach item $members {
+            set area [expr {$area + [dict get $item area]}]
+            set sum_x [expr {$sum_x + [dict get $item area] * [dict get $item x]}]
+            set sum_y [expr {$sum_y + [dict get $item area] * [dict get $item y]}]
         }
         set x [expr {$sum_x / $area}]
         set y [expr {$sum_y / $area}]
-        lappend entries [dict create net $key grouping group \
+        lappend entries [dict create net $key grouping $grouping \
             x [expr {$x * $scale}] y [expr {$y * $scale}] \
             dx [expr {($x - $centre_x) * $scale}] dy [expr {($y - $centre_y) * $scale}] \
-            units [llength $members] area [expr {$area * $scale * $scale}]]
+            units [llength $members] count [llength $members] area [expr {$area * $scale * $scale}]]
     }
     return $entries
 }
@@ -560,66 +588,124 @@ proc colmatch::check::nearest_line {lines value} {
     return $best
 }
 
-# Units on one bottom-plate net form an array. Its columns and rows come
-# from the centres of the units' boxes, so a unit left out still leaves its
-# place, and every place in the outer columns and rows must hold a dummy.
+# Units on one bottom-plate net form an array, and so do pnps on one base.
 proc colmatch::check::mim_ring_findings {extraction} {
-    set units [dict get $extraction capacitors]
-    set scale [dict get $extraction unit]
-    set arrays {}
-    foreach unit $units {
-        dict lappend arrays [dict get $unit bottom] $unit
-    }
-
     set names [mim_top_names $extraction]
+    set arrays {}
+    foreach unit [dict get $extraction capacitors] {
+        dict lappend arrays [dict get $unit bottom] \
+            [dict create box [dict get $unit box] dummy [dict get $unit dummy] \
+                name [dict get $names [dict get $unit top]]]
+    }
     set findings {}
     dict for {bottom members} $arrays {
-        set xs {}
-        set ys {}
-        set widths {}
-        set heights {}
-        foreach unit $members {
-            lassign [dict get $unit box] x1 y1 x2 y2
-            lappend xs [expr {($x1 + $x2) / 2.0}]
-            lappend ys [expr {($y1 + $y2) / 2.0}]
-            lappend widths [expr {$x2 - $x1}]
-            lappend heights [expr {$y2 - $y1}]
-        }
-        set columns [grid_lines $xs [expr {[tcl::mathfunc::min {*}$widths] / 2.0}]]
-        set rows [grid_lines $ys [expr {[tcl::mathfunc::min {*}$heights] / 2.0}]]
-        set places {}
-        foreach unit $members x $xs y $ys {
-            dict lappend places [nearest_line $columns $x],[nearest_line $rows $y] $unit
-        }
-        set last_column [expr {[llength $columns] - 1}]
-        set last_row [expr {[llength $rows] - 1}]
-        for {set row 0} {$row <= $last_row} {incr row} {
-            for {set column 0} {$column <= $last_column} {incr column} {
-                if {$column != 0 && $column != $last_column && $row != 0 && $row != $last_row} {
-                    continue
-                }
-                set why ""
-                if {![dict exists $places $column,$row]} {
-                    set why "no unit"
-                } else {
-                    foreach unit [dict get $places $column,$row] {
-                        if {![dict get $unit dummy]} {
-                            set why "top plate on [dict get $names [dict get $unit top]]"
-                            break
-                        }
+        lappend findings {*}[outer_dummies $members [dict get $extraction unit] MiM "top plate"]
+    }
+    return $findings
+}
+
+proc colmatch::check::pnp_ring_findings {extraction} {
+    set names [emitter_names $extraction]
+    set arrays {}
+    foreach bipolar [dict get $extraction bipolars] {
+        dict lappend arrays [dict get $bipolar base] \
+            [dict create box [dict get $bipolar box] dummy [dict get $bipolar dummy] \
+                name [dict get $names [dict get $bipolar emitter]]]
+    }
+    set findings {}
+    dict for {base members} $arrays {
+        lappend findings {*}[outer_dummies $members [dict get $extraction unit] pnp emitter]
+    }
+    return $findings
+}
+
+# The columns and rows of an array come from the centres of its units'
+# boxes, so a unit left out still leaves its place, and every place in the
+# outer columns and rows must hold a dummy.
+proc colmatch::check::outer_dummies {members scale kind terminal} {
+    set xs {}
+    set ys {}
+    set widths {}
+    set heights {}
+    foreach unit $members {
+        lassign [dict get $unit box] x1 y1 x2 y2
+        lappend xs [expr {($x1 + $x2) / 2.0}]
+        lappend ys [expr {($y1 + $y2) / 2.0}]
+        lappend widths [expr {$x2 - $x1}]
+        lappend heights [expr {$y2 - $y1}]
+    }
+    set columns [grid_lines $xs [expr {[tcl::mathfunc::min {*}$widths] / 2.0}]]
+    set rows [grid_lines $ys [expr {[tcl::mathfunc::min {*}$heights] / 2.0}]]
+    set places {}
+    foreach unit $members x $xs y $ys {
+        dict lappend places [nearest_line $columns $x],[nearest_line $rows $y] $unit
+    }
+    set last_column [expr {[llength $columns] - 1}]
+    set last_row [expr {[llength $rows] - 1}]
+    set findings {}
+    for {set row 0} {$row <= $last_row} {incr row} {
+        for {set column 0} {$column <= $last_column} {incr column} {
+            if {$column != 0 && $column != $last_column && $row != 0 && $row != $last_row} {
+                continue
+            }
+            set why ""
+            if {![dict exists $places $column,$row]} {
+                set why "no unit"
+            } else {
+                foreach unit [dict get $places $column,$row] {
+                    if {![dict get $unit dummy]} {
+                        set why "$terminal on [dict get $unit name]"
+                        break
                     }
                 }
-                if {$why eq ""} {
-                    continue
-                }
-                set x [expr {[lindex $columns $column] * $scale}]
-                set y [expr {[lindex $rows $row] * $scale}]
-                lappend findings [dict create kind dummy_missing where mim x $x y $y \
-                    message "dummy missing (MiM ring at x=[um $x] y=[um $y] um, $why)"]
             }
+            if {$why eq ""} {
+                continue
+            }
+            set x [expr {[lindex $columns $column] * $scale}]
+            set y [expr {[lindex $rows $row] * $scale}]
+            lappend findings [dict create kind dummy_missing where [string tolower $kind] x $x y $y \
+                message "dummy missing ($kind ring at x=[um $x] y=[um $y] um, $why)"]
         }
     }
     return $findings
+}
+
+# PNP ARRAYS
+
+# Name of each emitter net: its label, or else the place of its first pnp.
+proc colmatch::check::emitter_names {extraction} {
+    set scale [dict get $extraction unit]
+    set names {}
+    foreach bipolar [dict get $extraction bipolars] {
+        set node [dict get $bipolar emitter]
+        if {[dict exists $names $node]} {
+            continue
+        }
+        set name [net_name $extraction $node]
+        if {$name eq ""} {
+            set name emitter@[um [expr {[dict get $bipolar x] * $scale}]],[um [expr {[dict get $bipolar y] * $scale}]]
+        }
+        dict set names $node $name
+    }
+    return $names
+}
+
+# Each emitter net's pnps, dummies apart, with their area-weighted centre
+# against the middle of the box around every emitter.
+proc colmatch::check::pnp_centroids {extraction} {
+    set bipolars [dict get $extraction bipolars]
+    if {[llength $bipolars] == 0} {
+        return {}
+    }
+    set names [emitter_names $extraction]
+    set groups {}
+    foreach bipolar $bipolars {
+        if {![dict get $bipolar dummy]} {
+            dict lappend groups [dict get $names [dict get $bipolar emitter]] $bipolar
+        }
+    }
+    return [group_centroids $extraction $bipolars $groups emitter]
 }
 
 # CHECK
@@ -638,23 +724,20 @@ proc colmatch::check::check_layout {layout} {
     set rings [judge_rings $extraction]
     set bodies [body_nets $devices $rings]
 
-    set findings {}
-    set seen {}
-    foreach ring $rings {
-        foreach layer [dict get $ring open] {
-            if {$layer ni $seen} {
-                lappend seen $layer
-                lappend findings [dict create kind ring_open layer $layer message "ring open ($layer)"]
-            }
-        }
-    }
+    set findings [ring_findings $rings]
     set ring_of [resistor_rings $extraction $rings]
-    if {"" in $bodies || "" in $ring_of} {
+    if {"" in $bodies || "" in $ring_of || 0 in [bipolar_rings $extraction $rings]} {
         lappend findings [dict create kind ring_open layer none message "ring open (no ring)"]
     }
     lappend findings {*}[dummy_findings $extraction $bodies]
     lappend findings {*}[resistor_findings $extraction $ring_of]
     lappend findings {*}[mim_ring_findings $extraction]
+    lappend findings {*}[pnp_ring_findings $extraction]
+
+    set stated [stated_groups [dict get $layout properties]]
+    set centroids [concat [centroids $extraction $bodies $stated] [mim_centroids $extraction] [pnp_centroids $extraction]]
+    lappend findings {*}[centroid_findings $centroids]
+    lappend findings {*}[count_findings $centroids $stated]
 
     set unit [dict get $extraction unit]
     set listed {}
@@ -684,33 +767,319 @@ proc colmatch::check::check_layout {layout} {
             bottom [net_name $extraction [dict get $capacitor bottom]] \
             dummy [dict get $capacitor dummy]
     }]
+    set bipolars [lmap bipolar [dict get $extraction bipolars] {
+        dict create \
+            x [expr {[dict get $bipolar x] * $unit}] \
+            y [expr {[dict get $bipolar y] * $unit}] \
+            emitter [net_name $extraction [dict get $bipolar emitter]] \
+            base [net_name $extraction [dict get $bipolar base]] \
+            dummy [dict get $bipolar dummy]
+    }]
 
     return [dict create \
         file [dict get $layout file] \
         cell [dict get $layout cell] \
+        instance "" \
         findings $findings \
-        centroids [concat [centroids $extraction $bodies] [mim_centroids $extraction]] \
+        centroids $centroids \
         transistors $listed \
         resistors $resistors \
         capacitors $capacitors \
+        bipolars $bipolars \
         islands [llength [dict get $extraction islands]] \
         rings [llength $rings]]
 }
 
+# One finding for each open layer, naming the tap under an open locali or
+# metal1 where a cell has rings of both taps, as a pnp array does.
+proc colmatch::check::ring_findings {rings} {
+    set taps [lsort -unique [lmap ring $rings {dict get $ring layer}]]
+    set findings {}
+    set seen {}
+    foreach ring $rings {
+        foreach layer [dict get $ring open] {
+            set text $layer
+            if {[llength $taps] > 1 && $layer ne [dict get $ring layer]} {
+                set text "$layer over [dict get $ring layer]"
+            }
+            if {$text ni $seen} {
+                lappend seen $text
+                lappend findings [dict create kind ring_open layer $layer message "ring open ($text)"]
+            }
+        }
+    }
+    return $findings
+}
+
+# A pnp needs a p-tap ring for its collector and an n-tap ring for its base.
+proc colmatch::check::bipolar_rings {extraction rings} {
+    set result {}
+    set index 0
+    foreach bipolar [dict get $extraction bipolars] {
+        set taps {}
+        foreach ring $rings {
+            if {$index in [dict get $ring bipolars]} {
+                lappend taps [dict get $ring layer]
+            }
+        }
+        lappend result [expr {"ptap" in $taps && "ntap" in $taps}]
+        incr index
+    }
+    return $result
+}
+
+# MATCHING
+# The generators put every group exactly on the array centre, so the limit
+# is one grid step of 5 nm.
+
+namespace eval colmatch::check {
+    variable centroid_limit 0.005
+}
+
+proc colmatch::check::centroid_label {entry} {
+    set grouping [dict get $entry grouping]
+    if {$grouping eq "gate"} {
+        return [dict get $entry net]
+    }
+    return "$grouping [dict get $entry net]"
+}
+
+proc colmatch::check::centroid_findings {centroids} {
+    variable centroid_limit
+    set findings {}
+    foreach entry $centroids {
+        set dx [dict get $entry dx]
+        set dy [dict get $entry dy]
+        if {abs($dx) > $centroid_limit + 1e-9 || abs($dy) > $centroid_limit + 1e-9} {
+            lappend findings [dict create kind centroid_off net [dict get $entry net] dx $dx dy $dy \
+                message "centroid off ([centroid_label $entry] dx=[um $dx] dy=[um $dy] um, limit [um $centroid_limit] um)"]
+        }
+    }
+    return $findings
+}
+
+# The generator states the units of each matched group in the property
+# colmatch_groups, as pairs of group name and count: fingers of a gate or a
+# branch, units of a MiM group, emitters of a pnp group.
+proc colmatch::check::stated_groups {properties} {
+    if {![dict exists $properties colmatch_groups]} {
+        return {}
+    }
+    set text [dict get $properties colmatch_groups]
+    set stated {}
+    if {[catch {llength $text} length] || $length == 0 || $length % 2} {
+        return -code error -errorcode {COLMATCH GARBLED} \
+            "property colmatch_groups '$text' is not a list of group names and counts"
+    }
+    foreach {name count} $text {
+        if {![regexp {^[1-9][0-9]*$} $count] || [dict exists $stated $name]} {
+            return -code error -errorcode {COLMATCH GARBLED} \
+                "property colmatch_groups '$text' is not a list of group names and counts"
+        }
+        dict set stated $name $count
+    }
+    return $stated
+}
+
+proc colmatch::check::count_findings {centroids stated} {
+    if {[llength $centroids] == 0} {
+        return {}
+    }
+    if {[dict size $stated] == 0} {
+        return [list [dict create kind count_unstated \
+            message "unit count not stated (no colmatch_groups property)"]]
+    }
+    set drawn {}
+    foreach entry $centroids {
+        dict set drawn [dict get $entry net] [dict get $entry count]
+    }
+    set stated_text [join [lmap name [lsort -dictionary [dict keys $stated]] {list $name [dict get $stated $name]}]]
+    set drawn_text [join [lmap name [lsort -dictionary [dict keys $drawn]] {list $name [dict get $drawn $name]}]]
+    if {$stated_text eq $drawn_text} {
+        return {}
+    }
+    list [dict create kind count_off stated $stated drawn $drawn \
+        message "unit count off (stated $stated_text, drawn $drawn_text)"]
+}
+
+# HIERARCHY
+# A block is judged one primitive at a time, in place: each instance's own
+# cell moved to the block's coordinates, with whatever the block itself
+# paints over it up to metal1. Metal2 and above belong to the block's
+# routing, which joins the primitives' nets and is LVS's to judge.
+
+namespace eval colmatch::check {
+    variable in_place_layers {poly fet resistor ndiff pdiff ptap ntap locali metal1 nwell pwell base}
+    variable depth_limit 16
+}
+
 proc colmatch::check::check_file {path} {
-    check_layout [parse_mag $path]
+    set layout [parse_mag $path]
+    if {[llength [dict get $layout uses]] == 0} {
+        return [check_layout $layout]
+    }
+    check_block $layout
+}
+
+proc colmatch::check::check_block {layout} {
+    variable in_place_layers
+    variable type_layers
+    set leaves {}
+    set covering {}
+    walk $layout {1 0 0 0 1 0} "" 0 leaves covering
+
+    set results {}
+    set own [dict replace $layout uses {}]
+    if {[llength [dict get $own rects]] > 0} {
+        lappend results [check_layout $own]
+    }
+    foreach leaf $leaves {
+        lassign $leaf path child transform
+        set scale [nm_per_unit $child]
+        set rects [lmap rect [dict get $child rects] {move_rect $transform $scale $rect}]
+        set box {}
+        foreach rect $rects {
+            set box [box_extend $box [lrange $rect 1 4]]
+        }
+        lassign $box bx1 by1 bx2 by2
+        foreach rect $covering {
+            lassign $rect type x1 y1 x2 y2 number
+            if {![dict exists $type_layers $type]} continue
+            set low 1
+            foreach layer [dict get $type_layers $type] {
+                if {$layer ni $in_place_layers} {
+                    set low 0
+                }
+            }
+            if {!$low} continue
+            set cx1 [expr {max($x1, $bx1)}]
+            set cy1 [expr {max($y1, $by1)}]
+            set cx2 [expr {min($x2, $bx2)}]
+            set cy2 [expr {min($y2, $by2)}]
+            if {$cx1 < $cx2 && $cy1 < $cy2} {
+                lappend rects [list $type $cx1 $cy1 $cx2 $cy2 $number]
+            }
+        }
+        set labels [lmap label [dict get $child labels] {move_label $transform $scale $label}]
+        set placed [dict replace $child rects $rects labels $labels uses {} unit 0.001]
+        lappend results [dict replace [check_layout $placed] instance $path]
+    }
+
+    set findings {}
+    set centroids {}
+    foreach result $results {
+        set instance [dict get $result instance]
+        foreach finding [dict get $result findings] {
+            lappend findings [dict replace $finding instance $instance]
+        }
+        foreach entry [dict get $result centroids] {
+            lappend centroids [dict replace $entry instance $instance]
+        }
+    }
+    dict create file [dict get $layout file] cell [dict get $layout cell] instance "" \
+        findings $findings centroids $centroids instances $results
+}
+
+# Collects the cells without subcells as {path layout transform} and the
+# paint of every cell above them, all in nm of the top cell's coordinates,
+# since Magic writes each cell at the coarsest scale that holds it.
+proc colmatch::check::walk {layout transform prefix depth leavesName coveringName} {
+    variable depth_limit
+    upvar 1 $leavesName leaves $coveringName covering
+    if {$depth > $depth_limit} {
+        return -code error -errorcode {COLMATCH GARBLED} \
+            "[dict get $layout file]: subcells nest deeper than $depth_limit levels"
+    }
+    set scale [nm_per_unit $layout]
+    foreach rect [dict get $layout rects] {
+        lappend covering [move_rect $transform $scale $rect]
+    }
+    set directory [file dirname [dict get $layout file]]
+    foreach use [dict get $layout uses] {
+        set path [subcell_file $directory $use [dict get $layout file]]
+        set child [parse_mag $path]
+        set name $prefix[dict get $use id]
+        lassign [dict get $use transform] a b c d e f
+        set combined [compose $transform [list $a $b [expr {$c * $scale}] $d $e [expr {$f * $scale}]]]
+        if {[llength [dict get $child uses]] == 0} {
+            lappend leaves [list $name $child $combined]
+        } else {
+            walk $child $combined $name/ [expr {$depth + 1}] leaves covering
+        }
+    }
+}
+
+# A use names its cell and, where Magic wrote one, the folder of the file.
+proc colmatch::check::subcell_file {directory use parent} {
+    set folder [dict get $use path]
+    if {$folder eq ""} {
+        set folder $directory
+    } elseif {[file pathtype $folder] ne "absolute"} {
+        set folder [file join $directory $folder]
+    }
+    set path [file join $folder [dict get $use cell].mag]
+    if {![file exists $path]} {
+        return -code error -errorcode [list COLMATCH MISSING $path] \
+            "$parent: subcell [dict get $use cell] ([dict get $use id]) has no file $path"
+    }
+    return $path
+}
+
+# Magic's transform {a b c d e f} moves x y to a x + b y + c, d x + e y + f.
+proc colmatch::check::compose {outer inner} {
+    lassign $outer a b c d e f
+    lassign $inner p q r s t u
+    list [expr {$a * $p + $b * $s}] [expr {$a * $q + $b * $t}] [expr {$a * $r + $b * $u + $c}] \
+        [expr {$d * $p + $e * $s}] [expr {$d * $q + $e * $t}] [expr {$d * $r + $e * $u + $f}]
+}
+
+proc colmatch::check::move_box {transform x1 y1 x2 y2} {
+    lassign $transform a b c d e f
+    set u1 [expr {$a * $x1 + $b * $y1 + $c}]
+    set v1 [expr {$d * $x1 + $e * $y1 + $f}]
+    set u2 [expr {$a * $x2 + $b * $y2 + $c}]
+    set v2 [expr {$d * $x2 + $e * $y2 + $f}]
+    list [expr {min($u1, $u2)}] [expr {min($v1, $v2)}] [expr {max($u1, $u2)}] [expr {max($v1, $v2)}]
+}
+
+proc colmatch::check::move_rect {transform scale rect} {
+    lassign $rect type x1 y1 x2 y2 number
+    list $type {*}[move_box $transform [expr {$x1 * $scale}] [expr {$y1 * $scale}] \
+        [expr {$x2 * $scale}] [expr {$y2 * $scale}]] $number
+}
+
+proc colmatch::check::move_label {transform scale label} {
+    lassign $label type x1 y1 x2 y2 text number
+    list $type {*}[move_box $transform [expr {$x1 * $scale}] [expr {$y1 * $scale}] \
+        [expr {$x2 * $scale}] [expr {$y2 * $scale}]] $text $number
+}
+
+proc colmatch::check::nm_per_unit {layout} {
+    set scale [expr {[dict get $layout unit] * 1000.0}]
+    if {abs($scale - round($scale)) > 1e-6 || round($scale) < 1} {
+        return -code error -errorcode {COLMATCH GARBLED} \
+            "[dict get $layout file]: a unit of [dict get $layout unit] um is not a whole number of nm"
+    }
+    expr {int(round($scale))}
 }
 
 proc colmatch::check::report_lines {result} {
     set cell [dict get $result cell]
     set lines {}
     foreach finding [dict get $result findings] {
-        lappend lines "$cell: [dict get $finding message]"
+        set where $cell
+        if {[dict exists $finding instance] && [dict get $finding instance] ne ""} {
+            append where ": [dict get $finding instance]"
+        }
+        lappend lines "$where: [dict get $finding message]"
     }
     foreach centroid [dict get $result centroids] {
+        set where $cell
+        if {[dict exists $centroid instance] && [dict get $centroid instance] ne ""} {
+            append where ": [dict get $centroid instance]"
+        }
         dict with centroid {
-            set label [expr {$grouping in {branch group} ? "$grouping $net" : $net}]
-            lappend lines "$cell: centroid $label x=[um $x] y=[um $y] um offset dx=[um $dx] dy=[um $dy] um"
+            lappend lines "$where: centroid [centroid_label $centroid] x=[um $x] y=[um $y] um offset dx=[um $dx] dy=[um $dy] um"
         }
     }
     return $lines

@@ -51,6 +51,7 @@ namespace eval colmatch::check {
         mimcapcontact {mimcap metal4}
         nwell {nwell}
         pwell {pwell}
+        nbase {base}
     }
 
     variable fet_polarity {
@@ -59,8 +60,9 @@ namespace eval colmatch::check {
     }
 
     # Layer pairs that connect where they touch, as in the connect section:
-    # taps to their wells, and diffusion to a butting tap of the same doping.
-    variable cross_joins {{ntap nwell} {ptap pwell} {ndiff ntap} {pdiff ptap}}
+    # taps to their wells, diffusion to a butting tap of the same doping, and
+    # the base region of a pnp to the n-well and n-tap around it.
+    variable cross_joins {{ntap nwell} {ptap pwell} {ndiff ntap} {pdiff ptap} {base nwell} {ntap base}}
 }
 
 # UNION FIND
@@ -184,7 +186,7 @@ proc colmatch::check::extract {layout} {
     # Tiles by conducting layer
     set tiles [dict get $layout rects]
     set layer_tiles {}
-    foreach layer {poly fet resistor ndiff pdiff ptap ntap locali metal1 metal2 metal3 metal4 mimcap metal5 nwell pwell} {
+    foreach layer {poly fet resistor ndiff pdiff ptap ntap locali metal1 metal2 metal3 metal4 mimcap metal5 nwell pwell base} {
         dict set layer_tiles $layer {}
     }
     set id 0
@@ -239,6 +241,7 @@ proc colmatch::check::extract {layout} {
 
     dict set extraction net_names [label_nets $extraction [dict get $layout labels]]
     dict set extraction devices [devices $extraction]
+    dict set extraction bipolars [bipolars $extraction]
     dict set extraction resistors [resistors $extraction]
     dict set extraction capacitors [capacitors $extraction]
     dict set extraction islands [islands $extraction]
@@ -392,6 +395,40 @@ proc colmatch::check::box_extend {box rect} {
     lassign $box x1 y1 x2 y2
     lassign $rect rx1 ry1 rx2 ry2
     list [expr {min($x1, $rx1)}] [expr {min($y1, $ry1)}] [expr {max($x2, $rx2)}] [expr {max($y2, $ry2)}]
+}
+
+# BIPOLARS
+
+# A pnp is one connected base region with the p diffusion inside it as its
+# emitter; its box and centre are the emitter's. Its collector is the
+# substrate, so only the emitter and base nets are kept, and a pnp whose
+# emitter sits on its base is a dummy.
+proc colmatch::check::bipolars {extraction} {
+    set tiles [dict get $extraction tiles]
+    set piece_of [dict get $extraction piece_of]
+    set net_of [dict get $extraction net_of]
+
+    set emitters {}
+    foreach pair [touch_pairs_across [layer_rects $extraction base] [layer_rects $extraction pdiff]] {
+        lassign $pair base_id diffusion_id
+        dict lappend emitters [dict get $piece_of base,$base_id] $diffusion_id
+    }
+
+    set diffusion [layer_pieces $extraction pdiff]
+    set bipolars {}
+    foreach root [lsort [dict keys $emitters]] {
+        set pieces [lsort -unique [lmap id [dict get $emitters $root] {dict get $piece_of pdiff,$id}]]
+        set ids [concat {*}[lmap piece $pieces {dict get $diffusion $piece}]]
+        set emitter [lsort -unique [lmap piece $pieces {dict get $net_of $piece}]]
+        set base [dict get $net_of $root]
+        lappend bipolars [dict merge [dict create \
+            id $root \
+            tiles $ids \
+            emitter $emitter \
+            base $base \
+            dummy [expr {$emitter eq $base}]] [tile_extent $tiles $ids]]
+    }
+    return [lsort -command colmatch::check::compare_position $bipolars]
 }
 
 # RESISTORS
@@ -558,7 +595,6 @@ proc colmatch::check::compare_x {devices first second} {
 # Each connected piece of tap is a candidate; its shapes are the tap itself
 # and all locali and metal1 of the net the tap is on.
 proc colmatch::check::ring_candidates {extraction} {
-    set tiles [dict get $extraction tiles]
     set piece_of [dict get $extraction piece_of]
     set net_of [dict get $extraction net_of]
 
@@ -586,4 +622,23 @@ proc colmatch::check::ring_candidates {extraction} {
         }
     }
     return $rings
+}
+
+# The parts of the rectangles that lie over the footprint rectangles.
+proc colmatch::check::clip {rects footprint} {
+    set parts {}
+    foreach rect [lsort -integer -index 0 $rects] {
+        lassign $rect x1 y1 x2 y2
+        foreach area $footprint {
+            lassign $area a1 b1 a2 b2
+            set cx1 [expr {max($x1, $a1)}]
+            set cx2 [expr {min($x2, $a2)}]
+            set cy1 [expr {max($y1, $b1)}]
+            set cy2 [expr {min($y2, $b2)}]
+            if {$cx1 < $cx2 && $cy1 < $cy2} {
+                lappend parts [list $cx1 $cy1 $cx2 $cy2]
+            }
+        }
+    }
+    return $parts
 }

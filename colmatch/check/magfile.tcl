@@ -114,6 +114,9 @@ proc colmatch::check::parse_mag {path} {
 
     set rects {}
     set labels {}
+    set uses {}
+    set use_number 0
+    set properties {}
     set tech ""
     set scale_numerator 1
     set scale_denominator 1
@@ -182,13 +185,37 @@ proc colmatch::check::parse_mag {path} {
                 continue
             }
             timestamp {
-                if {$section ne ""} {
-                    garbled $path $number "timestamp outside the header (subcell uses are not supported)"
+                if {$section ne "" && $section ne "use"} {
+                    garbled $path $number "timestamp outside the header and the subcell uses"
                 }
                 continue
             }
-            use - array - transform - box {
-                garbled $path $number "subcell '$keyword' lines are not supported; flatten the cell"
+            use {
+                if {[llength $fields] < 3 || [llength $fields] > 4} {
+                    garbled $path $number "malformed use line"
+                }
+                if {[llength $uses] > 0} {
+                    check_use $path $use_number [lindex $uses end]
+                }
+                lappend uses [dict create cell [lindex $fields 1] id [lindex $fields 2] \
+                    path [lindex $fields 3] transform {} box {} line $number]
+                set use_number $number
+                set section use
+                continue
+            }
+            array {
+                garbled $path $number "arrayed subcells are not supported"
+            }
+            transform - box {
+                if {$section ne "use"} {
+                    garbled $path $number "$keyword line outside a subcell use"
+                }
+                set count [expr {$keyword eq "transform" ? 6 : 4}]
+                if {[llength $fields] != $count + 1 || ![integers [lrange $fields 1 end]]} {
+                    garbled $path $number "malformed $keyword line"
+                }
+                lset uses end [dict replace [lindex $uses end] $keyword [lrange $fields 1 end]]
+                continue
             }
         }
 
@@ -227,6 +254,8 @@ proc colmatch::check::parse_mag {path} {
                 if {$keyword ne "string" || [llength $fields] < 2} {
                     garbled $path $number "unexpected line in properties section"
                 }
+                regexp {^string\s+\S+\s*(.*)$} $line -> value
+                dict set properties [lindex $fields 1] $value
             }
             elements {
             }
@@ -241,10 +270,24 @@ proc colmatch::check::parse_mag {path} {
     if {!$seen_end} {
         garbled $path $number "missing '<< end >>'"
     }
+    if {[llength $uses] > 0} {
+        check_use $path $use_number [lindex $uses end]
+    }
 
     set unit [expr {$lambda_um * $scale_numerator / double($scale_denominator)}]
     return [dict create file $path cell [file rootname [file tail $path]] \
-        tech $tech unit $unit rects $rects labels $labels]
+        tech $tech unit $unit rects $rects labels $labels uses $uses properties $properties]
+}
+
+# Every use needs its transform; Magic writes one even for an unmoved cell.
+proc colmatch::check::check_use {path number use} {
+    if {[llength [dict get $use transform]] == 0} {
+        garbled $path $number "use of [dict get $use cell] has no transform line"
+    }
+    lassign [dict get $use transform] a b - d e -
+    if {abs($a) + abs($b) != 1 || abs($d) + abs($e) != 1 || $a * $d + $b * $e != 0} {
+        garbled $path $number "use of [dict get $use cell] has a transform that is not a Manhattan rotation"
+    }
 }
 
 # The text is the rest of the line, so it is cut out of the line rather than

@@ -141,4 +141,6 @@ flabel poly 283 -90 303 -76 0 FreeSans 80 0 0 0 gb
 port 2 nsew signal input
 flabel metal1 383 -526 403 -482 0 FreeSans 80 0 0 0 vss
 port 3 nsew ground bidirectional
+<< properties >>
+string colmatch_groups ga 4 gb 4
 << end >>

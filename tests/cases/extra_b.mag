@@ -100,4 +100,6 @@ flabel poly 195 160 215 174 0 FreeSans 80 0 0 0 gb
 port 2 nsew signal input
 flabel metal1 403 -270 423 -238 0 FreeSans 80 0 0 0 vss
 port 3 nsew ground bidirectional
+<< properties >>
+string colmatch_groups ga 2 gb 3
 << end >>

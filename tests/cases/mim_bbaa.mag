@@ -250,4 +250,5 @@ flabel metal3 -28 2150 0 2450 0 FreeSans 320 0 0 0 bot
 port 3 nsew signal bidirectional
 << properties >>
 string generated_by tests/cases/passive_cases.tcl
+string colmatch_groups top1 2 top2 2
 << end >>

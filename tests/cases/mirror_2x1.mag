@@ -129,4 +129,5 @@ port 4 nsew ground bidirectional
 << properties >>
 string FIXED_BBOX -198 -288 960 488
 string generated_by tests/cases/mirror_cases.tcl
+string colmatch_groups out 2 ref 4
 << end >>

@@ -85,7 +85,8 @@ proc emit {roles strips keep_left keep_right} {
     lappend lines "flabel metal1 459 20 479 46 0 FreeSans 80 0 0 0 s" "port 3 nsew signal bidirectional"
     lappend lines "flabel metal1 371 -270 391 -238 0 FreeSans 80 0 0 0 vss" "port 4 nsew ground bidirectional"
     lappend lines "<< properties >>" "string FIXED_BBOX -198 -288 960 488" \
-        "string generated_by tests/cases/mirror_cases.tcl" "<< end >>"
+        "string generated_by tests/cases/mirror_cases.tcl" \
+        "string colmatch_groups out [llength [lsearch -all $roles O]] ref [llength [lsearch -all $roles R]]" "<< end >>"
     join $lines \n
 }
 set r12 {D R R O O O O D}

@@ -82,7 +82,7 @@ proc subtract {intervals holes} {
 # FILE
 
 # paint: type to rects; cut: type to the contact types stored over it
-proc mag_text {paint cut order labels} {
+proc mag_text {paint cut order labels {groups {}}} {
     set lines {magic {tech sky130A} {magscale 1 2} {timestamp 1798176377}}
     set box {}
     dict for {type rects} $paint {
@@ -121,7 +121,11 @@ proc mag_text {paint cut order labels} {
         lappend lines "flabel $type $x1 $y1 $x2 $y2 0 FreeSans 320 0 0 0 $text" \
             "port [incr port] nsew signal bidirectional"
     }
-    lappend lines "<< properties >>" "string generated_by tests/cases/passive_cases.tcl" "<< end >>"
+    lappend lines "<< properties >>" "string generated_by tests/cases/passive_cases.tcl"
+    if {[llength $groups]} {
+        lappend lines "string colmatch_groups $groups"
+    }
+    lappend lines "<< end >>"
     join $lines \n
 }
 
@@ -243,7 +247,9 @@ proc mim_case {pattern {left_out {}}} {
     set mid [expr {($sheet_y2 - $edge) / 2 / 10 * 10}]
     lappend labels [list bot metal3 -$edge [expr {$mid - 150}] 0 [expr {$mid + 150}]]
     set cut {mimcap mimcapcontact metal3 via3 metal4 {mimcapcontact via3 via4} metal5 via4}
-    mag_text $paint $cut {metal3 via3 mimcap mimcapcontact metal4 via4 metal5} $labels
+    set units [concat {*}$pattern]
+    set groups [list top1 [llength [lsearch -all $units A]] top2 [llength [lsearch -all $units B]]]
+    mag_text $paint $cut {metal3 via3 mimcap mimcapcontact metal4 via4 metal5} $labels $groups
 }
 
 # Slot of group g in inner row; the order turns over from row to row.

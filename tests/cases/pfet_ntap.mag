@@ -98,4 +98,5 @@ flabel metal1 283 -270 303 -238 0 FreeSans 80 0 0 0 s
 port 3 nsew signal bidirectional
 << properties >>
 string FIXED_BBOX -234 -324 820 354
+string colmatch_groups ga 2 gb 2
 << end >>

@@ -98,4 +98,5 @@ flabel metal1 283 -270 303 -238 0 FreeSans 80 0 0 0 vss
 port 3 nsew ground bidirectional
 << properties >>
 string FIXED_BBOX -198 -288 784 318
+string colmatch_groups ga 2 gb 2
 << end >>

@@ -112,4 +112,6 @@ flabel poly 665 -90 685 -76 0 FreeSans 80 0 0 0 gb
 port 2 nsew signal input
 flabel metal1 423 -270 443 -238 0 FreeSans 80 0 0 0 vss
 port 3 nsew ground bidirectional
+<< properties >>
+string colmatch_groups ga 2 gb 2
 << end >>

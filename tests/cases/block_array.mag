@@ -1,0 +1,12 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 1798199092
+use pair_ok  PAIR
+timestamp 1798199092
+transform 1 0 0 0 1 0
+array 0 1 2000 0 0 0
+box 0 0 100 100
+<< properties >>
+string colmatch_case tests/cases/check_cases.tcl: an arrayed use
+<< end >>

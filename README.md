@@ -114,10 +114,38 @@ Miller method in the square law and recomputes the worked cases of
 ## Own checks
 
 `make check-layout` runs `colmatch/check/check_layout.tcl` on every built
-cell. It reads the `.mag` files, fails with `ring open` on a guard ring that
-is not closed on tap, li and metal1, fails with `dummy missing` on a diffusion
-island that does not start and end with a dummy gate, and prints each half's
-centroid and its offset from the array centre.
+cell and on `ota_bias`. It reads the `.mag` files and finds the transistors,
+resistor bodies, MiM units and pnp emitters from the paint. It fails with
+
+- `ring open` on a guard ring that is not closed on tap, li and metal1 around
+  the devices inside it. Tiles that meet only at a corner point do not join,
+  as in Magic, and where the tap is closed its li and metal1 count only over
+  the tap, so a dummy bar on the body net cannot bridge a gap. A pnp array
+  needs a closed p-tap ring (collector) and n-tap ring (base).
+- `dummy missing` on a diffusion island that does not start and end with a
+  dummy gate, a resistor row without a dummy segment at each side, or a MiM
+  or pnp array whose outer ring lacks a dummy unit.
+- `centroid off` when a matched group (a pair half, a mirror branch, a MiM
+  group or a pnp emitter group) has its centroid more than 0.005 um, one grid
+  step, from the array centre on either axis. The generators put every group
+  exactly on the centre.
+- `unit count off` when the units of the groups differ from those that the
+  generator states from its parameters (`-fingers`, `-ratio`, `-groups`) in
+  the cell's `colmatch_groups` property, such as `ga 4 gb 4` for a pair or
+  `e1 1 e8 8` for the pnp array, and `unit count not stated` when a cell with
+  matched groups has no such property.
+
+It prints the centroid of every group. A block is checked one primitive at a
+time, each instance's cell moved into place with the block's own paint up to
+metal1 over it, and every line names the instance path (`ota_bias: MIRROR:
+...`). Metal2 and above of a block are its routing, which LVS judges. The
+exit status is 0 for a clean run, 1 for findings and 2 for a file that
+cannot be read, a missing subcell or an arrayed use.
+
+The cases of `tests/test_check.tcl` in `tests/cases/` are small cells, some
+typed by hand and some written by `mirror_cases.tcl` and `passive_cases.tcl`
+beside them, and copies of built cells with shapes cut, moved or added,
+written by `check_cases.tcl` from `build/mag`.
 
 ## CI budget
 
