@@ -113,9 +113,11 @@ proc colmatch::array::place_row {items l} {
 # bottom gate level and the dummy bar.
 proc colmatch::array::levels {plan} {
     set w [dict get $plan w]
-    set pitch 430                       ;# metal1 line 290 plus m1 space 140
+    set pitch $::colmatch::rules::rail_pitch
+    set rail_half [expr {$::colmatch::rules::rail_width / 2}]
+    set bar_half [expr {$::colmatch::rules::bar_width / 2}]
     set level {}
-    set y [expr {$w + 450}]
+    set y [expr {$w + $::colmatch::rules::rail_offset}]
     foreach net [dict get $plan drains] {
         dict set level $net $y
         incr y $pitch
@@ -123,21 +125,21 @@ proc colmatch::array::levels {plan} {
     if {[dict get $plan top] ne ""} {
         dict set level top $y
     }
-    set top_edge [expr {$y - $pitch + 145}]
+    set top_edge [expr {$y - $pitch + $rail_half}]
     if {[dict get $plan top] ne ""} {
-        set top_edge [expr {$y + 165}]
+        set top_edge [expr {$y + $bar_half}]
     }
-    set y -450
+    set y -$::colmatch::rules::rail_offset
     foreach net [dict get $plan sources] {
         dict set level $net $y
         incr y -$pitch
     }
     if {[dict get $plan bottom] ne ""} {
         dict set level bottom $y
-        incr y -550                     ;# two poly bars of 330 and the poly space
+        incr y -$::colmatch::rules::bar_pitch
     }
     dict set level dummy $y
-    dict set level row_bottom [expr {$y - 165}]
+    dict set level row_bottom [expr {$y - $bar_half}]
     dict set level row_top $top_edge
     return $level
 }
@@ -161,8 +163,8 @@ proc colmatch::array::draw {plan} {
     set diff [expr {$type eq "n" ? "ndiff" : "pdiff"}]
     set dcon [expr {$type eq "n" ? "ndc" : "pdc"}]
     set fet [expr {$type eq "n" ? "nfet" : "pfet"}][expr {$lvt ? "lvt" : ""}]
-    set bar_half 165                    ;# poly bar of 330 holds a poly contact with 80 on each side
-    set rail_half 145
+    set bar_half [expr {$::colmatch::rules::bar_width / 2}]
+    set rail_half [expr {$::colmatch::rules::rail_width / 2}]
 
     set level [levels $plan]
     set row_bottom [dict get $level row_bottom]
@@ -276,20 +278,22 @@ proc colmatch::array::draw {plan} {
 
     # VERTICALS ON METAL2
     set via $::colmatch::rules::via1_size
-    set strip 300
-    # Verticals stand at a pitch that lets a block stack a via up to metal4 on
-    # each of them at one height (metal3 pads of 380 with 300 between).
-    set step 700
+    set overhang $::colmatch::rules::via1_overhang
+    set strip $::colmatch::rules::vertical_width
+    set space $::colmatch::rules::vertical_space
+    # Verticals stand at the riser pitch, so that a block can stack a via up
+    # to metal4 on each of them at one height and run a riser from each.
+    set step $::colmatch::rules::riser_pitch
     set verticals {}
     set k 0
     foreach net $left {
-        set x2 [expr {$array_x1 - 300 - $k * $step}]
+        set x2 [expr {$array_x1 - $space - $k * $step}]
         dict set verticals $net [list [expr {$x2 - $strip}] $x2 left]
         incr k
     }
     set k 0
     foreach net $right {
-        set x1 [expr {$array_x2 + 300 + $k * $step}]
+        set x1 [expr {$array_x2 + $space + $k * $step}]
         dict set verticals $net [list $x1 [expr {$x1 + $strip}] right]
         incr k
     }
@@ -297,8 +301,9 @@ proc colmatch::array::draw {plan} {
     set metal_x2 [expr {[llength $right] ? [lindex [dict get $verticals [lindex $right end]] 1] : $array_x2}]
 
     # GUARD RING
-    set ring_box [list [expr {$metal_x1 - 400}] [expr {$array_y1 - 400}] \
-                      [expr {$metal_x2 + 400}] [expr {$array_y2 + 400}]]
+    set ring_space $::colmatch::rules::ring_space
+    set ring_box [list [expr {$metal_x1 - $ring_space}] [expr {$array_y1 - $ring_space}] \
+                      [expr {$metal_x2 + $ring_space}] [expr {$array_y2 + $ring_space}]]
     set ring_type [expr {$type eq "n" ? "ptap" : "ntap"}]
     tap_distance $diffusions $ring_box
     lassign $ring_box rx1 ry1 rx2 ry2
@@ -319,18 +324,19 @@ proc colmatch::array::draw {plan} {
             set x1 [tcl::mathfunc::min {*}$xs]
             set x2 [tcl::mathfunc::max {*}$xs]
             if {$net eq $body} {
-                set x1 [expr {$rx1 - 200}]
-                set x2 [expr {$rx2 + 200}]
+                set x1 [expr {$rx1 - $::colmatch::rules::ring_overlap}]
+                set x2 [expr {$rx2 + $::colmatch::rules::ring_overlap}]
                 if {$y in $dummy_levels} {
-                    colmatch::draw::rect li $x1 [expr {$y - 85}] $x2 [expr {$y + 85}]
+                    set li_half [expr {$::colmatch::rules::li_width / 2}]
+                    colmatch::draw::rect li $x1 [expr {$y - $li_half}] $x2 [expr {$y + $li_half}]
                 }
             } else {
                 lassign [dict get $verticals $net] vx1 vx2 side
                 set vc [expr {($vx1 + $vx2) / 2}]
                 if {$side eq "left"} {
-                    set x1 [expr {min($x1, $vc - $via / 2 - 40)}]
+                    set x1 [expr {min($x1, $vc - $via / 2 - $overhang)}]
                 } else {
-                    set x2 [expr {max($x2, $vc + $via / 2 + 40)}]
+                    set x2 [expr {max($x2, $vc + $via / 2 + $overhang)}]
                 }
                 colmatch::draw::square via1 $vc $y $via
                 dict lappend via_rows $net $y
@@ -342,8 +348,8 @@ proc colmatch::array::draw {plan} {
     dict for {net ys} $via_rows {
         lassign [dict get $verticals $net] vx1 vx2
         set ys [lsort -integer $ys]
-        set ylo [expr {[lindex $ys 0] - $via / 2 - 40}]
-        set yhi [expr {[lindex $ys end] + $via / 2 + 40}]
+        set ylo [expr {[lindex $ys 0] - $via / 2 - $overhang}]
+        set yhi [expr {[lindex $ys end] + $via / 2 + $overhang}]
         colmatch::draw::rect m2 $vx1 $ylo $vx2 $yhi
         dict set vertical_span $net [list $ylo $yhi]
     }
@@ -370,17 +376,18 @@ proc colmatch::array::draw {plan} {
 # One poly bar under the row joins every dummy gate, with a contact on each.
 proc colmatch::array::dummy_bar {gates y bar_half body linesvar} {
     upvar 1 $linesvar lines
+    set overhang $::colmatch::rules::bar_contact_overhang
     set xs {}
     set centres {}
     foreach gate $gates {
         lassign $gate x1 x2 unit
         if {$unit ne ""} continue
         lappend xs $x1 $x2
-        lappend centres {*}[colmatch::draw::cut_centres [expr {$x1 - 10}] [expr {$x2 + 10}] \
+        lappend centres {*}[colmatch::draw::cut_centres [expr {$x1 - $overhang}] [expr {$x2 + $overhang}] \
                                 $::colmatch::rules::licon_size $::colmatch::rules::mcon_space]
     }
-    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 100}]
-    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 100}]
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - $::colmatch::rules::bar_end}]
+    set x2 [expr {[tcl::mathfunc::max {*}$xs] + $::colmatch::rules::bar_end}]
     colmatch::draw::rect poly $x1 [expr {$y - $bar_half}] $x2 [expr {$y + $bar_half}]
     strap $centres $y $body lines
     return [list $x1 $x2]

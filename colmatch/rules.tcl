@@ -120,6 +120,25 @@ namespace eval colmatch::rules {
     variable tap_distance 15000         ;# LU.2 and LU.3, diffusion to the nearest tap
 }
 
+# ARRAY ENGINE
+# Drawn sizes of the transistor arrays and of the block risers that land on
+# them. A value that no rule holds tight gives the rule it keeps clear of.
+namespace eval colmatch::rules {
+    variable rail_width 290             ;# metal1 rail over an mcon, ct.1 plus 2 m1.5
+    variable rail_pitch 430             ;# rail_width plus m1.2
+    variable rail_offset 450            ;# diffusion edge to the first rail centre, one rail_pitch past the column li (li.5 less licon.5c)
+    variable bar_width 330              ;# poly bar under a poly contact, licon.1 plus 2 licon.8a
+    variable bar_pitch 550              ;# bottom gate bar to dummy bar, bar_width plus poly.2 (540) rounded up
+    variable bar_end 100                ;# dummy bar past the outer dummy gates, over licon.8a
+    variable bar_contact_overhang 10    ;# a dummy gate's contacts may stand this far past it, so that one fits on a gate of poly.1a
+    variable vertical_width 300         ;# metal2 vertical, a via1 with 20 to each side
+    variable vertical_space 300         ;# array edge to the first vertical, a clearance that no rule sets
+    variable via1_overhang 40           ;# metal1 and metal2 past a via1 along the line, over via.5a and m2.5
+    variable riser_pitch 700            ;# a block's metal4 riser of 400 plus met4.2; clears the 380 metal3 pads by met3.2
+    variable ring_space 400             ;# array and verticals to the ring's inner edge, over difftap.3, poly.5 and m1.2
+    variable ring_overlap 200           ;# body lines end this far inside the ring, over its contact strip
+}
+
 # DEVICE MODELS
 # Smallest finger of each model's bins in the kit's combined models, and the
 # largest sizes that colmatch draws.

@@ -171,7 +171,7 @@ proc ota_bias::upper_shift {instances drawn split} {
     set count [expr {[llength $instances] / 3}]
     set lower [row_pins $instances $drawn 0 $split]
     set upper [row_pins $instances $drawn $split $count]
-    set pitch 700                       ;# riser of 400 and metal4 space of 300
+    set pitch $::colmatch::rules::riser_pitch
     for {set step 0} {$step < 200} {incr step} {
         set shift [expr {$step * 350}]
         set clear 1
