@@ -25,8 +25,9 @@ make test       # our own tests, ending with "N passed, N failed"
 
 Both need `PDK_ROOT` pointing at a kit tree that holds sky130A (the default
 is `/opt/pdk`), and Magic, netgen, ngspice, KLayout, tclsh with tcllib, and
-`signoff` on the PATH. `.ci/run` installs the Debian packages it uses and
-fails naming any tool that is missing.
+`signoff` on the PATH. `.ci/run` installs the Debian packages it uses when
+they are missing (make, tcl, tcllib, rsync and the base tools), after
+`apt-get update`, and fails naming any tool that is still missing.
 
 ## Sign-off
 
