@@ -24,9 +24,9 @@ proc colmatch::mimcap_array_params {arguments} {
     if {![colmatch::mim::fits $unit $count $rows]} {
         set least [colmatch::mim::least_unit $count $rows]
         if {$least eq ""} {
-            error "colmatch::mimcap_array: -groups {$groups} has $count groups, too many to strap on metal5 even on the largest unit of [colmatch::netlist::um $::colmatch::rules::mim_unit_max] um"
+            error "colmatch::mimcap_array: -groups {$groups} has $count groups, too many to strap on metal5 even on the largest unit of [colmatch::netlist::um $::colmatch::rules::mim_unit_max] um (least-unit rule)"
         }
-        error "colmatch::mimcap_array: -unit $text um leaves no room for the metal5 straps of -groups {$groups}; $count groups need a unit of at least [colmatch::netlist::um $least] um"
+        error "colmatch::mimcap_array: -unit $text um leaves no room for the metal5 straps of -groups {$groups}; $count groups need a unit of at least [colmatch::netlist::um $least] um (least-unit rule)"
     }
     set name [format "cm_mimcap_u%s_%dx%d_g%s" [colmatch::name_number $unit] $rows $columns [join $groups x]]
     return [dict create name $name unit $unit rows $rows columns $columns groups $groups \
@@ -86,6 +86,9 @@ proc colmatch::mim::fits {unit count rows} {
     return 1
 }
 
+# The search gives 3.2 (count - 1) + 0.76 um on two rows or more, where the
+# via4 space across a row boundary limits, and 0.02 um less on one row, where
+# the wide metal4 space between pads limits. One group needs only capm.1.
 proc colmatch::mim::least_unit {count rows} {
     for {set unit $::colmatch::rules::mim_width} {$unit <= $::colmatch::rules::mim_unit_max} \
         {incr unit $::colmatch::rules::grid} {

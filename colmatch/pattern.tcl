@@ -159,11 +159,11 @@ proc colmatch::pattern::common_centroid {rows columns groups} {
     }
     set has_centre [expr {$rows % 2 && $columns % 2}]
     if {[llength $odd] && !$has_centre} {
-        error "colmatch: -groups {$groups} has a group of odd count, which needs the centre unit, and a $rows x $columns array has none"
+        error "colmatch: -groups {$groups} has a group of odd count, which needs the centre unit, and a $rows x $columns array has none (odd-group rule)"
     }
     set singles [lmap g $odd {expr {[lindex $groups $g] == 1 ? $g : [continue]}}]
     if {[llength $singles] > 1} {
-        error "colmatch: -groups {$groups} has [llength $singles] groups of one unit, and only one can sit on the centre"
+        error "colmatch: -groups {$groups} has [llength $singles] groups of one unit, and only one can sit on the centre (single-unit rule)"
     }
 
     # Centred offsets; rows and columns both odd wherever they are used

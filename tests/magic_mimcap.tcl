@@ -39,9 +39,9 @@ expect_refusals mimcap_array {
     "zero group"               {-groups {0 4}}                               "*-groups holds whole unit counts of at least 1, got 0*"
     "fractional group"         {-groups {2.5 1.5}}                           "*-groups holds whole unit counts of at least 1, got 2.5*"
     "groups short of the array" {-groups {2 1}}                              "*-groups {2 1} sums to 3 units, not the 4 of 2 x 2"
-    "odd group, no centre"     {-rows 2 -columns 4 -groups {3 5}}            "*-groups {3 5} has a group of odd count, which needs the centre unit*"
-    "unit too small to strap"  {-unit 3.955 -rows 2 -columns 4 -groups {4 4}} "*-unit 3.955 um leaves no room for the metal5 straps of -groups {4 4}; 2 groups need a unit of at least 3.96 um"
-    "too many groups to strap" {-unit 20 -rows 6 -columns 6 -groups {4 4 4 4 4 4 4 4 4}} "*has 9 groups, too many to strap on metal5 even on the largest unit of 20 um"
+    "odd group, no centre"     {-rows 2 -columns 4 -groups {3 5}}            "*-groups {3 5} has a group of odd count, which needs the centre unit*(odd-group rule)"
+    "unit too small to strap"  {-unit 3.955 -rows 2 -columns 4 -groups {4 4}} "*-unit 3.955 um leaves no room for the metal5 straps of -groups {4 4}; 2 groups need a unit of at least 3.96 um (least-unit rule)"
+    "too many groups to strap" {-unit 20 -rows 6 -columns 6 -groups {4 4 4 4 4 4 4 4 4}} "*has 9 groups, too many to strap on metal5 even on the largest unit of 20 um (least-unit rule)"
     "unknown option"           {-units 4}                                    "*unknown option -units*"
 }
 

@@ -141,13 +141,13 @@ harness::expect "mim: the same plan twice" {
 
 harness::expect_error "mim: odd group without a centre unit refused" {
     colmatch::pattern::common_centroid 2 4 {3 5}
-} "*-groups {3 5} has a group of odd count, which needs the centre unit, and a 2 x 4 array has none"
+} "*-groups {3 5} has a group of odd count, which needs the centre unit, and a 2 x 4 array has none (odd-group rule)"
 harness::expect_error "mim: odd group in odd rows and even columns refused" {
     colmatch::pattern::common_centroid 3 2 {3 3}
-} "*-groups {3 3}*needs the centre unit*"
+} "*-groups {3 3}*needs the centre unit*(odd-group rule)"
 harness::expect_error "mim: two single units refused" {
     colmatch::pattern::common_centroid 3 3 {1 1 7}
-} "*-groups {1 1 7} has 2 groups of one unit*"
+} "*-groups {1 1 7} has 2 groups of one unit*(single-unit rule)"
 harness::expect_error "mim: more odd groups than places refused" {
     colmatch::pattern::common_centroid 5 5 {3 3 3 3 3 3 3 3 1}
 } "*-groups {3 3 3 3 3 3 3 3 1} has 9 groups of odd count*"
