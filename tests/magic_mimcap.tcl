@@ -68,6 +68,14 @@ set built {
     {-unit 9 -rows 3 -columns 3 -groups {3 3 3}}
     {-unit 8.5 -rows 4 -columns 3 -groups {2 4 6}}
 }
+set handle [open [file join $tests cases mim_rules.tcl]]
+foreach line [split [read $handle] \n] {
+    if {[string match #* $line]} continue
+    if {[lindex $line 0] eq "legal"} {
+        lappend built [lindex $line 1]
+    }
+}
+close $handle
 foreach arguments $built {
     set opts [dict create {*}$arguments]
     set rows [dict get $opts -rows]
