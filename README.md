@@ -55,7 +55,7 @@ cm_pair_pfet_w5_l2_f4x2_d1
 | `colmatch::pair` | `-device nfet_01v8`, `-w 1`, `-l 0.15`, `-fingers 2` (per half in each row, even), `-dummies 1` (per row end), `-split 0`, `-well source` (pfet only: `source` or `vdd`), `-outdir build` | `da db ga gb s b`; `da db ga gb s` for a pfet with its well on the source; `da db ga gb sa sb b` split |
 | `colmatch::mirror` | `-device nfet_01v8`, `-w 1`, `-l 1`, `-ratio {1 1}` (units per branch, the first diode-connected), `-dummies 1`, `-well source`, `-outdir build` | `ref out1 ... outN s b`; `ref out1 ... outN s` for a pfet with its well on the source |
 | `colmatch::fet` | `-device nfet_01v8`, `-w 1`, `-l 0.15`, `-fingers 2` (even), `-dummies 1`, `-well source`, `-outdir build` | `d g s b`; `d g s` for a pfet with its well on the source |
-| `colmatch::mimcap_array` | `-unit 10` (side of a square cap_mim_m3_1 unit, 1 to 20 um), `-rows 2`, `-columns 2` (inner units, up to 6 each), `-groups {4}` (units per group, summing to rows x columns), `-outdir build` | `top1 ... topN bot` |
+| `colmatch::mimcap_array` | `-unit 10` (side of a square cap_mim_m3_1 unit, 1 to 20 um), `-rows 2`, `-columns 2` (inner units, up to 6 each), `-groups {4}` (units per group, summing to rows x columns, under the MiM rules below), `-outdir build` | `top1 ... topN bot` |
 | `colmatch::res_array` | `-width 1.41` (0.35, 0.69, 1.41, 2.85 or 5.73 um), `-length 10` (body of one segment), `-segments 2`, `-taps {}` (segment boundaries brought out), `-dummy sub`, `-outdir build` | `a b t1 ... sub`, and the dummy net when it is not `sub` |
 | `colmatch::pnp_array` | `-device pnp_05v5_W3p40L3p40` (or `pnp_05v5_W0p68L0p68`), `-dummies 1` (rings of dummy devices), `-outdir build` | `e1 e8 b c` |
 | `colmatch::guard_ring` | `-type ptap`, `-box {x1 y1 x2 y2}` (nm, inner edge), `-net`, `-width 410` (nm) | the ring net |
@@ -80,10 +80,22 @@ The MiM array places its groups in common centroid, each unit paired with
 its point reflection through the array centre, inside a ring of dummy units
 whose plates both sit on `bot`. The bottom plate is one metal3 sheet, and
 each group's top plates are strapped on metal5 over the rows to a metal4 bus
-of that group. The resistor array stands equal res_xhigh_po segments side by
-side, joins them in series on metal1 and flanks them with a dummy segment on
-each side, inside a p-tap ring on `sub`, which is the resistors' third
-terminal.
+of that group. A set of groups is refused when it breaks one of three rules,
+and the refusal names the rule:
+
+| Rule | Requirement |
+|---|---|
+| odd-group | A group of odd count needs an odd number of rows and an odd number of columns, because its odd unit takes the centre unit. |
+| single-unit | At most one group has a single unit, the one on the centre. |
+| least-unit | N groups need a unit of at least 3.2 (N - 1) + 0.76 um on two rows or more and 3.2 (N - 1) + 0.74 um on one row, and never less than 1 um. Each group has a metal5 line over every unit row, the lines of a row stand at a pitch of 3.2 um (met5.1 plus met5.2), and the via4 of the outer lines must keep via4.2 across a row boundary. On one row the wide-metal4 space (met4.5b) between the pads of units above one another limits instead. At most seven groups fit on the 20 um unit. |
+
+Further groups of odd count are placed two at a time, one on three units
+whose offsets from the centre add up to nothing and the other on their
+images. Within 6 x 6 units and seven groups there is always room for them.
+
+The resistor array stands equal res_xhigh_po segments side by side, joins
+them in series on metal1 and flanks them with a dummy segment on each side,
+inside a p-tap ring on `sub`, which is the resistors' third terminal.
 
 The pnp array is a 3 x 3 of the kit's emitter size with e1 in the middle
 and the eight e8 around it, inside a ring of dummy devices whose emitters sit
