@@ -4,7 +4,7 @@ JOBS ?= $(shell nproc)
 
 CONFIGS = signoff/miller_ota.toml
 
-.PHONY: all cells tables sizing ota_bias signoff test check-layout clean
+.PHONY: all cells tables sizing ota_bias signoff test check-layout doc clean
 
 all: cells tables sizing ota_bias
 
@@ -40,6 +40,12 @@ test: all check-layout
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# Writes doc/primitives.md from the last sign-off report. COMMIT names the
+# commit that the run was made on, when that is not the checked-out one.
+COMMIT ?= $(shell git rev-parse --short HEAD)
+doc:
+	tclsh scripts/primitives_doc.tcl -commit $(COMMIT)
 
 clean:
 	rm -rf build
