@@ -26,7 +26,7 @@ make test       # our own tests, ending with "N passed, N failed"
 Both need `PDK_ROOT` pointing at a kit tree that holds sky130A (the default
 is `/opt/pdk`), and Magic, netgen, ngspice, KLayout, tclsh with tcllib, and
 `signoff` on the PATH. `.ci/run` installs the Debian packages it uses when
-they are missing (make, tcl, tcllib, rsync and the base tools), after
+they are missing (make, tcl, tcllib, git, rsync and the base tools), after
 `apt-get update`, and fails naming any tool that is still missing.
 
 ## Sign-off
@@ -39,6 +39,10 @@ run whose last line reads `SIGNOFF PASS` is signed off. A run that ends in
 `SIGNOFF OPEN` has failures that all stand in `signoff/pending`, each with its
 reason, and the list also holds every part of the specification that is not
 built yet.
+
+After a run, `make doc` writes the cell sizes, areas and characterisation
+figures of the primitives from the run's report into the primitives note.
+`COMMIT=` names the commit of the run when it is not the one checked out.
 
 ## Use
 
