@@ -43,6 +43,8 @@ signoff: all
 
 # Writes doc/primitives.md from the last sign-off report. COMMIT names the
 # commit that the run was made on, when that is not the checked-out one.
+# No build may come between the run and this, because every cell is compared
+# with the one the run read, and a rebuilt .mag has a new timestamp.
 COMMIT ?= $(shell git rev-parse --short HEAD)
 doc:
 	tclsh scripts/primitives_doc.tcl -commit $(COMMIT)

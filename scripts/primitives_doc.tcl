@@ -100,7 +100,7 @@ proc primitives_doc::check_inputs {report magdir root commit} {
         if {[regexp {^build/mag/(.+)$} $path -> file]} {
             set local [file join $magdir $file]
             if {[file exists $local] && [sha2::sha256 -hex -filename $local] ne $hash} {
-                error "$local differs from the cell that the run signed off"
+                error "$local differs from the cell that the run signed off; it was rebuilt after the run, so sign off again"
             }
         } elseif {![string match build/* $path]} {
             if {[catch {
