@@ -142,8 +142,9 @@ harness::expect_error "gmid: a density past the table refused" {
     colmatch::sizing::gmid::operate $table -w 1 -l 0.5 -vds 0.35 -current 4.1e-6
 } "current density 4.1e-06 A/um is outside the table's 1e-06 to 4e-06 A/um*"
 harness::expect_error "gmid: a resistor corner that the kit lacks refused" {
-    colmatch::sizing::gmid::resistance $::ota_bias::resistor typical 27 0
-} "*corner typical is not one of nominal, high, low"
+    size_ota -corners {tt_27 {process tt temperature 27 passives typical coefficient 1}} \
+        -roles {design tt_27 speed tt_27 stability tt_27 power tt_27}
+} "*-corners tt_27 passives must be nominal, high or low, got typical"
 harness::expect_error "gmid: a MiM array without rows refused" {
     colmatch::sizing::gmid::capacitance {-unit 10 -columns 2} nominal
 } "*array has no -rows*"
@@ -162,7 +163,8 @@ foreach {label array corner temperature coefficient note} [list \
     "27 kOhm array with its coefficient at -40 C, R high" $bias_array high -40 1 36.52e3 \
     "27 kOhm array with its coefficient at 125 C, R low" $bias_array low 125 1 18.26e3] {
     harness::expect_true "gmid: $label within 1 % of the note" {
-        set value [colmatch::sizing::gmid::resistance $array $corner $temperature $coefficient]
+        set value [colmatch::sizing::resistor::resistance $array [colmatch::sizing::gmid::resistor_conditions \
+            [dict create process tt temperature $temperature passives $corner coefficient $coefficient]]]
         expr {[figures::agree $value $note 0.01 resistance] <= 0.01}
     }
 }

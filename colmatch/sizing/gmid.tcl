@@ -1,5 +1,6 @@
 source [file join [file dirname [file normalize [info script]]] tables.tcl]
 source [file join [file dirname [file normalize [info script]]] sansen.tcl]
+source [file join [file dirname [file normalize [info script]]] resistor.tcl]
 
 namespace eval colmatch::sizing::gmid {
     variable pi [expr {acos(-1.0)}]
@@ -10,18 +11,6 @@ namespace eval colmatch::sizing::gmid {
     # Device options of the look-ups and their units
     variable device_units {-gm_id {} -l um -vds V -current A}
     variable operate_units {-w um -l um -vds V -current A}
-
-    # res_xhigh_po as the kit's model writes it: the body is rs (l - 0.0592)
-    # / weff and each head 188.2 / (weff + 1.41), with weff = w - 0.056 and l
-    # the extracted length, 0.16 um longer than the drawn body.
-    variable sheets {nominal 2000.0 high 2300.0 low 1700.0}
-    variable resistor_extension 0.16
-    variable resistor_shortening 0.0592
-    variable resistor_narrowing 0.056
-    variable head_resistance 188.2
-    variable head_width 1.41
-    variable head_tc {-4.3e-4 -1.3e-5}
-    variable resistor_tnom 25.0
 
     # cap_mim_m3_1: sw_cap_mim_ca (F/um2) and the growth sw_cap_mim_dw (um)
     # of each side, by corner
@@ -251,55 +240,10 @@ proc colmatch::sizing::gmid::longest_length {table gm_id vds fT} {
 
 # PASSIVES
 
-# Effective body width (um) and the resistance of one head (ohm) at a
-# temperature, as the kit's res_xhigh_po model writes them.
-proc colmatch::sizing::gmid::resistor_terms {width temperature} {
-    variable resistor_narrowing
-    variable head_resistance
-    variable head_width
-    variable head_tc
-    variable resistor_tnom
-    set weff [expr {$width - $resistor_narrowing - 0.0672 * max(0.69 - $width, 0.0)}]
-    set delta [expr {$temperature - $resistor_tnom}]
-    lassign $head_tc head1 head2
-    set head [expr {$head_resistance / ($width - $resistor_narrowing + $head_width) * (1.0 + $head1 * $delta + $head2 * $delta ** 2)}]
-    list $weff $head
-}
-
-# res_array resistance (ohm). Without the coefficient the body keeps its
-# 25 C value, as in ngspice, and only the heads move with temperature.
-proc colmatch::sizing::gmid::resistance {array corner temperature coefficient} {
-    variable sheets
-    variable resistor_extension
-    variable resistor_shortening
-    variable resistor_tnom
-    set array [entry resistance array $array {-width -length -segments} {-taps -dummy -outdir}]
-    if {![dict exists $sheets $corner]} {
-        error "colmatch::sizing::gmid::resistance: corner $corner is not one of [join [dict keys $sheets] {, }]"
-    }
-    set width [positive resistance -width [dict get $array -width]]
-    set length [positive resistance -length [dict get $array -length]]
-    set segments [whole resistance -segments [dict get $array -segments]]
-    set sheet [dict get $sheets $corner]
-    lassign [resistor_terms $width $temperature] weff head
-    set body_factor 1.0
-    if {$coefficient} {
-        set delta [expr {$temperature - $resistor_tnom}]
-        set tc1 [expr {-1.47e-3 - 5e-7 * $sheet}]
-        set body_factor [expr {1.0 + $tc1 * $delta + 2.7e-6 * $delta ** 2}]
-    }
-    set body [expr {$sheet * ($length + $resistor_extension - $resistor_shortening) / $weff}]
-    expr {$segments * ($body * $body_factor + 2.0 * $head)}
-}
-
-# Length of each segment for a resistance at the nominal sheet
-proc colmatch::sizing::gmid::resistor_length {width segments resistance temperature} {
-    variable sheets
-    variable resistor_extension
-    variable resistor_shortening
-    lassign [resistor_terms $width $temperature] weff head
-    set body [expr {$resistance / $segments - 2.0 * $head}]
-    expr {$body * $weff / [dict get $sheets nominal] - $resistor_extension + $resistor_shortening}
+# The resistor model's conditions at a corner of the design
+proc colmatch::sizing::gmid::resistor_conditions {values} {
+    dict create sheet [dict get $values passives] process [dict get $values process] \
+        temperature [dict get $values temperature] coefficient [dict get $values coefficient]
 }
 
 # mimcap_array capacitance of all its inner units (F)
@@ -540,8 +484,7 @@ proc colmatch::sizing::gmid::corner_table {design part corner} {
 proc colmatch::sizing::gmid::core_current {design corner} {
     set values [dict get $design corners $corner]
     set temperature [dict get $values temperature]
-    set resistor [resistance [dict get $design bias resistor] [dict get $values passives] \
-                      $temperature [dict get $values coefficient]]
+    set resistor [colmatch::sizing::resistor::resistance [dict get $design bias resistor] [resistor_conditions $values]]
     expr {[dict get $design bias core_ratio $corner] * [thermal_voltage $temperature] * log(8.0) / $resistor}
 }
 
@@ -622,11 +565,8 @@ proc colmatch::sizing::gmid::evaluate {design point corner} {
     set mim_effective [expr {$mim * (1.0 + [dict get $design allowances strap])}]
     set bottom [dict get [plate [dict get $point cc]] capacitance]
     set rz_array [dict get $point rz]
-    set rz [resistance $rz_array $passives $temperature $coefficient]
-    variable resistor_extension
-    variable resistor_narrowing
-    set rz_parasitic [expr {1.06e-16 * ([dict get $rz_array -width] - $resistor_narrowing) \
-                                * ([dict get $rz_array -length] + $resistor_extension + 2.08) * [dict get $rz_array -segments]}]
+    set rz [colmatch::sizing::resistor::resistance $rz_array [resistor_conditions $values]]
+    set rz_parasitic [colmatch::sizing::resistor::plate_capacitance $rz_array [resistor_conditions $values]]
     set cc [expr {$mim_effective + [dict get $m6 cgd]}]
     set cgs6 [expr {[dict get $m6 cgg] - [dict get $m6 cgd]}]
     set node1 [dict create Cgs6 $cgs6 \
@@ -881,10 +821,10 @@ proc colmatch::sizing::gmid::miller {args} {
 
         # RZ NEAR rz_gm6 / gm6
         set figures [evaluate $design $point $design_corner]
-        set temperature [dict get $design corners $design_corner temperature]
         set width [dict get $design rz width]
         set segments [dict get $design rz segments]
-        set length [on_grid [resistor_length $width $segments [expr {[dict get $design rz_gm6] / [dict get $figures gm6]}] $temperature]]
+        set length [on_grid [colmatch::sizing::resistor::length $width $segments [expr {[dict get $design rz_gm6] / [dict get $figures gm6]}] \
+                                 [dict replace [resistor_conditions [dict get $design corners $design_corner]] coefficient 0]]]
         if {$length < 0.35 || $length > 50.0} {
             error [format "colmatch::sizing::gmid::miller: Rz in %d segments of %s um needs %.3f um segments, outside 0.35 to 50 um" \
                        $segments $width $length]

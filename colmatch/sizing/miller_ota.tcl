@@ -253,7 +253,11 @@ foreach {name primitive options role} $devices {
         }
         fet { set size [format "%s um / %s um" [number [colmatch::sizing::gmid::fet_width $options] 2] [dict get $options -l]] }
         mimcap_array { set size "[number [expr {[colmatch::sizing::gmid::capacitance $options nominal] * 1e15}] 1] fF nominal" }
-        res_array { set size "[number [expr {[colmatch::sizing::gmid::resistance $options nominal 27 1] / 1e3}] 3] kOhm at tt 27 C" }
+        res_array {
+            set simulated [colmatch::sizing::resistor::resistance $options {sheet nominal process tt temperature 27 coefficient 0}]
+            set real [colmatch::sizing::resistor::resistance $options {sheet nominal process tt temperature 27 coefficient 1}]
+            set size "[number [expr {$simulated / 1e3}] 3] kOhm at tt 27 C as simulated, [number [expr {$real / 1e3}] 3] kOhm with its coefficient"
+        }
     }
     lappend rows [list $role "`$primitive $options`" "`[dict get $cells $name]`" $size]
 }
