@@ -5,8 +5,9 @@ set cases [file join $root tests cases]
 set runs [file join [pwd] study]
 
 # TOLERANCES
-# The resistance of the array's copy against the kit's formula: the formula
-# leaves out the voltage and substrate terms, under 0.1 % here.
+# The resistance of the array's copy against the model of
+# colmatch/sizing/resistor.tcl, which leaves out the voltage and substrate
+# terms, under 0.1 % here.
 set resistance_tolerance 0.002
 # The core current against UT ln 8 / R, with and without the coefficient.
 # The core departs from UT ln 8 / R by up to 22 % (its mirror's drain
@@ -65,6 +66,9 @@ harness::expect_near "res_tc: body factor at -40 C, nominal sheet" {
 harness::expect_near "res_tc: body factor at 125 C, low sheet" {
     study::res_tc::body_factor [dict get $corners ff_125_rclow] 125
 } [expr {1 - 2.32e-3 * 100 + 2.7e-6 * 100 * 100}] 1e-9
+harness::expect_error "res_tc: corner with an unknown resistor corner refused" {
+    study::res_tc::conditions [dict create name odd process tt temp 27 res nokit cap nokit] 0
+} "corner odd has res nokit, not one of typical, high, low"
 harness::expect_error "res_tc: corner with unpaired res and cap refused" {
     study::models [dict create name odd process tt res high cap low]
 } "corner odd has res high and cap low*"
@@ -92,7 +96,7 @@ if {[catch {study::res_tc::run_all $runs} results]} {
     dict for {name both} $results {
         foreach kind {signed scaled} {
             set run [dict get $both $kind]
-            harness::expect_true "res_tc: $name $kind, array copy against the kit's formula" {
+            harness::expect_true "res_tc: $name $kind, array copy against the resistor model" {
                 expr {[figures::agree [dict get $run r_kohm] [dict get $run hand_kohm] $resistance_tolerance resistance] < $resistance_tolerance}
             }
         }

@@ -1,6 +1,7 @@
 source [file join [file dirname [info script]] harness.tcl]
 source [file join [file dirname [info script]] simulation.tcl]
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root colmatch sizing resistor.tcl]
 set cases [file join $root tests cases]
 set runs [file join $root build run tests test_passives]
 
@@ -52,24 +53,16 @@ proc mim_unit_ff {side} {
     expr {$area_ff * $grown * $grown}
 }
 
-# sky130_fd_pr__res_xhigh_po in models_resistors.spice: the body in squares
-# of leff = l - 0.0592 by weff = w - 0.056 + 2 polycd, and a head of
-# 188.2 / (weff + 1.41) at each end. The voltage and substrate terms are left
-# out; at 25 mV a segment they are under 0.1 %.
+# Resistor arrays by the model of colmatch/sizing/resistor.tcl at tt 27 C,
+# with the body as ngspice simulates it
+set typical {sheet nominal process tt temperature 27 coefficient 0}
+
 proc res_segment_ohm {width length} {
-    set resistors [kit_file parameters_res_nom.spice]
-    set sheet [kit_parameter $resistors sw_sky130_fd_pr__res_xhigh_po_rs]
-    set head_factor [kit_parameter $resistors sw_poly_head_res]
-    set polycd [kit_parameter [kit_file parameters_fet_tt.spice] sw_polycd]
-    set leff [expr {$length - 0.0592}]
-    set weff [expr {$width - 0.056 + 2 * $polycd - 0.0672 * max(0.69 - $width, 0)}]
-    set head [expr {$head_factor * 188.2 / ($weff + 1.41)}]
-    expr {$sheet * $leff / $weff + 2 * $head}
+    colmatch::sizing::resistor::segments_ohm [list [list $width $length]] $::typical
 }
 
-# The generator draws each segment's netlist l as its body plus 0.16 um.
 proc res_array_kohm {width body segments} {
-    expr {$segments * [res_segment_ohm $width [expr {$body + 0.16}]] / 1e3}
+    expr {[colmatch::sizing::resistor::resistance [list -width $width -length $body -segments $segments] $::typical] / 1e3}
 }
 
 # COMPARISON ON HAND NUMBERS

@@ -6,6 +6,7 @@
 # and runs the bias cell with and without it.
 
 source [file join [file dirname [file normalize [info script]]] study.tcl]
+source [file join $study::root colmatch sizing resistor.tcl]
 
 namespace eval study::res_tc {
     variable deck [file join $::study::home res_tc.sp]
@@ -14,103 +15,26 @@ namespace eval study::res_tc {
     variable boltzmann_ev 8.617333262e-5
 }
 
-# KIT VALUES
-# A parameter of a parameter file, written {nominal+corner_factor*offset};
-# every section of sky130.lib.spice sets corner_factor to 1.
-proc study::res_tc::parameter {path name} {
-    set number $::figures::number
-    foreach line [split [figures::read_text $path] \n] {
-        if {![regexp "^\\.param\\s+$name\\s*=" $line]} {
-            continue
-        }
-        if {![regexp "=\\s*\\{\\s*($number)\\s*\\+\\s*corner_factor\\s*\\*\\s*($number)\\s*\\}" \
-                $line -> nominal offset]} {
-            error "parameter $name in $path is not readable: [string trim $line]"
-        }
-        return [expr {double($nominal) + double($offset)}]
+# MODEL
+# The array's resistance at a corner of the limits file, by the model of
+# colmatch/sizing/resistor.tcl. With scaled false the body keeps its tnom
+# value, as ngspice simulates it.
+proc study::res_tc::conditions {corner scaled} {
+    set sheets {typical nominal high high low low}
+    set res [dict get $corner res]
+    if {![dict exists $sheets $res]} {
+        error "corner [dict get $corner name] has res $res, not one of [join [dict keys $sheets] {, }]"
     }
-    error "no parameter $name in $path"
+    dict create sheet [dict get $sheets $res] process [dict get $corner process] \
+        temperature [dict get $corner temp] coefficient [expr {$scaled ? 1 : 0}]
 }
 
-# The parameter file of a corner's models whose name matches pattern
-proc study::res_tc::parameter_file {corner pattern} {
-    foreach line [study::models $corner] {
-        if {[regexp "^\\.include\\s+(\\S*$pattern\\S*)" $line -> path]} {
-            return $path
-        }
-    }
-    error "no $pattern file in the models of [dict get $corner name]"
-}
-
-# Coefficients and length offset of sky130_fd_pr__res_xhigh_po, read from
-# models_resistors.spice: tc1 = a - b rs, tc2 and tnom of resbody and
-# reshead, and leff = l - offset.
-proc study::res_tc::model {} {
-    set number $::figures::number
-    set path [file join [study::combined] continuous models_resistors.spice]
-    set text [figures::read_text $path]
-    set start [string first ".subckt  sky130_fd_pr__res_xhigh_po " $text]
-    set end [string first ".ends sky130_fd_pr__res_xhigh_po" $text $start]
-    if {$start < 0 || $end < 0} {
-        error "no sky130_fd_pr__res_xhigh_po subcircuit in $path"
-    }
-    set body [string range $text $start $end]
-    if {![regexp "\\.model resbody r tc1 = \\{($number)-($number)\\*sw_sky130_fd_pr__res_xhigh_po_rs\\} tc2 = ($number) tnom = ($number)" \
-            $body -> a b tc2 tnom]} {
-        error "the resbody model in $path is not readable"
-    }
-    if {![regexp "\\.model reshead r tc1 = ($number) tc2 = ($number) tnom = ($number)" \
-            $body -> head_tc1 head_tc2 head_tnom]} {
-        error "the reshead model in $path is not readable"
-    }
-    if {![regexp "leff = \\{l-($number)\\}" $body -> offset]} {
-        error "the leff of sky130_fd_pr__res_xhigh_po in $path is not readable"
-    }
-    dict create tc1_a $a tc1_b $b tc2 $tc2 tnom $tnom head_tc1 $head_tc1 head_tc2 $head_tc2 \
-        head_tnom $head_tnom offset $offset
-}
-
-proc study::res_tc::sheet {corner} {
-    parameter [parameter_file $corner parameters_res_] sw_sky130_fd_pr__res_xhigh_po_rs
-}
-
-# Body resistance at temp over its tnom value
 proc study::res_tc::body_factor {corner temp} {
-    set m [model]
-    set tc1 [expr {[dict get $m tc1_a] - [dict get $m tc1_b] * [sheet $corner]}]
-    set dt [expr {$temp - [dict get $m tnom]}]
-    expr {1 + $tc1 * $dt + [dict get $m tc2] * $dt * $dt}
+    colmatch::sizing::resistor::body_factor [dict get [conditions $corner 1] sheet] $temp
 }
 
-proc study::res_tc::head_factor {temp} {
-    set m [model]
-    set dt [expr {$temp - [dict get $m head_tnom]}]
-    expr {1 + [dict get $m head_tc1] * $dt + [dict get $m head_tc2] * $dt * $dt}
-}
-
-# HAND VALUES
-# Resistance of the array's segments in ohm: the body in squares of leff by
-# weff and a head at each end, as in models_resistors.spice, with the voltage
-# and substrate terms left out (under 0.1 % at 14 mV a segment). With scaled
-# false the body keeps its tnom value, as ngspice simulates it.
 proc study::res_tc::array_ohm {corner netlist scaled} {
-    set m [model]
-    set temp [dict get $corner temp]
-    set rs [sheet $corner]
-    set head_res [parameter [parameter_file $corner parameters_res_] sw_poly_head_res]
-    set polycd [parameter [parameter_file $corner parameters_fet_] sw_polycd]
-    set body_factor [expr {$scaled ? [body_factor $corner $temp] : 1.0}]
-    set head_factor [head_factor $temp]
-    set total 0.0
-    foreach segment [segments $netlist] {
-        lassign $segment width length
-        set leff [expr {$length - [dict get $m offset]}]
-        set weff [expr {$width - 0.056 + 2 * $polycd - 0.0672 * max(0.69 - $width, 0)}]
-        set body [expr {$rs * $leff / $weff * $body_factor}]
-        set head [expr {$head_res * 188.2 / ($weff + 1.41) * $head_factor}]
-        set total [expr {$total + $body + 2 * $head}]
-    }
-    return $total
+    colmatch::sizing::resistor::segments_ohm [segments $netlist] [conditions $corner $scaled]
 }
 
 proc study::res_tc::current_ua {corner ohm} {
@@ -137,7 +61,7 @@ proc study::res_tc::segments {netlist} {
 
 # The array with every body length, dummies too, scaled by factor
 proc study::res_tc::scale {netlist factor} {
-    set offset [dict get [model] offset]
+    set offset [dict get [colmatch::sizing::resistor::model] offset]
     set lines {}
     set count 0
     foreach line [split [figures::read_text $netlist] \n] {

@@ -7,7 +7,7 @@ namespace eval ota_bias {
     # Weak inversion at 2 uA; lvt for the body effect of sources at VEB
     variable pair {-device nfet_01v8_lvt -w 5 -l 2 -fingers 4 -split 1}
 
-    # 26.99 kOhm, so UT ln 8 / R is about 2 uA at tt 27 C
+    # About 27 kOhm, so UT ln 8 / R is about 2 uA at tt 27 C
     variable resistor {-width 1.41 -length 4.375 -segments 4}
 
     variable pnp {-device pnp_05v5_W3p40L3p40}

@@ -6,7 +6,7 @@ The signed-off simulation does not see the temperature coefficient of the res_xh
 
 The model `resbody` gives tc1 = -1.47e-3 - 5e-7 rs per kelvin and tc2 = 2.7e-6 per kelvin squared about tnom = 25 C, with rs the sheet resistance of the corner: tc1 is -2.47e-3 at the nominal 2000 ohm, -2.62e-3 with R high and -2.32e-3 with R low. The body resistance is rs leff / weff with leff = l - 0.0592 um, so we scale leff of every segment of a study copy of the array by f(T) = 1 + tc1 (T - 25) + tc2 (T - 25)^2. At the nominal sheet f is 1.172 at -40 C, 0.995 at 27 C and 0.780 at 125 C; with R high it is 1.182 at -40 C and with R low 0.795 at 125 C. The study deck runs the whole bias cell on that copy and measures the core current with a unit of the mirror on `vbp`, and R with a copy of the scaled array at 2 uA.
 
-The hand value is I = UT ln 8 / R(T), with R(T) from the kit's formula for the array: the bodies scaled by f(T) and the heads by their own coefficients, with the voltage and substrate terms left out.
+The hand value is I = UT ln 8 / R(T), with R(T) from the resistor model that the sizing also uses (`colmatch/sizing/resistor.tcl`): the kit's body and head terms for every segment of the array, the bodies scaled by f(T) and the heads by their own coefficients, with the voltage and substrate terms left out.
 
 ## Results
 
@@ -38,4 +38,4 @@ The core itself departs from UT ln 8 / R through its mirror and PNPs (see the de
 
 ## Test
 
-`tests/test_bias_tc.tcl` runs the study at the 17 corners and requires, for each, that the array's copy agrees with the kit's formula within 0.2 % with and without the coefficient, that the core current over UT ln 8 / R agrees with and without the coefficient within 3 %, and that the coefficient moves the current the way R moves it. The 3 % holds the first-order change of the core's own ratio with its current. A 26 % change of current moves the mirror's diode and output drain voltages apart by (2 n + 1) UT ln 1.26, about 30 mV at 125 C, which at the mirror's 0.2 to 0.3 per volt is up to 0.9 % of its branch ratio. The signed-off runs at tt move the core's ratio by 1.9 times ln of the branch ratio, so up to 1.7 %, and the PNPs' current density adds a few tenths; the study shows at most 2.1 %. The test also passes ratios 2.99 % apart and refuses ratios 3.01 % apart in both orders, and refuses a nan, negative, zero or empty value, an empty output, a nan figure, a missing figure line and a missing output file.
+`tests/test_bias_tc.tcl` runs the study at the 17 corners and requires, for each, that the array's copy agrees with that model within 0.2 % with and without the coefficient, that the core current over UT ln 8 / R agrees with and without the coefficient within 3 %, and that the coefficient moves the current the way R moves it. The 3 % holds the first-order change of the core's own ratio with its current. A 26 % change of current moves the mirror's diode and output drain voltages apart by (2 n + 1) UT ln 1.26, about 30 mV at 125 C, which at the mirror's 0.2 to 0.3 per volt is up to 0.9 % of its branch ratio. The signed-off runs at tt move the core's ratio by 1.9 times ln of the branch ratio, so up to 1.7 %, and the PNPs' current density adds a few tenths; the study shows at most 2.1 %. The test also passes ratios 2.99 % apart and refuses ratios 3.01 % apart in both orders, and refuses a nan, negative, zero or empty value, an empty output, a nan figure, a missing figure line and a missing output file.
