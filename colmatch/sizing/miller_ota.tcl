@@ -62,6 +62,25 @@ proc miller_ota::sizing_options {resistor tables} {
         -corners $::miller_ota::corners -roles $::miller_ota::roles -tables $tables
 }
 
+# The commit the note's figures come from. The note itself is left out, so
+# rerunning on the commit that holds it names the same sources.
+proc miller_ota::source_commit {root report} {
+    set paths [list .]
+    set report [file normalize $report]
+    if {[string first $root/ $report] == 0} {
+        lappend paths ":(exclude)[string range $report [string length $root/] end]"
+    }
+    if {[catch {exec git -C $root log -1 --format=%h -- {*}$paths} commit] || $commit eq ""} {
+        error "cannot name the commit of $root: $commit"
+    }
+    set changed [exec git -C $root status --porcelain -- {*}$paths]
+    if {$changed eq ""} {
+        return "commit $commit"
+    }
+    set files [lmap line [split $changed \n] {string range $line 3 end}]
+    return "commit $commit with uncommitted changes to [join $files {, }]"
+}
+
 # MAIN
 # The tests source this file for its procs only.
 if {![info exists argv0] || [file normalize $argv0] ne [file normalize [info script]]} {
@@ -97,6 +116,10 @@ foreach path [list $design_file $bias_file $limits_file] {
 source $design_file
 source $bias_file
 set limits [miller_ota::read_limits $limits_file]
+if {[catch {miller_ota::source_commit $root $report} run]} {
+    puts stderr "sizing: $run"
+    exit 2
+}
 
 # SIZING
 if {[catch {
@@ -231,10 +254,11 @@ proc predicted {figure corner} {
 set header [concat Figure [lmap name $corner_names {corner_label $name}]]
 set doc {}
 lappend doc "# Sizing of the Miller OTA" ""
-lappend doc "This note is generated. `make sizing` runs `$command`, which sizes the OTA from `blocks/miller_ota/design.tcl`, the bias cell's `blocks/ota_bias/design.tcl` and the gm/ID tables of `make tables` in `build/tables`, writes the design point `build/sizing/miller_ota.tcl` for the block generator and writes this note. Every figure below comes from that run. Change the design file and run `make sizing` rather than editing this note." ""
+lappend doc "This note is generated. `make sizing` runs `$command`, which sizes the OTA from `blocks/miller_ota/design.tcl`, the bias cell's `blocks/ota_bias/design.tcl` and the gm/ID tables of `make tables` in `build/tables`, writes the design point `build/sizing/miller_ota.tcl` for the block generator and writes this note. Every figure below comes from that run, made on $run. Change the design file and run `make sizing` rather than editing this note." ""
 
 lappend doc "## Method" ""
 lappend doc "We follow the systematic design of the Miller OTA in \"Systematic Design of Operational Amplifiers\" (Design of Miller CMOS OTA, Design for GBW and phase margin), with the gm/ID tables in place of the square law. The designer chooses alpha = CLeff / Cc, beta = Cc / Cn1, gamma = fnd / GBW and a gm/ID and L for each device. Currents come in units of the bias core's mirror: the core current is UT ln 8 / R times the core's own ratio to it, with R at the corner's sheet and temperature." ""
+lappend doc "Resistances come from the kit's res_xhigh_po model as `colmatch/sizing/resistor.tcl` reads it from the kit's files: the body in squares of its effective length and width, a head at each end of every segment, and the narrowing and current-crowding terms of the width. The body's voltage and substrate terms are left out. At tt 27 C the model is within 0.2 % of the simulated bias-core array and Rz (`tests/test_resistor.tcl`)." ""
 set bottom_node [expr {[dict get $miller_ota::allowances bottom] eq "output" ? "CLeff" : "Cn1"}]
 lappend doc "- Cc = CLeff / alpha at tt 27 C. CLeff is CL, half the gate capacitance of one input device (the two gates are in series through the tail in the follower), the drains on the output and wiring. The MiM bottom plate with its dummy ring counts in $bottom_node."
 lappend doc "- The tail is the least number of units that gives [number [expr {$miller_ota::gbw / 1e6}] 0] MHz at [join [lmap name [dict get $miller_ota::roles speed] {corner_label $name}] {, }]. Cc is then grown until that corner is back at [number [expr {$miller_ota::gbw / 1e6}] 0] MHz."
