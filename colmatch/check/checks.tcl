@@ -490,42 +490,41 @@ proc colmatch::check::centroids {extraction bodies {stated {}}} {
     return [lmap entry $keyed {lindex $entry 2}]
 }
 
-# MIM ARRAYS
+# MIM AND PNP ARRAYS
 
-# Name of each top-plate net: its label, or else the place of its first unit.
-proc colmatch::check::mim_top_names {extraction} {
+# Name of each net on a terminal of the units (top plate, emitter): its
+# label, or else prefix@ and the place of its first unit.
+proc colmatch::check::terminal_names {extraction units terminal prefix} {
     set scale [dict get $extraction unit]
     set names {}
-    foreach unit [dict get $extraction capacitors] {
-        set node [dict get $unit top]
+    foreach unit $units {
+        set node [dict get $unit $terminal]
         if {[dict exists $names $node]} {
             continue
         }
         set name [net_name $extraction $node]
         if {$name eq ""} {
-            set name top@[um [expr {[dict get $unit x] * $scale}]],[um [expr {[dict get $unit y] * $scale}]]
+            set name $prefix@[um [expr {[dict get $unit x] * $scale}]],[um [expr {[dict get $unit y] * $scale}]]
         }
         dict set names $node $name
     }
     return $names
 }
 
-# Each group of units on one top-plate net, dummies apart, with its
-# area-weighted centre and that centre's offset from the middle of the box
-# around every unit. As for gates, a shared label text joins nets.
-proc colmatch::check::mim_centroids {extraction} {
-    set units [dict get $extraction capacitors]
+# Each group of units on one terminal net, dummies apart, with its
+# area-weighted centre against the middle of the box around every unit.
+proc colmatch::check::terminal_centroids {extraction units terminal prefix grouping} {
     if {[llength $units] == 0} {
         return {}
     }
-    set names [mim_top_names $extraction]
+    set names [terminal_names $extraction $units $terminal $prefix]
     set groups {}
     foreach unit $units {
         if {![dict get $unit dummy]} {
-            dict lappend groups [dict get $names [dict get $unit top]] $unit
+            dict lappend groups [dict get $names [dict get $unit $terminal]] $unit
         }
     }
-    return [group_centroids $extraction $units $groups group]
+    return [group_centroids $extraction $units $groups $grouping]
 }
 
 # Centroid entries of groups of items, by name, against the middle of the
@@ -589,32 +588,17 @@ proc colmatch::check::nearest_line {lines value} {
 }
 
 # Units on one bottom-plate net form an array, and so do pnps on one base.
-proc colmatch::check::mim_ring_findings {extraction} {
-    set names [mim_top_names $extraction]
+proc colmatch::check::array_ring_findings {extraction units terminal prefix array kind label} {
+    set names [terminal_names $extraction $units $terminal $prefix]
     set arrays {}
-    foreach unit [dict get $extraction capacitors] {
-        dict lappend arrays [dict get $unit bottom] \
+    foreach unit $units {
+        dict lappend arrays [dict get $unit $array] \
             [dict create box [dict get $unit box] dummy [dict get $unit dummy] \
-                name [dict get $names [dict get $unit top]]]
+                name [dict get $names [dict get $unit $terminal]]]
     }
     set findings {}
-    dict for {bottom members} $arrays {
-        lappend findings {*}[outer_dummies $members [dict get $extraction unit] MiM "top plate"]
-    }
-    return $findings
-}
-
-proc colmatch::check::pnp_ring_findings {extraction} {
-    set names [emitter_names $extraction]
-    set arrays {}
-    foreach bipolar [dict get $extraction bipolars] {
-        dict lappend arrays [dict get $bipolar base] \
-            [dict create box [dict get $bipolar box] dummy [dict get $bipolar dummy] \
-                name [dict get $names [dict get $bipolar emitter]]]
-    }
-    set findings {}
-    dict for {base members} $arrays {
-        lappend findings {*}[outer_dummies $members [dict get $extraction unit] pnp emitter]
+    dict for {node members} $arrays {
+        lappend findings {*}[outer_dummies $members [dict get $extraction unit] $kind $label]
     }
     return $findings
 }
@@ -671,43 +655,6 @@ proc colmatch::check::outer_dummies {members scale kind terminal} {
     return $findings
 }
 
-# PNP ARRAYS
-
-# Name of each emitter net: its label, or else the place of its first pnp.
-proc colmatch::check::emitter_names {extraction} {
-    set scale [dict get $extraction unit]
-    set names {}
-    foreach bipolar [dict get $extraction bipolars] {
-        set node [dict get $bipolar emitter]
-        if {[dict exists $names $node]} {
-            continue
-        }
-        set name [net_name $extraction $node]
-        if {$name eq ""} {
-            set name emitter@[um [expr {[dict get $bipolar x] * $scale}]],[um [expr {[dict get $bipolar y] * $scale}]]
-        }
-        dict set names $node $name
-    }
-    return $names
-}
-
-# Each emitter net's pnps, dummies apart, with their area-weighted centre
-# against the middle of the box around every emitter.
-proc colmatch::check::pnp_centroids {extraction} {
-    set bipolars [dict get $extraction bipolars]
-    if {[llength $bipolars] == 0} {
-        return {}
-    }
-    set names [emitter_names $extraction]
-    set groups {}
-    foreach bipolar $bipolars {
-        if {![dict get $bipolar dummy]} {
-            dict lappend groups [dict get $names [dict get $bipolar emitter]] $bipolar
-        }
-    }
-    return [group_centroids $extraction $bipolars $groups emitter]
-}
-
 # CHECK
 
 proc colmatch::check::um {value} {
@@ -731,11 +678,15 @@ proc colmatch::check::check_layout {layout} {
     }
     lappend findings {*}[dummy_findings $extraction $bodies]
     lappend findings {*}[resistor_findings $extraction $ring_of]
-    lappend findings {*}[mim_ring_findings $extraction]
-    lappend findings {*}[pnp_ring_findings $extraction]
+    set capacitors [dict get $extraction capacitors]
+    set bipolars [dict get $extraction bipolars]
+    lappend findings {*}[array_ring_findings $extraction $capacitors top top bottom MiM "top plate"]
+    lappend findings {*}[array_ring_findings $extraction $bipolars emitter emitter base pnp emitter]
 
     set stated [stated_groups [dict get $layout properties]]
-    set centroids [concat [centroids $extraction $bodies $stated] [mim_centroids $extraction] [pnp_centroids $extraction]]
+    set centroids [concat [centroids $extraction $bodies $stated] \
+                       [terminal_centroids $extraction $capacitors top top group] \
+                       [terminal_centroids $extraction $bipolars emitter emitter emitter]]
     lappend findings {*}[centroid_findings $centroids]
     lappend findings {*}[count_findings $centroids $stated]
 
