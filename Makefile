@@ -24,13 +24,14 @@ sizing: tables
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-# One Magic draws the block's primitives, its netlist and its layout.
-ota_bias: cells
-	rm -rf build/run/ota_bias build/mag/ota_bias.mag build/spice/ota_bias.spice && mkdir -p build/run/ota_bias
+# One Magic draws the block's primitives, its netlist, the bench devices and
+# its layout. The bench devices come from the OTA's design point.
+ota_bias: cells sizing
+	rm -rf build/run/ota_bias build/mag/ota_bias.mag build/spice/ota_bias.spice build/bench/ota_bias.spice && mkdir -p build/run/ota_bias
 	cd build/run/ota_bias && $(MAGIC) $(CURDIR)/blocks/ota_bias/layout.tcl < /dev/null > magic.log 2>&1 \
 		|| { tail -20 magic.log; exit 1; }
 	@! grep -H "Error parsing" build/run/ota_bias/magic.log
-	test -f build/mag/ota_bias.mag && test -f build/spice/ota_bias.spice
+	test -f build/mag/ota_bias.mag && test -f build/spice/ota_bias.spice && test -f build/bench/ota_bias.spice
 
 check-layout: cells ota_bias
 	tclsh colmatch/check/check_layout.tcl build/mag/cm_*.mag

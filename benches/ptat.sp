@@ -1,22 +1,28 @@
 ptat: core and branch currents of the bias cell and the voltage across R against UT ln 8, in the running state
 
+.include $ROOT/build/bench/ota_bias.spice
+
 XDUT vdd_dut 0 vbp ota_bias
 VDUT vdd_dut 0 {vdd}
 VBENCH vdd 0 {vdd}
 
+* LOAD
+* M5 and M7 of the OTA's design point, fed by the bench
+XLOAD vbp vdd ota_bias_load
+
 * BRANCH CURRENTS
 * Units of the mirror with their drains held at the diode's and at the
 * output's drain voltage carry the two branch currents.
-XCOPYA copya vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 m=4
+XCOPYA copya vbp vdd ota_bias_copy
 VMETERA copya copya_hold 0
 EHOLDA copya_hold 0 vbp 0 1
-XCOPYB copyb vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 m=4
+XCOPYB copyb vbp vdd ota_bias_copy
 VMETERB copyb copyb_hold 0
 EHOLDB copyb_hold 0 xdut.gate 0 1
 
 * R CURRENT
 * A copy of the core's resistor array with the core's R voltage across it
-XRCOPY rtop rbottom 0 cm_res_xhpo_w1p41_l4p375_s4
+XRCOPY rtop rbottom 0 ota_bias_rcopy
 ERTOP rtop 0 xdut.top 0 1
 VRMETER rbottom rbottom_hold 0
 ERBOTTOM rbottom_hold 0 xdut.e8 0 1

@@ -1,26 +1,26 @@
 startup: core current after supply ramps of 1 us and 1 ms and after a held-off core is released, against the running state
 
 .option method=gear
+.include $ROOT/build/bench/ota_bias.spice
 
 XDUT vdd 0 vbp ota_bias
 
 * LOAD
-* M5 and M7 of the OTA, 31 units of the core's mirror, on vbp
-XLOAD load vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 m=124
-VLOAD load 0 0.35
+* M5 and M7 of the OTA's design point
+XLOAD vbp vdd ota_bias_load
 
 * SUPPLY
 VSUPPLY vdd 0 DC {vdd} PWL(0 0 1u {vdd})
 
 * CORE CURRENT
 * One unit of the mirror with its drain held at vbp carries the diode's current.
-XCOPY copy vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 m=4
+XCOPY copy vbp vdd ota_bias_copy
 VMETER copy copy_hold 0
 EHOLD copy_hold 0 vbp 0 1
 
 * R AND UT
 * A copy of the core's resistor array at a known current, its low end near VEB
-XRCOPY rtop rbottom 0 cm_res_xhpo_w1p41_l4p375_s4
+XRCOPY rtop rbottom 0 ota_bias_rcopy
 IRCOPY 0 rtop 2u
 VRBOTTOM rbottom 0 0.6
 BUT ut_ln8 0 V=8.617333e-5*(temper+273.15)*ln(8)

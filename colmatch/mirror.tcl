@@ -17,6 +17,18 @@ proc colmatch::mirror_name {args} {
     dict get [colmatch::mirror_params $args] name
 }
 
+# Fingers of each branch: every row holds each unit once, as two fingers
+proc colmatch::mirror_fingers {args} {
+    set p [colmatch::mirror_params $args]
+    set counts [lrepeat [llength [dict get $p ratio]] 0]
+    foreach row [dict get $p rows] {
+        foreach branch $row {
+            lset counts $branch [expr {[lindex $counts $branch] + 2}]
+        }
+    }
+    return $counts
+}
+
 # Branch 0 is the diode: its drain is the common gate, named ref.
 proc colmatch::mirror {args} {
     set p [colmatch::mirror_params $args]

@@ -1,6 +1,9 @@
 headroom: the drops of both core branches of the bias cell and the saturation voltages of their devices, in the running state
 
+.include $ROOT/build/bench/ota_bias.spice
+
 XDUT vdd 0 vbp ota_bias
+XLOAD vbp vdd ota_bias_load
 VSUPPLY vdd 0 {vdd}
 BUT ut4 0 V=4*8.617333e-5*(temper+273.15)
 

@@ -10,7 +10,7 @@ if {[catch {
     set netlists [study::ota_bias $runs]
     set rows {}
     dict for {name corner} [study::corners $limits] {
-        set figures [figures::from_output [study::run [file join $runs $name] $deck $netlists $corner]]
+        set figures [figures::from_output [study::run [file join $runs $name] $deck $netlists $corner $runs]]
         lappend rows [list $name [lmap figure {
             vsg_diode_v vds_a_v vr_v veb8_v sat_a_v left_a_v vsd_out_v vgs_b_v veb1_v sat_out_v left_b_v
         } {figures::value $figures $figure}]]

@@ -1,16 +1,18 @@
 res_tc: core current of the bias cell, its R voltage and the resistance of its array, in the running state
 
+.include $ROOT/build/bench/ota_bias.spice
+
 XDUT vdd 0 vbp ota_bias
 VSUPPLY vdd 0 {vdd}
 
 * CORE CURRENT
-XCOPY copy vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 m=4
+XCOPY copy vbp vdd ota_bias_copy
 VMETER copy copy_hold 0
 EHOLD copy_hold 0 vbp 0 1
 
 * RESISTANCE
 * A copy of the array at 2 uA, its low end near VEB
-XRCOPY rtop rbottom 0 cm_res_xhpo_w1p41_l4p375_s4
+XRCOPY rtop rbottom 0 ota_bias_rcopy
 IRCOPY 0 rtop 2u
 VRBOTTOM rbottom 0 0.6
 

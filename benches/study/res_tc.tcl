@@ -10,7 +10,6 @@ source [file join [file dirname [file normalize [info script]]] study.tcl]
 namespace eval study::res_tc {
     variable deck [file join $::study::home res_tc.sp]
     variable limits [file join $::study::root signoff miller_ota.limits.toml]
-    variable cell cm_res_xhpo_w1p41_l4p375_s4
     variable boltzmann_ev 8.617333262e-5
 }
 
@@ -154,20 +153,38 @@ proc study::res_tc::scale {netlist factor} {
     study::write_text $netlist [join $lines \n]
 }
 
+# The cell of the core's resistor array, as the bench devices of the build
+# in folder name it
+proc study::res_tc::resistor_cell {folder} {
+    set path [file join $folder bench ota_bias.spice]
+    set inside 0
+    foreach line [split [figures::read_text $path] \n] {
+        switch -- [lindex $line 0] {
+            .subckt { set inside [expr {[lindex $line 1] eq "ota_bias_rcopy"}] }
+            .ends { set inside 0 }
+            default {
+                if {$inside && [string match X* [lindex $line 0]]} {
+                    return [lindex $line end]
+                }
+            }
+        }
+    }
+    error "no resistor array in the subcircuit ota_bias_rcopy of $path"
+}
+
 # RUNS
 # One case: the netlists in folder/spice, the array scaled or not, and one
 # run of the deck. The hand values are taken from the array as drawn, before
 # it is scaled. Returns the figures with the hand values beside them.
 proc study::res_tc::run_case {folder corner scaled} {
     variable deck
-    variable cell
     set netlists [study::ota_bias $folder]
-    set resistor [file join $folder spice $cell.spice]
+    set resistor [file join $folder spice [resistor_cell $folder].spice]
     set hand_ohm [array_ohm $corner $resistor $scaled]
     if {$scaled} {
         scale $resistor [body_factor $corner [dict get $corner temp]]
     }
-    set output [study::run [file join $folder run] $deck $netlists $corner]
+    set output [study::run [file join $folder run] $deck $netlists $corner $folder]
     set figures [figures::from_output $output]
     dict create output $output scaled $scaled temp [dict get $corner temp] \
         i_core_ua [figures::value $figures i_core_ua] r_kohm [figures::value $figures r_kohm] \

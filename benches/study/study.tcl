@@ -115,15 +115,22 @@ proc study::models {corner} {
 
 # RUNS
 # The deck's title line, the corner's models, temperature and supply, the
-# netlists, then the rest of the deck. The folder is emptied first, so a
-# failed run leaves no figures of an earlier one.
-proc study::run {folder deck netlists corner} {
+# netlists, then the rest of the deck. $ROOT in the deck stands for the
+# project as in signoff, and $ROOT/build for build when it is given, so a
+# study reads the bench devices of its own build. The folder is emptied
+# first, so a failed run leaves no figures of an earlier one.
+proc study::run {folder deck netlists corner {build ""}} {
+    variable root
     if {[auto_execok ngspice] eq ""} {
         error "ngspice is not on PATH"
     }
     file delete -force $folder
     file mkdir $folder
-    set lines [split [figures::read_text $deck] \n]
+    set source [figures::read_text $deck]
+    if {$build ne ""} {
+        set source [string map [list {$ROOT/build/} [file normalize $build]/] $source]
+    }
+    set lines [split [string map [list {$ROOT} $root] $source] \n]
     set text [list [lindex $lines 0] {*}[models $corner] \
                   ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]"]
     foreach netlist $netlists {

@@ -5,6 +5,7 @@ source [file join $ota_bias_home design.tcl]
 
 namespace eval ota_bias {
     variable home $::ota_bias_home
+    variable root [file dirname [file dirname $home]]
     variable cell ota_bias
     variable ports {vdd vss vbp}
 
@@ -74,42 +75,169 @@ proc ota_bias::lines {cells outdir} {
     return $lines
 }
 
+# DESIGN POINT
+# Variables of a design or sizing file, read in a safe interpreter so that a
+# garbled file fails naming its path
+proc ota_bias::read_variables {path space names} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set reader [interp create -safe]
+    try {
+        if {[catch {$reader eval $text} message]} {
+            error "$path does not read as Tcl: $message"
+        }
+        set values {}
+        foreach name $names {
+            if {![$reader eval [list info exists ::${space}::$name]]} {
+                error "$path sets no ${space}::$name"
+            }
+            dict set values $name [$reader eval [list set ::${space}::$name]]
+        }
+    } finally {
+        interp delete $reader
+    }
+    return $values
+}
+
+# The OTA's bias mirror (core diode and output, M5, M7) from the design point
+# that make sizing writes, with the fingers of each branch, and the OTA's
+# common-mode level from its design file
+proc ota_bias::design_point {point_path design_path} {
+    set point [read_variables $point_path miller_ota::point {bias_mirror tail_units second_units}]
+    set mirror [dict get $point bias_mirror]
+    foreach name {tail_units second_units} {
+        set value [dict get $point $name]
+        if {![string is integer -strict $value] || $value < 1} {
+            error "$point_path: $name must be a whole count of at least 1, got {$value}"
+        }
+    }
+    set units [list 1 1 [dict get $point tail_units] [dict get $point second_units]]
+    if {[catch {dict get $mirror -ratio} ratio] || $ratio ne $units} {
+        error "$point_path: bias_mirror {$mirror} needs -ratio {$units}"
+    }
+    if {[catch {colmatch::mirror_fingers {*}$mirror} fingers]} {
+        error "$point_path: bias_mirror is no legal mirror: $fingers"
+    }
+    if {![string match pfet_* [dict get $mirror -device]]} {
+        error "$point_path: bias_mirror must be a pfet mirror, got [dict get $mirror -device]"
+    }
+    set design [read_variables $design_path miller_ota {vdd vcm}]
+    dict with design {}
+    foreach name {vdd vcm} {
+        if {![string is double -strict [set $name]]} {
+            error "$design_path: $name must be a voltage, got {[set $name]}"
+        }
+    }
+    if {$vcm <= 0 || $vcm >= $vdd} {
+        error "$design_path: vcm must lie between 0 and vdd ($vdd V), got $vcm"
+    }
+    dict create unit [dict filter $mirror key -device -w -l] fingers $fingers vcm $vcm
+}
+
+# BENCH DEVICES
+# Subcircuits that the benches of the cell include, so that no bench types a
+# size: the load on vbp (M5 and M7 with their drains at the common-mode
+# level), one ratio unit of the core mirror as a current meter, and a copy
+# of R.
+proc ota_bias::bench_text {point cells outdir} {
+    variable mirror
+    set lines [list \
+        "* Bench devices of ota_bias, written by blocks/ota_bias/ota_bias.tcl from the" \
+        "* design point of miller_ota (make sizing) and the design files of both blocks" \
+        ""]
+
+    # LOAD
+    set unit [dict get $point unit]
+    set model sky130_fd_pr__[dict get $unit -device]
+    set size "w=[dict get $unit -w] l=[dict get $unit -l] nf=1"
+    set vcm [dict get $point vcm]
+    lassign [dict get $point fingers] diode output tail second
+    lappend lines \
+        "* M5 ($tail fingers) and M7 ($second fingers) of the OTA's bias mirror" \
+        ".subckt ota_bias_load vbp vdd" \
+        "XM5 tail vbp vdd vdd $model $size m=$tail" \
+        "XM7 out vbp vdd vdd $model $size m=$second" \
+        "VTAIL tail 0 $vcm" \
+        "VOUT out 0 $vcm" \
+        ".ends ota_bias_load" ""
+
+    # COPY
+    set ratio [dict get $mirror -ratio]
+    set per_unit [expr {[lindex [colmatch::mirror_fingers {*}$mirror] 0] / [lindex $ratio 0]}]
+    lappend lines \
+        "* One unit of the core mirror's ratio, $per_unit fingers" \
+        ".subckt ota_bias_copy d g s" \
+        "XCOPY d g s s sky130_fd_pr__[dict get $mirror -device] w=[dict get $mirror -w] l=[dict get $mirror -l] nf=1 m=$per_unit" \
+        ".ends ota_bias_copy" ""
+
+    # RESISTOR
+    set resistor [dict get $cells resistor]
+    set ports [subckt_ports [file join $outdir spice $resistor.spice] $resistor]
+    if {[lsort $ports] ne {a b sub}} {
+        error "ota_bias: the bench copy of R needs the ports a b sub, but $resistor has {$ports}"
+    }
+    lappend lines \
+        "* The core's resistor array" \
+        ".subckt ota_bias_rcopy a b sub" \
+        "XR [join $ports] $resistor" \
+        ".ends ota_bias_rcopy"
+    return [join $lines \n]\n
+}
+
 # Draws every primitive (in Magic) or writes only its netlist (in tclsh),
-# then writes the block's netlist. Returns the primitive cells by entry.
-proc ota_bias::build {outdir} {
+# then writes the block's netlist and the bench devices. Returns the
+# primitive cells by entry.
+proc ota_bias::build {outdir {point_path ""} {design_path ""}} {
     variable cell
     variable ports
+    variable root
+    if {$point_path eq ""} {
+        set point_path [file join $root build sizing miller_ota.tcl]
+    }
+    if {$design_path eq ""} {
+        set design_path [file join $root blocks miller_ota design.tcl]
+    }
+    set point [design_point $point_path $design_path]
     set cells {}
     dict for {entry call} [calls] {
         dict set cells $entry [colmatch::[lindex $call 0] {*}[lrange $call 1 end] -outdir $outdir]
     }
     set text [colmatch::netlist::frame $cell $ports [lines $cells $outdir]]
     colmatch::netlist::write_text [file join $outdir spice] $cell $text
+    colmatch::netlist::write_text [file join $outdir bench] $cell [bench_text $point $cells $outdir]
     return $cells
 }
 
 # MAIN
 if {![namespace exists ::magic] && [info exists argv0] &&
         [file normalize $argv0] eq [file normalize [info script]]} {
-    set outdir [file join [file dirname [file dirname $ota_bias::home]] build]
-    foreach {option value} $argv {
-        switch -- $option {
-            -outdir { set outdir [file normalize $value] }
-            default {
-                puts stderr "ota_bias: unknown option $option (known: -outdir)"
-                exit 2
-            }
-        }
-    }
+    set outdir [file join $ota_bias::root build]
+    set point ""
+    set design ""
     if {[llength $argv] % 2} {
         puts stderr "ota_bias: options come in pairs, got {$argv}"
         exit 2
     }
+    foreach {option value} $argv {
+        switch -- $option {
+            -outdir { set outdir [file normalize $value] }
+            -point { set point [file normalize $value] }
+            -design { set design [file normalize $value] }
+            default {
+                puts stderr "ota_bias: unknown option $option (known: -outdir, -point, -design)"
+                exit 2
+            }
+        }
+    }
     if {[catch {
-        ota_bias::build $outdir
+        ota_bias::build $outdir $point $design
     } message]} {
         puts stderr "ota_bias: $message"
         exit 1
     }
-    puts "ota_bias: [file join $outdir spice ota_bias.spice]"
+    puts "ota_bias: [file join $outdir spice ota_bias.spice] [file join $outdir bench ota_bias.spice]"
 }

@@ -1,0 +1,3 @@
+# Design point of a made-up OTA, cut off in the middle of its mirror
+namespace eval miller_ota::point {
+    variable bias_mirror {-device pfet_01v8_lvt -w 2 -l 2 -ratio {1 1 9 18

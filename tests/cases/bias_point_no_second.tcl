@@ -1,0 +1,5 @@
+# Design point of a made-up OTA without the unit count of M7
+namespace eval miller_ota::point {
+    variable bias_mirror {-device pfet_01v8_lvt -w 2 -l 2 -ratio {1 1 9 18}}
+    variable tail_units 9
+}

@@ -1,0 +1,7 @@
+# Design point of a made-up OTA for the bench devices of ota_bias
+namespace eval miller_ota::point {
+    variable bias_mirror {-device pfet_01v8_lvt -w 2 -l 2 -ratio {1 1 9 18}} ;# core diode and output, M5, M7, mirror
+
+    variable tail_units 9
+    variable second_units 18
+}

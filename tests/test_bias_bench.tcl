@@ -1,0 +1,194 @@
+source [file join [file dirname [info script]] harness.tcl]
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root blocks ota_bias ota_bias.tcl]
+set cases [file join $root tests cases]
+set runs [pwd]
+
+proc case {name} {
+    global cases
+    file join $cases $name
+}
+
+proc read_file {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Instance lines of one subcircuit of a netlist
+proc subckt_lines {path name} {
+    set lines {}
+    set inside 0
+    foreach line [split [read_file $path] \n] {
+        switch -- [lindex $line 0] {
+            .subckt { set inside [expr {[lindex $line 1] eq $name}] }
+            .ends { set inside 0 }
+            default {
+                if {$inside && $line ne ""} {
+                    lappend lines $line
+                }
+            }
+        }
+    }
+    if {![llength $lines]} {
+        error "no subcircuit $name in $path"
+    }
+    return $lines
+}
+
+# Value of a parameter on an instance line
+proc parameter {line name} {
+    foreach word $line {
+        if {[regexp "^$name=(.*)$" $word -> value]} {
+            return $value
+        }
+    }
+    error "no $name= on {$line}"
+}
+
+# FINGERS OF A MIRROR
+# Each ratio unit is drawn as two fingers in each of the two rows.
+foreach {ratio expected} {{1 1} {4 4} {1 6 25} {4 24 100} {1 1 9 18} {4 4 36 72}} {
+    harness::expect "bench: fingers of a {$ratio} mirror" {
+        colmatch::mirror_fingers -device pfet_01v8_lvt -w 2 -l 2 -ratio $ratio
+    } $expected
+}
+harness::expect_error "bench: fingers of a mirror over one row refused" {
+    colmatch::mirror_fingers -device pfet_01v8_lvt -w 2 -l 2 -ratio {1 1 12 20}
+} "*needs 34 units a row*"
+
+# The drawn netlist of the 1:6:25 mirror holds the same counts
+set drawn [file join $root build spice cm_mirror_pfetlvt_w1_l1_r1x6x25_d1.spice]
+harness::expect "bench: fingers of the drawn 1:6:25 mirror" {
+    set counts {ref 0 out1 0 out2 0}
+    foreach line [subckt_lines $drawn cm_mirror_pfetlvt_w1_l1_r1x6x25_d1] {
+        if {[string match X* $line] && [dict exists $counts [lindex $line 1]]} {
+            dict incr counts [lindex $line 1]
+        }
+    }
+    dict values $counts
+} [colmatch::mirror_fingers -device pfet_01v8_lvt -w 1 -l 1 -ratio {1 6 25}]
+
+# DESIGN POINT
+harness::expect "bench: design point of the made-up OTA" {
+    ota_bias::design_point [case bias_point_ok.tcl] [case bias_design_ok.tcl]
+} {unit {-device pfet_01v8_lvt -w 2 -l 2} fingers {4 4 36 72} vcm 0.35}
+
+foreach {label point design pattern} {
+    "missing point file"    bias_point_absent.tcl    bias_design_ok.tcl "cannot read *bias_point_absent.tcl"
+    "garbled point file"    bias_point_garbled.tcl   bias_design_ok.tcl "*bias_point_garbled.tcl does not read as Tcl: *"
+    "point without M7"      bias_point_no_second.tcl bias_design_ok.tcl "*bias_point_no_second.tcl sets no miller_ota::point::second_units"
+    "ratio against M7"      bias_point_ratio.tcl     bias_design_ok.tcl "*bias_point_ratio.tcl: bias_mirror * needs -ratio {1 1 9 17}"
+    "half a unit"           bias_point_count.tcl     bias_design_ok.tcl "*bias_point_count.tcl: tail_units must be a whole count of at least 1, got {9.5}"
+    "mirror over one row"   bias_point_wide.tcl      bias_design_ok.tcl "*bias_point_wide.tcl: bias_mirror is no legal mirror: *34 units a row*"
+    "nfet mirror"           bias_point_nfet.tcl      bias_design_ok.tcl "*bias_point_nfet.tcl: bias_mirror must be a pfet mirror, got nfet_01v8_lvt"
+    "missing design file"   bias_point_ok.tcl        bias_design_absent.tcl "cannot read *bias_design_absent.tcl"
+    "garbled level"         bias_point_ok.tcl        bias_design_vcm_garbled.tcl "*bias_design_vcm_garbled.tcl: vcm must be a voltage, got {0.35V}"
+    "level over the supply" bias_point_ok.tcl        bias_design_vcm_high.tcl "*bias_design_vcm_high.tcl: vcm must lie between 0 and vdd (1.8 V), got 1.85"
+    "design file as point"  bias_design_ok.tcl       bias_design_ok.tcl "*bias_design_ok.tcl sets no miller_ota::point::bias_mirror"
+} {
+    harness::expect_error "bench: $label refused" {
+        ota_bias::design_point [case $point] [case $design]
+    } $pattern
+}
+
+# BENCH DEVICES OF THE MADE-UP OTA
+set outdir [file join $runs made_up]
+file delete -force $outdir
+set bench [file join $outdir bench ota_bias.spice]
+if {[catch {ota_bias::build $outdir [case bias_point_ok.tcl] [case bias_design_ok.tcl]} message]} {
+    harness::report "bench: devices of the made-up OTA written" 0 $message
+} else {
+    harness::report "bench: devices of the made-up OTA written" 1 ""
+    harness::expect "bench: M5 and M7 of the made-up OTA" {
+        lmap line [lrange [subckt_lines $bench ota_bias_load] 0 1] {
+            list [lindex $line 0] [lindex $line 5] [parameter $line w] [parameter $line l] [parameter $line m]
+        }
+    } {{XM5 sky130_fd_pr__pfet_01v8_lvt 2 2 36} {XM7 sky130_fd_pr__pfet_01v8_lvt 2 2 72}}
+    harness::expect "bench: drains of the load at the made-up level" {
+        lmap line [lrange [subckt_lines $bench ota_bias_load] 2 3] {lindex $line end}
+    } {0.35 0.35}
+    harness::expect "bench: copy is one unit of the core mirror" {
+        set line [lindex [subckt_lines $bench ota_bias_copy] 0]
+        list [lindex $line 5] [parameter $line w] [parameter $line l] [parameter $line m]
+    } [list sky130_fd_pr__[dict get $ota_bias::mirror -device] [dict get $ota_bias::mirror -w] \
+           [dict get $ota_bias::mirror -l] \
+           [lindex [colmatch::mirror_fingers {*}$ota_bias::mirror] 0]]
+    harness::expect "bench: copy of R is the core's array" {
+        lindex [subckt_lines $bench ota_bias_rcopy] 0 end
+    } [colmatch::res_array_name {*}$ota_bias::resistor]
+}
+
+# The generator fails on a garbled point, and writes no bench devices
+set outdir [file join $runs garbled]
+file delete -force $outdir
+harness::expect_error "bench: generator refuses a garbled point" {
+    exec tclsh [file join $root blocks ota_bias ota_bias.tcl] -outdir $outdir -point [case bias_point_garbled.tcl]
+} "ota_bias: *bias_point_garbled.tcl does not read as Tcl*"
+harness::expect "bench: no bench devices after a garbled point" {
+    file exists [file join $outdir bench ota_bias.spice]
+} 0
+
+# BENCH DEVICES OF THE BUILD
+# Those of make ota_bias follow the design point of make sizing.
+set point [file join $root build sizing miller_ota.tcl]
+set bench [file join $root build bench ota_bias.spice]
+harness::expect "bench: M5 and M7 of the build follow its design point" {
+    set expected [ota_bias::design_point $point [file join $root blocks miller_ota design.tcl]]
+    set unit [dict get $expected unit]
+    set load [subckt_lines $bench ota_bias_load]
+    set found {}
+    foreach line [lrange $load 0 1] {
+        lappend found [list [lindex $line 5] [parameter $line w] [parameter $line l] [parameter $line m]]
+    }
+    set wanted {}
+    foreach count [lrange [dict get $expected fingers] 2 3] {
+        lappend wanted [list sky130_fd_pr__[dict get $unit -device] [dict get $unit -w] [dict get $unit -l] $count]
+    }
+    expr {$found eq $wanted ? "agree" : "found {$found}, expected {$wanted}"}
+} agree
+
+# BENCHES
+# A bench of the bias cell types no device: every instance is the cell or one
+# of its bench devices, none with m=.
+set decks [lsort [concat [glob -directory [file join $root benches] *.sp] \
+                      [glob -directory [file join $root benches study] *.sp]]]
+set bias_decks {}
+foreach deck $decks {
+    set text [read_file $deck]
+    if {[regexp -line {^X\S+\s.*\sota_bias\s*$} $text]} {
+        lappend bias_decks $deck
+    }
+}
+harness::expect "bench: decks of the bias cell" {
+    lmap deck $bias_decks {file tail $deck}
+} {ptat.sp startup.sp headroom.sp res_tc.sp}
+foreach deck $bias_decks {
+    harness::expect "bench: [file tail $deck] types no device" {
+        set typed {}
+        foreach line [split [read_file $deck] \n] {
+            if {[regexp -nocase {^[xm]} $line] &&
+                    ([lindex $line end] ni {ota_bias ota_bias_load ota_bias_copy ota_bias_rcopy} ||
+                     [string match -nocase *m=* $line])} {
+                lappend typed $line
+            }
+        }
+        set typed
+    } {}
+    harness::expect "bench: [file tail $deck] includes the bench devices" {
+        regexp -line {^\.include \$ROOT/build/bench/ota_bias\.spice$} [read_file $deck]
+    } 1
+}
+harness::expect "bench: m= only on kit devices in the bench devices" {
+    set own {}
+    foreach line [split [read_file $bench] \n] {
+        set model [lindex [lsearch -all -inline -not -glob $line *=*] end]
+        if {[string match X* $line] && [string match *m=* $line] && ![string match sky130_fd_pr__* $model]} {
+            lappend own $line
+        }
+    }
+    set own
+} {}
+
+harness::summary

@@ -100,7 +100,11 @@ writes the block's netlist of primitive instances and, in Magic, places the
 primitives and routes every net on metal3 and metal4 above them
 (`colmatch/block.tcl`). The first block is `ota_bias`, the PTAT bias cell of
 the Miller OTA (`make ota_bias`). Its design note is "PTAT bias cell of the
-Miller OTA" in `doc/`.
+Miller OTA" in `doc/`. The same run writes `build/bench/ota_bias.spice`, the
+devices that its benches put around it: M5 and M7 of the OTA's design point
+(`make sizing`) as the load on `vbp`, one unit of the core mirror as a
+current meter and a copy of R. The benches include that file and name no
+device size of their own.
 
 ## Tables and sizing
 
