@@ -54,9 +54,12 @@ foreach {ratio expected} {{1 1} {4 4} {1 6 25} {4 24 100} {1 1 9 18} {4 4 36 72}
         colmatch::mirror_fingers -device pfet_01v8_lvt -w 2 -l 2 -ratio $ratio
     } $expected
 }
-harness::expect_error "bench: fingers of a mirror over one row refused" {
-    colmatch::mirror_fingers -device pfet_01v8_lvt -w 2 -l 2 -ratio {1 1 12 20}
-} "*needs 34 units a row*"
+harness::expect "bench: fingers of a mirror that fills one row" {
+    colmatch::mirror_fingers -device pfet_01v8_lvt -w 2 -l 2 -ratio {1 1 10 20}
+} {4 4 40 80}
+harness::expect_error "bench: fingers of a mirror one unit over a row refused" {
+    colmatch::mirror_fingers -device pfet_01v8_lvt -w 2 -l 2 -ratio {1 1 10 21}
+} "*needs 33 units a row, over the 32*"
 
 # The drawn netlist of the 1:6:25 mirror holds the same counts
 set drawn [file join $root build spice cm_mirror_pfetlvt_w1_l1_r1x6x25_d1.spice]
@@ -74,6 +77,9 @@ harness::expect "bench: fingers of the drawn 1:6:25 mirror" {
 harness::expect "bench: design point of the made-up OTA" {
     ota_bias::design_point [case bias_point_ok.tcl] [case bias_design_ok.tcl]
 } {unit {-device pfet_01v8_lvt -w 2 -l 2} fingers {4 4 36 72} vcm 0.35}
+harness::expect "bench: design point whose mirror fills a row" {
+    dict get [ota_bias::design_point [case bias_point_full.tcl] [case bias_design_ok.tcl]] fingers
+} {4 4 40 80}
 
 foreach {label point design pattern} {
     "missing point file"    bias_point_absent.tcl    bias_design_ok.tcl "cannot read *bias_point_absent.tcl"
@@ -81,12 +87,18 @@ foreach {label point design pattern} {
     "point without M7"      bias_point_no_second.tcl bias_design_ok.tcl "*bias_point_no_second.tcl sets no miller_ota::point::second_units"
     "ratio against M7"      bias_point_ratio.tcl     bias_design_ok.tcl "*bias_point_ratio.tcl: bias_mirror * needs -ratio {1 1 9 17}"
     "half a unit"           bias_point_count.tcl     bias_design_ok.tcl "*bias_point_count.tcl: tail_units must be a whole count of at least 1, got {9.5}"
-    "mirror over one row"   bias_point_wide.tcl      bias_design_ok.tcl "*bias_point_wide.tcl: bias_mirror is no legal mirror: *34 units a row*"
+    "no unit for M7"        bias_point_zero.tcl      bias_design_ok.tcl "*bias_point_zero.tcl: second_units must be a whole count of at least 1, got {0}"
+    "mirror over one row"   bias_point_wide.tcl      bias_design_ok.tcl "*bias_point_wide.tcl: bias_mirror is no legal mirror: *33 units a row, over the 32*"
+    "mirror without width"  bias_point_no_width.tcl  bias_design_ok.tcl "*bias_point_no_width.tcl: bias_mirror * names no -w"
     "nfet mirror"           bias_point_nfet.tcl      bias_design_ok.tcl "*bias_point_nfet.tcl: bias_mirror must be a pfet mirror, got nfet_01v8_lvt"
     "missing design file"   bias_point_ok.tcl        bias_design_absent.tcl "cannot read *bias_design_absent.tcl"
+    "garbled design file"   bias_point_ok.tcl        bias_design_garbled.tcl "*bias_design_garbled.tcl does not read as Tcl: *"
+    "garbled supply"        bias_point_ok.tcl        bias_design_vdd_garbled.tcl "*bias_design_vdd_garbled.tcl: vdd must be a voltage, got {1,8}"
     "garbled level"         bias_point_ok.tcl        bias_design_vcm_garbled.tcl "*bias_design_vcm_garbled.tcl: vcm must be a voltage, got {0.35V}"
-    "level over the supply" bias_point_ok.tcl        bias_design_vcm_high.tcl "*bias_design_vcm_high.tcl: vcm must lie between 0 and vdd (1.8 V), got 1.85"
+    "level at the supply"   bias_point_ok.tcl        bias_design_vcm_high.tcl "*bias_design_vcm_high.tcl: vcm must lie between 0 and vdd (1.8 V), got 1.8"
+    "level at ground"       bias_point_ok.tcl        bias_design_vcm_zero.tcl "*bias_design_vcm_zero.tcl: vcm must lie between 0 and vdd (1.8 V), got 0"
     "design file as point"  bias_design_ok.tcl       bias_design_ok.tcl "*bias_design_ok.tcl sets no miller_ota::point::bias_mirror"
+    "point file as design"  bias_point_ok.tcl        bias_point_ok.tcl "*bias_point_ok.tcl sets no miller_ota::vdd"
 } {
     harness::expect_error "bench: $label refused" {
         ota_bias::design_point [case $point] [case $design]
@@ -120,6 +132,21 @@ if {[catch {ota_bias::build $outdir [case bias_point_ok.tcl] [case bias_design_o
     } [colmatch::res_array_name {*}$ota_bias::resistor]
 }
 
+# COPY OF R
+# The copy is wired by port name, so a resistor netlist without the three
+# ports, or without a netlist at all, stops the bench devices.
+set outdir [file join $runs ports]
+file delete -force $outdir
+file mkdir [file join $outdir spice]
+file copy [case bias_rcopy_two_ports.spice] [file join $outdir spice cm_res_two_ports.spice]
+set made_up [ota_bias::design_point [case bias_point_ok.tcl] [case bias_design_ok.tcl]]
+harness::expect_error "bench: copy of R without a substrate port refused" {
+    ota_bias::bench_text $made_up {resistor cm_res_two_ports} $outdir
+} "ota_bias: the bench copy of R needs the ports a b sub, but cm_res_two_ports has {a b}"
+harness::expect_error "bench: copy of R without a netlist refused" {
+    ota_bias::bench_text $made_up {resistor cm_res_absent} $outdir
+} "ota_bias: cannot read the netlist *cm_res_absent.spice of cm_res_absent"
+
 # The generator fails on a garbled point, and writes no bench devices
 set outdir [file join $runs garbled]
 file delete -force $outdir
@@ -129,6 +156,12 @@ harness::expect_error "bench: generator refuses a garbled point" {
 harness::expect "bench: no bench devices after a garbled point" {
     file exists [file join $outdir bench ota_bias.spice]
 } 0
+harness::expect_error "bench: generator refuses an unknown option" {
+    exec tclsh [file join $root blocks ota_bias ota_bias.tcl] -outdir $outdir -points [case bias_point_ok.tcl]
+} "ota_bias: unknown option -points*"
+harness::expect_error "bench: generator refuses an option without a value" {
+    exec tclsh [file join $root blocks ota_bias ota_bias.tcl] -outdir
+} "ota_bias: options come in pairs*"
 
 # BENCH DEVICES OF THE BUILD
 # Those of make ota_bias follow the design point of make sizing.

@@ -48,6 +48,9 @@ proc ota_bias::calls {} {
 }
 
 proc ota_bias::subckt_ports {path cell} {
+    if {![file readable $path]} {
+        error "ota_bias: cannot read the netlist $path of $cell"
+    }
     set handle [open $path]
     set text [read $handle]
     close $handle
@@ -118,6 +121,13 @@ proc ota_bias::design_point {point_path design_path} {
     set units [list 1 1 [dict get $point tail_units] [dict get $point second_units]]
     if {[catch {dict get $mirror -ratio} ratio] || $ratio ne $units} {
         error "$point_path: bias_mirror {$mirror} needs -ratio {$units}"
+    }
+
+    # The primitive would fill in a missing unit size with its own default
+    foreach key {-device -w -l} {
+        if {![dict exists $mirror $key]} {
+            error "$point_path: bias_mirror {$mirror} names no $key"
+        }
     }
     if {[catch {colmatch::mirror_fingers {*}$mirror} fingers]} {
         error "$point_path: bias_mirror is no legal mirror: $fingers"

@@ -1,6 +1,6 @@
-# Design point of a made-up OTA whose mirror holds more units than a row takes
+# Design point of a made-up OTA whose mirror holds one unit more than a row takes
 namespace eval miller_ota::point {
-    variable bias_mirror {-device pfet_01v8_lvt -w 2 -l 2 -ratio {1 1 12 20}}
-    variable tail_units 12
-    variable second_units 20
+    variable bias_mirror {-device pfet_01v8_lvt -w 2 -l 2 -ratio {1 1 10 21}}
+    variable tail_units 10
+    variable second_units 21
 }

@@ -1,0 +1,5 @@
+# Levels of a made-up OTA with the common-mode level at ground
+namespace eval miller_ota {
+    variable vdd 1.8
+    variable vcm 0
+}

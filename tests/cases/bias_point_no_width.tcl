@@ -1,0 +1,6 @@
+# Design point of a made-up OTA whose mirror leaves its finger width to the default
+namespace eval miller_ota::point {
+    variable bias_mirror {-device pfet_01v8_lvt -l 2 -ratio {1 1 9 18}}
+    variable tail_units 9
+    variable second_units 18
+}
