@@ -2,7 +2,7 @@ namespace eval ota_bias {
     # CORE
     # The mirror unit is the one of the OTA's M5 and M7, so vbp copies the
     # core current into them.
-    variable mirror {-device pfet_01v8_lvt -w 2 -l 2 -ratio {1 1}}
+    variable mirror {-device pfet_01v8_lvt -w 1 -l 1 -ratio {1 1}}
 
     # Weak inversion at 2 uA; lvt for the body effect of sources at VEB
     variable pair {-device nfet_01v8_lvt -w 5 -l 2 -fingers 4 -split 1}

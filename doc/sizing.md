@@ -33,6 +33,8 @@ The bias mirror is one array for the core's two pfets, M5 (9 units) and M7 (18 u
 | Second stage | nfet_01v8 | 16 | 0.25 um (from fT6) | 0.35 |
 | Bias mirror unit | pfet_01v8_lvt | set by the core | 2 um, fingers of 2 um |  |
 
+The bias cell's design file still has the mirror unit `-device pfet_01v8_lvt -w 1 -l 1`; the family unit of this design point is `-device pfet_01v8_lvt -w 2 -l 2`, and the bias cell must take it over.
+
 ## Predictions
 
 The passive corners appear twice: as the benches simulate them, where ngspice drops the res_xhigh_po body's temperature coefficient, and with the coefficient as the note "Temperature coefficient of res_xhigh_po in the bias cell" gives it.
