@@ -1,6 +1,6 @@
 # PTAT bias cell of the Miller OTA
 
-The bias cell `ota_bias` sets the current of the Miller OTA. Its core is a self-biased loop of two branches with I = UT ln 8 / R, about 2 uA a branch at tt 27 C. The core's lvt pfet gate is the port `vbp`, which drives M5 and M7 of the OTA directly, as the colmatch architecture asks in its section Bias cell and as finding 1 of the design review of the architecture requires. A start-up branch injects current while the core is off and draws under 0.1 uA once it runs. The layout places the primitives in two rows around one routing channel (5616 um2).
+The bias cell `ota_bias` sets the current of the Miller OTA. Its core is a self-biased loop of two branches that carries I = UT ln 8 / R, about 2 uA a branch at tt 27 C. The gate of the core's lvt pfet mirror is the port `vbp`, which drives M5 and M7 of the OTA directly, as the colmatch architecture asks in its section Bias cell and as the "Design review" note requires in its section Findings of the first review. A start-up circuit injects current while the core is off and draws a few nanoamperes at most once it runs. The layout places the primitives in two rows around one routing channel (5616 um2).
 
 | Port | Use |
 |---|---|
@@ -10,9 +10,11 @@ The bias cell `ota_bias` sets the current of the Miller OTA. Its core is a self-
 
 ## Circuit
 
-A pfet_01v8_lvt 1:1 mirror sits on top. Its diode (`vbp`) carries the branch with R: the nfet MA of the split-source pair has its source on the top of R (`top`), and R stands on the eight PNPs (`e8`). The mirror's output feeds the other branch (`gate`), where the nfet MB is diode-connected and stands on the single PNP (`e1`). Both nfets share the gate line `gate`. With equal currents the two sources sit at equal voltages, so the body effect of MA and MB cancels and V(R) = VEB1 - VEB8 = UT ln 8.
+A pfet_01v8_lvt 1:1 mirror sits on top. Its diode (`vbp`) carries the branch with R. The nfet MA of the split-source pair has its source on the top of R (`top`), and R stands on the eight PNPs (`e8`). The mirror's output feeds the other branch (`gate`), where the nfet MB is diode-connected and stands on the single PNP (`e1`). Both nfets share the gate line `gate`. With equal currents the two sources sit at equal voltages, so the body effect of MA and MB cancels and V(R) = VEB1 - VEB8 = UT ln 8.
 
-The start-up is a latch of seven devices around the node `sense` and the latch line `latch`. DEFAULT, a pfet_01v8 with its source on `vbp`, its gate on `gate` and its well on `vdd`, pulls `sense` up while the gate line is low. Once `sense` is up, LATCH_DOWN pulls `latch` low, and HOLD, a long pfet_01v8 from `vbp` with its gate on `latch`, keeps `sense` up after DEFAULT has turned off. INJECT, a pfet_01v8 from `vdd` with its gate on `latch`, drives the gate line while `latch` is low. SENSE, an lvt nfet on the gate line, pulls `sense` down through FOOT, an lvt nfet diode, once the gate line has passed about two thresholds; LATCH_UP, a long pfet, then pulls `latch` back to `vdd`, which turns HOLD and INJECT off. In the running state `latch` sits at `vdd`, so neither HOLD nor INJECT conducts, and the start-up draws only the leakage of DEFAULT and INJECT.
+The start-up is a latch of seven devices around the node `sense` and the latch line `latch`. In the running state the gate line is high, and SENSE, an lvt nfet with its gate on the gate line, holds `sense` low through FOOT, an lvt nfet diode. LATCH_UP, a long pfet with its gate on `sense`, then holds `latch` at `vdd`, so neither HOLD nor INJECT conducts. DEFAULT, a pfet from `vbp` to `sense` with its gate on the gate line, is off or nearly so. The start-up therefore draws only what DEFAULT and INJECT leak.
+
+At power-up the gate line is low. DEFAULT, whose well is on `vdd`, pulls `sense` up to `vbp`, and LATCH_DOWN, an nfet with its gate on `sense`, pulls `latch` low. HOLD, a long pfet from `vbp` to `sense` with its gate on `latch`, then keeps `sense` up after DEFAULT has turned off, and INJECT, a pfet from `vdd` with its gate on `latch`, drives the gate line. Once the gate line has passed about two thresholds, SENSE pulls `sense` down, LATCH_UP pulls `latch` back to `vdd`, and HOLD and INJECT turn off. Because the latch lets go only when the gate line has passed SENSE and FOOT, a supply that rises slowly and lifts the gate line with it still leaves the core running.
 
 | Instance | Cell | Devices | Nets |
 |---|---|---|---|
@@ -28,21 +30,33 @@ The start-up is a latch of seven devices around the node `sense` and the latch l
 | FOOT | `cm_fet_nfetlvt_w2_l1_f4_d1` | as SENSE, diode-connected | `foot` to `vss` |
 | INJECT | `cm_fet_pfet_w0p42_l1_f2_d1_wvdd` | as DEFAULT | `vdd` to `gate`, gate `latch` |
 
-The design choices live in `blocks/ota_bias/design.tcl`, and `blocks/ota_bias/ota_bias.tcl` writes `build/spice/ota_bias.spice` from them and, in Magic, draws every primitive. `make ota_bias` runs it and builds the primitives' layouts.
+The design choices live in `blocks/ota_bias/design.tcl`. `blocks/ota_bias/ota_bias.tcl` writes `build/spice/ota_bias.spice` from them and, in Magic, draws every primitive. `make ota_bias` runs it and lays the cell out.
 
 ## Sizes
 
-The mirror unit is the one of the OTA's M5 and M7 mirror (`cm_mirror_pfetlvt_w1_l1_r1x6x25_d1`), so the core current is copied into them by unit count. R is the 27 kOhm array, which gives 2.05 uA at tt 27 C. The PNPs are the kit's 3.4 um device.
+The mirror unit is four 1 x 1 um fingers a branch, the unit of the first OTA mirror (`cm_mirror_pfetlvt_w1_l1_r1x6x25_d1`). The OTA's design point has since moved to a 2 x 2 um unit, which the cell does not take yet (see Mirror unit). R is the 27 kOhm array, which gives 2.05 uA at tt 27 C. The PNPs are the kit's 3.4 um device.
 
-The pair is what sets the headroom. MB's source sits at VEB1, up to 0.81 V at -40 C, with its body on the substrate, so a plain nfet_01v8 needs about 0.15 V more VGS than the lvt device. We tried it: branch B then keeps only 0.23 V of drain voltage on the mirror output at fs -40 C. The lvt pair at W/L 20 runs in weak inversion, with VGS of MB between 0.43 V and 0.62 V. A length of 4 um or 8 um instead of 2 um moved V(R) by at most 1.3 % at the six corners of our own runs, against the mirror's share described under Currents, so we kept 2 um, which holds the pair to 80 um2 of gate a half.
+The pair sets the headroom. MB's source sits at VEB1, up to 0.81 V at -40 C, with its body on the substrate, so the pair uses the lvt device for its lower threshold. At W/L 20 it runs in weak inversion, with VGS of MB between 0.43 V and 0.62 V over the corners (see Headroom). The 2 um length holds the pair to 80 um2 of gate a half.
 
-The start-up replaces a first one that passed on the schematic and failed on the extracted layout. That one copied 1/120 of the core current into `sense` through two long lvt pfets (COPY1, COPY2), had 8 um DEFAULT and INJECT devices, and its INJECT pulled `vbp` to `vss`. In a run of our own at ff -40 C on the layout of the failing sign-off run, the 1 us ramp went wrong in three steps. About 70 fF of wiring ties `vbp` to nodes that stay low during the ramp, so the mirror's diode had to carry that charge and `vbp` lagged the supply by 0.34 V instead of 0.19 V; DEFAULT, near its threshold at -40 C with its source 0.3 V below its well, then gave 1.5 nA a finger instead of 109 nA, `sense` rose to 0.66 V instead of 0.98 V, and INJECT drew at most 83 nA a finger instead of 1.3 uA. SENSE then released `sense` when the gate line reached 0.97 V, while the core carried 0.10 uA that mostly charged its own nodes, and the core needed until about 5.5 us to run by itself. COPY did not help, since COPY2's well was on the node between the two COPYs, which COPY1 charged with a few nA. Taking the wiring capacitance out of an extracted netlist restored a schematic-like start (1.1 us), while taking out only the drain areas did not. The 1 ms ramp failed in another way (a run of our own on an extracted netlist): the core crept up with the supply at under 1 nA, which lifted the gate line to 0.92 V, so DEFAULT never had the voltage to fire and `sense` stayed under 0.34 V; the core started by itself only 50 us after the ramp.
+SENSE and FOOT have 8 um of width each, so that they overpower HOLD at 125 C, where the running gate line is lowest (0.95 V to 1.03 V, VGS of MB plus VEB1 in the headroom table).
 
-Shorter DEFAULT and INJECT devices without COPY, and then a latch around the same INJECT, passed the extracted layout but failed the 1 ms ramp at ss, sf and ss_m40_rchigh -40 C on the schematic; the latch failed at tt -40 C as well on the extracted netlist without its wiring capacitance. There the start-up fires at a supply of 0.6 V to 0.8 V, where no device has strength, INJECT pulls `vbp` and with it the sources of DEFAULT and HOLD down, and the start-up lets go before the supply can carry the core. Hence INJECT now drives the gate line from `vdd` and leaves `vbp` to the mirror. The latch lets go only when the gate line has passed SENSE and FOOT: in the 1 us ramp between 0.77 us and 1.05 us, with the core at 0.17 to 1.77 times its running current, and in the 1 ms ramp at a supply of 0.90 V to 1.18 V (the highest at -40 C), with the core at 0.08 % to 37 % of its running current and the gate line within 0.2 V of the supply, after which the core follows the supply (runs of our own on the extracted layout). Without HOLD the start-up still passes the three cases of the bench, but on the extracted netlist without its wiring capacitance a 10 ms ramp at sf -40 C then leaves the core dead; with HOLD every corner passes it. SENSE and FOOT have 8 um of width each, so that they overpower HOLD at 125 C, where the running gate line is lowest (0.95 V to 1.03 V); they still do with HOLD twenty times as strong.
+## Bench devices
+
+Every bench of the cell includes `build/bench/ota_bias.spice`, which `make ota_bias` writes from the OTA's design point (`build/sizing/miller_ota.tcl`, written by `make sizing`) and from the design files of both blocks. No bench types a device size of its own.
+
+| Subcircuit | Contents | Use |
+|---|---|---|
+| `ota_bias_load` | M5 and M7 of the design point on `vbp`, with their drains held at the OTA's common-mode level (0.35 V) | load in `startup`, `ptat` and the headroom study |
+| `ota_bias_copy` | one unit of the core mirror's ratio | current meter on `vbp` |
+| `ota_bias_rcopy` | the core's resistor array | meter of R |
+
+At commit 794743a the design point gives M5 36 and M7 72 fingers of 2 x 2 um pfet_01v8_lvt, 432 um2 of gate on `vbp`. The generator stops on a design file that is missing or does not read as Tcl, a unit count that is not a whole number of at least 1, a mirror whose ratio disagrees with the counts, that does not fit one row or that leaves its unit size to the defaults, an nfet mirror and a common-mode level outside the supply. `tests/test_bias_bench.tcl` holds a case one step past each of these limits.
 
 ## Headroom
 
-Both branches add their drops to the 1.8 V supply. For branch A (the diode side) they are the mirror's VSG, MA's VDS, V(R) and VEB8; for branch B the mirror output's VSD, MB's VGS and VEB1. A device's saturation voltage is the larger of the model's vdsat and 4 UT, where the weak-inversion factor 1 - exp(-VDS/UT) reaches 98 %. "Left" is the drain voltage above saturation of MA (branch A) and of the mirror output (branch B). The table comes from `tclsh benches/study/headroom.tcl` on the present netlist, one run a corner in `build/run/study/headroom`; against the first start-up no figure moved by more than 1 mV. Every branch keeps at least 0.165 V, against the 0.1 V we require.
+Both branches add their drops to the 1.8 V supply. For branch A (the diode side) they are the mirror's VSG, MA's VDS, V(R) and VEB8. For branch B they are the mirror output's VSD, MB's VGS and VEB1. A device's saturation voltage is the larger of the model's vdsat and 4 UT, where the weak-inversion factor 1 - exp(-VDS/UT) reaches 98 %. "Left" is the drain voltage above saturation of MA (branch A) and of the mirror output (branch B).
+
+The table comes from `tclsh benches/study/headroom.tcl` at commit 794743a, on the schematic with the bench load on `vbp`, one run a corner in `build/run/study/headroom`. Every branch keeps at least 0.165 V, against the 0.1 V we require.
 
 | Corner | VSG diode | VDS MA | V(R) | VEB8 | sat MA | left A | VSD out | VGS MB | VEB1 | sat out | left B |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -64,73 +78,94 @@ Both branches add their drops to the 1.8 V supply. For branch A (the diode side)
 | ss_m40_rchigh | 0.690 | 0.307 | 0.035 | 0.768 | 0.080 | 0.226 | 0.394 | 0.597 | 0.808 | 0.094 | 0.300 |
 | ff_125_rclow | 0.354 | 0.911 | 0.084 | 0.451 | 0.137 | 0.774 | 0.822 | 0.451 | 0.527 | 0.250 | 0.573 |
 
-All values are in volts. The architecture's estimate of 1.88 V for branch B at ss -40 C assumed a narrow nfet with VGS 0.82 V; the wide lvt pair needs 0.60 V there.
+All values are in volts. The architecture's estimate of 1.88 V for branch B at ss -40 C assumed a narrow nfet with VGS 0.82 V, while the wide lvt pair needs 0.60 V there.
 
 ## Currents
 
-The `ptat` bench measures the branch currents with units of the mirror whose drains are held at the diode's and at the output's drain voltage, and the current through R with a copy of the array held at the core's R voltage. Its start-up figure is the cell's supply current less the output branch and the current through R, which leaves the leakage of the start-up. The figures below come from the sign-off run `signoff run signoff/miller_ota.toml --only spec` on the extracted layout, one `ptat` run a corner.
+The `ptat` bench measures the branch currents with units of the mirror whose drains are held at the diode's and at the output's drain voltage, and the current through R with a copy of the array held at the core's R voltage. Its start-up figure is the cell's supply current less the output branch and the current through R, which leaves the leakage of the start-up.
+
+The table comes from `signoff sim signoff/miller_ota.toml startup ptat -j 2` at commit 794743a, on the extracted layout, one `ptat` run a corner.
 
 | Corner | Core (diode branch), uA | Branch on e1, uA | Through R, uA | Branch ratio | V(R), mV | UT ln 8, mV | V(R) / UT ln 8 | I R / UT ln 8 | Start-up branch, nA |
 |---|---|---|---|---|---|---|---|---|---|
 | tt_m40 | 1.391 | 1.316 | 1.391 | 0.946 | 37.52 | 41.78 | 0.898 | 0.898 | 0.037 |
 | tt_27 | 2.048 | 2.064 | 2.048 | 1.008 | 55.25 | 53.78 | 1.027 | 1.027 | 0.037 |
-| tt_125 | 3.014 | 3.230 | 3.013 | 1.071 | 81.01 | 71.35 | 1.135 | 1.136 | 1.7 |
+| tt_125 | 3.014 | 3.230 | 3.013 | 1.071 | 81.01 | 71.34 | 1.135 | 1.136 | 1.7 |
 | ss_m40 | 1.301 | 1.194 | 1.301 | 0.918 | 35.08 | 41.78 | 0.840 | 0.840 | 0.036 |
 | ss_27 | 1.969 | 1.943 | 1.969 | 0.987 | 53.11 | 53.78 | 0.988 | 0.988 | 0.036 |
-| ss_125 | 2.922 | 3.064 | 2.921 | 1.049 | 78.53 | 71.35 | 1.101 | 1.101 | 1.5 |
+| ss_125 | 2.922 | 3.064 | 2.921 | 1.049 | 78.53 | 71.34 | 1.101 | 1.101 | 1.5 |
 | ff_m40 | 1.477 | 1.436 | 1.477 | 0.972 | 39.83 | 41.78 | 0.953 | 0.953 | 0.038 |
 | ff_27 | 2.128 | 2.192 | 2.128 | 1.030 | 57.42 | 53.78 | 1.068 | 1.068 | 0.039 |
-| ff_125 | 3.146 | 3.488 | 3.142 | 1.109 | 84.50 | 71.35 | 1.184 | 1.185 | 3.4 |
-| sf_m40 | 1.295 | 1.188 | 1.295 | 0.917 | 34.90 | 41.78 | 0.835 | 0.835 | 0.036 |
+| ff_125 | 3.146 | 3.488 | 3.142 | 1.109 | 84.50 | 71.34 | 1.184 | 1.185 | 3.4 |
+| sf_m40 | 1.294 | 1.188 | 1.294 | 0.917 | 34.91 | 41.78 | 0.835 | 0.835 | 0.036 |
 | sf_27 | 1.966 | 1.940 | 1.966 | 0.987 | 53.04 | 53.78 | 0.986 | 0.986 | 0.037 |
-| sf_125 | 2.916 | 3.053 | 2.915 | 1.047 | 78.38 | 71.35 | 1.099 | 1.099 | 1.6 |
+| sf_125 | 2.917 | 3.053 | 2.915 | 1.047 | 78.39 | 71.34 | 1.099 | 1.099 | 1.6 |
 | fs_m40 | 1.481 | 1.440 | 1.481 | 0.972 | 39.94 | 41.78 | 0.956 | 0.956 | 0.038 |
-| fs_27 | 2.141 | 2.215 | 2.141 | 1.035 | 57.75 | 53.78 | 1.074 | 1.074 | 0.038 |
-| fs_125 | 3.238 | 3.704 | 3.233 | 1.144 | 86.92 | 71.35 | 1.218 | 1.220 | 5.3 |
+| fs_27 | 2.141 | 2.215 | 2.141 | 1.035 | 57.76 | 53.78 | 1.074 | 1.074 | 0.038 |
+| fs_125 | 3.238 | 3.704 | 3.233 | 1.144 | 86.92 | 71.34 | 1.218 | 1.220 | 5.3 |
 | ss_m40_rchigh | 1.138 | 1.045 | 1.138 | 0.918 | 35.28 | 41.78 | 0.844 | 0.844 | 0.036 |
-| ff_125_rclow | 3.658 | 4.019 | 3.656 | 1.099 | 83.59 | 71.35 | 1.172 | 1.172 | 2.6 |
+| ff_125_rclow | 3.658 | 4.019 | 3.655 | 1.099 | 83.59 | 71.34 | 1.172 | 1.172 | 2.6 |
 
-The core follows UT ln 8 / R within -16 % and +22 %, and the error grows with temperature. Most of it is the mirror. Its output sits on the gate line, whose voltage falls with temperature by about 2.5 mV/K while the diode's VSG falls by about 1.2 mV/K, so the output's VSD is 0.1 V to 0.3 V below the diode's at -40 C and up to 0.48 V above it at 125 C. The lvt pfet at 1 um in weak inversion changes its current by 0.2 to 0.3 per volt of VSD, so the branch ratio runs from 0.92 to 1.14. The unequal currents reach V(R) twice, through the PNPs (UT ln of the ratio) and through the pair (n UT ln of it). The PNPs' own part, VEB1 - VEB8 less UT ln of 8 times the ratio, is 1.0 % to 1.8 % of UT ln 8. A 2 um mirror unit halves the mirror's share: in a run of our own with both the core's and the bench's units at 2 um, the branch ratio ran from 0.958 to 1.036 and I R / UT ln 8 from 0.864 to 1.097 (with the first start-up). That length belongs to the OTA's mirror family, so we leave it to the OTA's design.
+The core follows UT ln 8 / R within -16 % and +22 %, and the error grows with temperature. Most of it is the mirror. Its output sits on the gate line, whose voltage falls with temperature by about 2.5 mV/K while the diode's VSG falls by about 1.2 mV/K (headroom table). The output's VSD is therefore 0.10 V to 0.31 V below the diode's VSG at -40 C and 0.30 V to 0.50 V above it at 125 C. The lvt pfet at 1 um in weak inversion changes its current by 0.16 to 0.30 per volt of VSD at these corners, so the branch ratio runs from 0.92 to 1.14. The unequal currents reach V(R) twice, through the PNPs (UT ln of the ratio) and through the pair (n UT ln of it). The PNPs' own part, VEB1 - VEB8 less UT ln of 8 times the ratio, is 1.0 % to 1.8 % of UT ln 8.
 
-These currents are those of the signed-off simulation, in which R has no temperature coefficient. The note "Temperature coefficient of res_xhigh_po in the bias cell" gives the currents with it: 1.20 uA at tt -40 C, 2.06 uA at tt 27 C and 3.79 uA at tt 125 C, 0.98 uA at ss -40 C with R high and 4.51 uA at ff 125 C with R low.
+These currents are those of the signed-off simulation, in which R has no temperature coefficient. `tclsh benches/study/res_tc.tcl` at commit 794743a runs the cell with the coefficient applied to a copy of the array, as the note "Temperature coefficient of res_xhigh_po in the bias cell" describes. It gives 1.20 uA at tt -40 C, 2.06 uA at tt 27 C and 3.79 uA at tt 125 C, 0.97 uA at ss -40 C with R high and 4.51 uA at ff 125 C with R low.
 
 ## Start-up
 
-The `startup` bench loads `vbp` with 124 fingers of the mirror unit, as M5 and M7 will (6 + 25 units), and measures the core current with one unit whose drain is held at `vbp`. Its reference is the running state of the same corner, found by an operating point before the transients and held to UT ln 8 / R: R is measured on a copy of the array at 2 uA. The three cases are a supply ramp from 0 V in 1 us, a ramp in 1 ms, and a core held off (`vbp` switched to the supply and the gate line to `vss`) with the supply up, released at 2 us. Each case is judged by the largest departure from the reference from 2 us after the ramp or the release to the end of its run (err), and its settling time is the last time the current is more than 5 % off. Our rows require err at most 5 % in every case, the running current at least 1 uA and I R / UT ln 8 between 0.8 and 1.25, at every corner. A core that never starts fails the first three rows by 100 %, and a dead operating point fails the last two.
+The `startup` bench loads `vbp` with `ota_bias_load` and measures the core current with one unit of the mirror whose drain is held at `vbp`. Its reference is the running state of the same corner, found by an operating point before the transients and held to UT ln 8 / R, with R measured on a copy of the array at 2 uA. The three cases are a supply ramp from 0 V in 1 us, a ramp in 1 ms, and a core held off (`vbp` switched to the supply and the gate line to `vss`) with the supply up, released at 2 us. Each case is judged by the largest departure from the reference from 2 us after the ramp or the release to the end of its run (err), and its settling time is the last time the current is more than 5 % off. Our rows require err at most 5 % in every case, the running current at least 1 uA and I R / UT ln 8 between 0.8 and 1.25, at every corner. A core that never starts fails the first three rows by 100 %, and a dead operating point fails the last two. The start-up's draw in the running state is the `ptat` bench's start-up figure (last column of the Currents table), held to 100 nA.
 
-The figures come from the same sign-off run on the extracted layout, one `startup` and one `ptat` run a corner; the last column is the `startup_current` row. The settling times of both ramps are counted from the start of the ramp, with the supply at that moment beside the 1 ms one.
+The table comes from the same run as the Currents table (`signoff sim signoff/miller_ota.toml startup ptat -j 2` at commit 794743a, extracted layout), one `startup` run a corner. The settling times of both ramps are counted from the start of the ramp, with the supply at that moment beside the 1 ms one.
 
-| Corner | Running, uA | I R / UT ln 8 | 1 us ramp: err, % | settled at, us | 1 ms ramp: err, % | settled at, us (supply, V) | held: err, % | settled after release, us | start-up draw, nA |
-|---|---|---|---|---|---|---|---|---|---|
-| tt_m40 | 1.391 | 0.898 | 0.068 | 1.22 | 3.1e-03 | 958 (1.73) | 0.075 | 0.39 | 0.037 |
-| tt_27 | 2.048 | 1.027 | 0.041 | 1.12 | 1.6e-03 | 925 (1.67) | 0.045 | 0.31 | 0.037 |
-| tt_125 | 3.014 | 1.136 | 0.027 | 1.03 | 4.7e-04 | 871 (1.57) | 0.030 | 0.26 | 1.7 |
-| ss_m40 | 1.301 | 0.840 | 0.083 | 1.27 | 3.7e-03 | 963 (1.73) | 0.091 | 0.44 | 0.036 |
-| ss_27 | 1.969 | 0.988 | 0.047 | 1.15 | 1.7e-03 | 931 (1.68) | 0.051 | 0.34 | 0.036 |
-| ss_125 | 2.922 | 1.101 | 0.030 | 1.05 | 7.8e-04 | 879 (1.58) | 0.034 | 0.28 | 1.5 |
-| ff_m40 | 1.477 | 0.953 | 0.057 | 1.19 | 2.7e-03 | 953 (1.72) | 0.062 | 0.36 | 0.038 |
-| ff_27 | 2.128 | 1.068 | 0.037 | 1.09 | 1.4e-03 | 919 (1.65) | 0.040 | 0.29 | 0.039 |
-| ff_125 | 3.146 | 1.185 | 0.020 | 0.97 | 3.2e-04 | 862 (1.55) | 0.022 | 0.24 | 3.4 |
-| sf_m40 | 1.295 | 0.836 | 0.084 | 1.25 | 3.8e-03 | 963 (1.73) | 0.092 | 0.41 | 0.036 |
-| sf_27 | 1.966 | 0.986 | 0.047 | 1.12 | 1.8e-03 | 930 (1.67) | 0.052 | 0.31 | 0.037 |
-| sf_125 | 2.916 | 1.099 | 0.031 | 1.03 | 7.1e-04 | 878 (1.58) | 0.034 | 0.25 | 1.6 |
-| fs_m40 | 1.481 | 0.956 | 0.057 | 1.22 | 2.6e-03 | 957 (1.72) | 0.062 | 0.39 | 0.038 |
-| fs_27 | 2.141 | 1.074 | 0.036 | 1.12 | 1.3e-03 | 922 (1.66) | 0.039 | 0.32 | 0.038 |
-| fs_125 | 3.238 | 1.220 | 0.014 | 1.06 | 3.0e-04 | 863 (1.55) | 0.016 | 0.26 | 5.3 |
-| ss_m40_rchigh | 1.138 | 0.845 | 0.094 | 1.29 | 4.1e-03 | 963 (1.73) | 0.103 | 0.46 | 0.036 |
-| ff_125_rclow | 3.658 | 1.172 | 0.019 | 0.97 | 1.1e-04 | 861 (1.55) | 0.021 | 0.23 | 2.6 |
+| Corner | Running, uA | I R / UT ln 8 | 1 us ramp: err, % | settled at, us | 1 ms ramp: err, % | settled at, us (supply, V) | held: err, % | settled after release, us |
+|---|---|---|---|---|---|---|---|---|
+| tt_m40 | 1.391 | 0.898 | 0.073 | 1.31 | 3.1e-03 | 958 (1.73) | 0.082 | 0.31 |
+| tt_27 | 2.048 | 1.027 | 0.044 | 1.20 | 1.6e-03 | 925 (1.67) | 0.050 | 0.37 |
+| tt_125 | 3.014 | 1.136 | 0.029 | 0.92 | 4.7e-04 | 871 (1.57) | 0.033 | 0.32 |
+| ss_m40 | 1.301 | 0.840 | 0.090 | 1.27 | 3.7e-03 | 963 (1.73) | 0.101 | 0.40 |
+| ss_27 | 1.969 | 0.988 | 0.050 | 1.21 | 1.7e-03 | 931 (1.68) | 0.057 | 0.39 |
+| ss_125 | 2.922 | 1.101 | 0.032 | 1.04 | 7.8e-04 | 879 (1.58) | 0.037 | 0.38 |
+| ff_m40 | 1.477 | 0.953 | 0.061 | 1.31 | 2.7e-03 | 954 (1.72) | 0.068 | 0.27 |
+| ff_27 | 2.128 | 1.068 | 0.039 | 1.16 | 1.4e-03 | 919 (1.65) | 0.044 | 0.31 |
+| ff_125 | 3.146 | 1.185 | 0.022 | 1.32 | 3.2e-04 | 862 (1.55) | 0.024 | 0.25 |
+| sf_m40 | 1.294 | 0.836 | 0.100 | 1.64 | 3.9e-03 | 963 (1.73) | 0.141 | 1.00 |
+| sf_27 | 1.966 | 0.986 | 0.051 | 1.22 | 1.8e-03 | 930 (1.67) | 0.063 | 0.78 |
+| sf_125 | 2.917 | 1.099 | 0.033 | 0.98 | 7.2e-04 | 878 (1.58) | 0.038 | 0.56 |
+| fs_m40 | 1.481 | 0.956 | 0.059 | 1.42 | 2.6e-03 | 958 (1.72) | 0.064 | 0.58 |
+| fs_27 | 2.141 | 1.074 | 0.038 | 1.24 | 1.3e-03 | 923 (1.66) | 0.042 | 0.39 |
+| fs_125 | 3.238 | 1.220 | 0.015 | 1.23 | 3.1e-04 | 863 (1.55) | 0.017 | 0.21 |
+| ss_m40_rchigh | 1.138 | 0.845 | 0.104 | 1.06 | 4.2e-03 | 963 (1.73) | 0.119 | 0.30 |
+| ff_125_rclow | 3.658 | 1.172 | 0.021 | 1.30 | 1.1e-04 | 861 (1.55) | 0.023 | 0.25 |
 
-The core is within 5 % of its running current at most 1.29 us after the start of a 1 us ramp and 0.46 us after release, and from then on within 0.11 %; that last tenth of a percent fades over some microseconds. In the 1 ms ramp it follows the supply and is within 5 % once the supply passes 1.55 V at 125 C and 1.73 V at -40 C, which agrees with finding 10 of the design review of the architecture. The start-up draws at most 5.3 nA (fs 125 C). Without the start-up branch the same bench, in a run of our own on the schematic, fails 16 of the 17 corners: the held case stays dead everywhere but fs 125 C, and at -40 C the core is still dead 2 us after either ramp.
+The core is within 5 % of its running current at most 1.64 us after the start of a 1 us ramp and 1.00 us after release (both at sf -40 C), and from then on within 0.15 %. At -40 C it settles 1.06 us to 1.64 us after the start of the 1 us ramp, after the ramp has ended, which is why the rows judge from 2 us after the ramp rather than at its end (the "Design review" note, section Findings of the first review). In the 1 ms ramp the core follows the supply and is within 5 % once the supply passes 1.55 V to 1.58 V at 125 C and 1.72 V to 1.73 V at -40 C. The start-up draws at most 5.3 nA (fs 125 C).
 
-We also ran the bench, outside sign-off, on the extracted netlist with its wiring capacitance scaled. With none of it, with half, twice, four times and six times as much, every start-up row holds at every corner; at six times the slowest case, ss_m40_rchigh, settles 2.06 us after the start of the 1 us ramp and 1.30 us after release, with err at most 0.21 %. The rows also hold on the schematic at every corner. On the extracted netlist they hold with HOLD at twenty times its strength, and without the wiring capacitance with HOLD at a quarter of it; a 10 ms ramp, with and without the wiring capacitance, ends at most 4.4e-04 % off.
+On the schematic the margin is smaller. `signoff sim signoff/miller_ota.toml startup ptat --schematic -j 2 --out build/sim_schematic` at commit 794743a passes both ramps at every corner, but the held case at sf -40 C is 19.3 % off, because the core settles only 2.28 us after release. Sign-off judges the extracted layout, so no row fails, but the point is open (see Open points).
 
-The start-up detector `ota_bias::startup` in `blocks/ota_bias/startup.tcl` computes err and the settling time from a trace that ngspice's `wrdata` wrote, in the same way as the deck. Its test reads a trace recorded from the 1 us ramp at tt 27 C and finds the deck's settling time; the same trace passes 4.9 % off either way, and fails 5.1 % and 6 % off either way, as do a recorded dead core, a missing, empty or garbled trace and a trace that ends before the judging time. A second recorded trace, the first start-up's 1 us ramp at sf -40 C on the extracted layout, enters the band only at 3.41 us and ends 1.1 % off: it fails by 54 %, as the deck found, although its end would pass.
+The start-up detector `ota_bias::startup` in `blocks/ota_bias/startup.tcl` computes err and the settling time from a trace that ngspice's `wrdata` wrote, in the same way as the deck. Its test reads a trace recorded from the 1 us ramp at tt 27 C and finds the deck's settling time. The same trace passes 4.9 % off either way, and fails 5.1 % and 6 % off either way, as do a recorded dead core, a missing, empty or garbled trace and a trace that ends before the judging time. A second recorded trace, the first start-up's 1 us ramp at sf -40 C on the extracted layout, enters the band only at 3.41 us and ends 1.1 % off. It fails by 54 %, as the deck found, although its end would pass.
+
+## Mirror unit
+
+The OTA's design point puts the core's two pfets, M5 and M7 in one mirror family with a 2 x 2 um lvt unit, and the note "Sizing of the Miller OTA" asks the cell to take that unit over. We built the cell with it at commit 9270c7e and ran the same commands as above. On the extracted layout every row of the cell holds:
+
+- The branch ratio runs from 0.958 to 1.061 and I R / UT ln 8 from 0.878 to 1.133, against 0.917 to 1.144 and 0.835 to 1.220 with the 1 um unit.
+- The held case is at most 0.48 % off and settles at most 1.45 us after release (sf -40 C).
+- The least headroom is 0.132 V (branch A at sf -40 C), since the diode's VSG grows by 30 mV to 42 mV.
+- The cell grows to 5876.5 um2.
+
+On the schematic, however, the core stays dead after the 1 ms ramp at ss -40 C and ss_m40_rchigh, and the held case is 95 % off at sf -40 C, 7.9 % at sf 27 C and 6.4 % at ss_m40_rchigh. The start-up cannot yet carry the real load on `vbp` with the larger unit, so the cell keeps the 1 um unit (commit 794743a reverts the change), and the pending row `colmatch:bias:mirror_family` says why.
 
 ## Open points
 
-- The start-up's primitive cells and the cell `ota_bias` pass DRC and LVS in `signoff run signoff/miller_ota.toml --only drc,lvs` (29 of 29 cells each).
-- Mismatch is not simulated. The mirror unit has 4 um2 of gate a branch in weak inversion, and its offset moves V(R) directly; the OTA's M5 and M7 copy through the same small unit.
-- The core current's departure from UT ln 8 / R (-16 % to +22 %) is mostly the 1 um mirror unit's drain-voltage dependence; the stretch rows `ptat_mirror`, `ptat_vr` and `ptat_ratio` show it.
-- The primitives take 2303 um2 before wiring and the drawn cell 5616 um2 (sign-off's area figures of the drc run), against 2500 um2 for the bias cell in the area row of the colmatch architecture, section Budgets at tt 27 C. The start-up takes 597 um2 of the primitives, HOLD and LATCH_UP 167 um2 each, and the pair 746 um2.
-- The benches name the resistor array and the mirror unit of `design.tcl`; a change of either there must be carried into `benches/startup.sp`, `benches/ptat.sp` and the study decks.
+- The primitive cells and the cell `ota_bias` pass DRC and LVS in `signoff run signoff/miller_ota.toml --only drc,lvs -j 2` at commit 794743a (29 of 29 cells each).
+- The start-up has little margin on the schematic with the real load. The held case fails at sf -40 C there, and with the 2 x 2 um unit four corners fail. The start-up must be made stronger before the cell can take the unit of the OTA's mirror family.
+- With R's temperature coefficient the running current at ss -40 C with R high is 0.97 uA, under the 1 uA of the `startup_running` row, which the sign-off cannot see.
+- Mismatch is not simulated. The mirror unit has 4 um2 of gate a branch in weak inversion, and its offset moves V(R) directly. The OTA's M5 and M7 copy through the same unit.
+- The core current's departure from UT ln 8 / R (-16 % to +22 %) is mostly the 1 um mirror unit's drain-voltage dependence. The stretch rows `ptat_mirror`, `ptat_vr` and `ptat_ratio` show it, and `ptat_branch_b` reads 4.02 uA at ff 125 C with R low, over its 4 uA.
+- The primitives take 2303 um2 before wiring and the drawn cell 5616 um2 (area figures of the drc run above), against 2500 um2 for the bias cell in the area row of the colmatch architecture, section Budgets at tt 27 C. The start-up takes 597 um2 of the primitives, HOLD and LATCH_UP 167 um2 each, and the pair 746 um2.
 
+## History of the start-up
+
+The present start-up is the third design. The runs below were made on exports of the named commits with `make cells ota_bias`, then `signoff sim signoff/miller_ota.toml startup -j 2` on the extracted layout and the same with `--schematic`. The bench of that time loaded `vbp` with 124 fingers of 1 x 1 um.
+
+- The first design (up to commit 9ea627e) copied about 1/120 of the core current into `sense` through two long lvt pfets in series (COPY1, COPY2). DEFAULT and INJECT were 8 um long, and INJECT, an nfet, pulled `vbp` to `vss`. It passed every case on the schematic. On the extracted layout the 1 us ramp at sf -40 C ended 54 % off, because the core entered the 5 % band only at 3.41 us, and the core stayed dead after the 1 ms ramp at ff -40 C. Its sf -40 C figures are those of the late trace that the detector's test reads.
+- The second design (commit b7423a5) dropped COPY, shortened DEFAULT and INJECT to 1 um and added a latch (HOLD, HOLD_OFF, HOLD_ON) that kept `sense` up while the core crept up with a slow ramp. INJECT still pulled `vbp` to `vss`. It passed every case on the extracted layout, but on the schematic the core stayed dead after the 1 ms ramp at ss -40 C, sf -40 C and ss_m40_rchigh.
+- The third design (from commit ec63d37) is the one described above. Because INJECT pulled `vbp` down, and with it the sources of DEFAULT and HOLD, it now drives the gate line from `vdd` and leaves `vbp` to the mirror.
