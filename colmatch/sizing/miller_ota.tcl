@@ -62,14 +62,11 @@ proc miller_ota::sizing_options {resistor tables} {
         -corners $::miller_ota::corners -roles $::miller_ota::roles -tables $tables
 }
 
-# The commit the note's figures come from. The note itself is left out, so
-# rerunning on the commit that holds it names the same sources.
-proc miller_ota::source_commit {root report} {
-    set paths [list .]
-    set report [file normalize $report]
-    if {[string first $root/ $report] == 0} {
-        lappend paths ":(exclude)[string range $report [string length $root/] end]"
-    }
+# The commit the note's figures come from: the last that changed the
+# sizing's inputs (the package, the design files, the table sweep and the
+# locked corners), so a commit of notes alone leaves the note as it is.
+proc miller_ota::source_commit {root} {
+    set paths {colmatch blocks tables scripts signoff/miller_ota.limits.toml}
     if {[catch {exec git -C $root log -1 --format=%h -- {*}$paths} commit] || $commit eq ""} {
         error "cannot name the commit of $root: $commit"
     }
@@ -116,7 +113,7 @@ foreach path [list $design_file $bias_file $limits_file] {
 source $design_file
 source $bias_file
 set limits [miller_ota::read_limits $limits_file]
-if {[catch {miller_ota::source_commit $root $report} run]} {
+if {[catch {miller_ota::source_commit $root} run]} {
     puts stderr "sizing: $run"
     exit 2
 }
