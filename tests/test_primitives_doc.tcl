@@ -5,7 +5,8 @@ set case [file join $root tests cases primitives_doc]
 source $script
 
 # The case holds copies of two built cells and the trimmed report and run
-# logs of the sign-off run that judged them.
+# logs of the sign-off run that judged them. The logs are kept as run.out,
+# since the repository ignores *.log, and take their sign-off name in a copy.
 set commit [exec git -C $root rev-parse --short HEAD]
 
 proc fresh {name} {
@@ -13,6 +14,9 @@ proc fresh {name} {
     set folder [file join [pwd] $name]
     file delete -force $folder
     file copy $case $folder
+    foreach kept [glob -nocomplain -directory [file join $folder spec] */*/run.out] {
+        file rename $kept [file join [file dirname $kept] run.log]
+    }
     return $folder
 }
 
@@ -183,7 +187,7 @@ harness::expect_error "primitives doc: a cell with subcells fails" {
     primitives_doc::size [file join [pwd] hierarchical.mag]
 } "*has subcells*"
 set handle [open [file join [pwd] other_tech.mag] w]
-puts $handle "magic\ntech gf180mcuD\n<< metal1 >>\nrect 0 0 10 10\n<< end >>"
+puts $handle "magic\ntech nokit\n<< metal1 >>\nrect 0 0 10 10\n<< end >>"
 close $handle
 harness::expect_error "primitives doc: a cell of another kit fails" {
     primitives_doc::size [file join [pwd] other_tech.mag]
