@@ -171,15 +171,15 @@ written by `check_cases.tcl` from `build/mag`.
 ## CI budget
 
 The budget is for a machine of two cores.
-`.ci/run` was run on a clean clone of commit ec63d37 with all its
+`.ci/run` was run on a clean clone of commit ca3e21a with all its
 processes held to two cores (`taskset -c 0,1 bash .ci/run`). The step times of that run are below, beside the
 plan's estimate for the finished project.
 
 | Step | Measured on 2 cores | Estimate when all blocks exist |
 |---|---|---|
-| Install and tool check | 1 s | 1 min |
-| Build (`make`: 29 cells, the tables, the sizing, `ota_bias`) | 141 s | 5 min |
-| `make test` (1104 cases, with `make check-layout`) | 103 s | 4 min |
-| `signoff run signoff/miller_ota.toml` (DRC, LVS, extraction, 14 rows at 17 corners, 4 faults) | 216 s | 30 min |
+| Install and tool check | 0 s | 1 min |
+| Build (`make`: 29 cells, the tables, the sizing, `ota_bias` and its bench devices) | 225 s | 5 min |
+| `make test` (1432 cases, with `make check-layout`) | 241 s | 4 min |
+| `signoff run signoff/miller_ota.toml` (DRC, LVS, extraction, 14 rows at 17 corners, 6 faults) | 323 s | 30 min |
 | `signoff run signoff/strongarm.toml` | not built yet | 15 min |
-| Total | 461 s | about 55 min, against 60 min |
+| Total | 789 s | about 55 min, against 60 min |
