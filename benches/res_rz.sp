@@ -8,6 +8,10 @@ VDRIVE a 0 {vab}
 VMETER_B b 0 0
 
 .control
+* RESISTOR COEFFICIENT
+set bench_root = "$ROOT"
+source $ROOT/benches/resistor_tc.ctl
+
 op
 let r_kohm = (v(a) - v(b)) / i(vmeter_b) / 1e3
 print r_kohm
