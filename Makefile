@@ -4,9 +4,9 @@ JOBS ?= $(shell nproc)
 
 CONFIGS = signoff/miller_ota.toml
 
-.PHONY: all cells tables sizing ota_bias signoff test check-layout doc clean
+.PHONY: all cells tables sizing ota_bias miller_ota signoff test check-layout doc clean
 
-all: cells tables sizing ota_bias
+all: cells tables sizing ota_bias miller_ota
 
 cells:
 	tclsh scripts/build_cells.tcl -jobs $(JOBS)
@@ -32,6 +32,17 @@ ota_bias: cells sizing
 		|| { tail -20 magic.log; exit 1; }
 	@! grep -H "Error parsing" build/run/ota_bias/magic.log
 	test -f build/mag/ota_bias.mag && test -f build/spice/ota_bias.spice && test -f build/bench/ota_bias.spice
+
+# One Magic draws the OTA's primitives from the design point and writes its
+# netlist and the bench values. The bias cell must be built first, since the
+# OTA instantiates it by its ports and every cell of the design point must
+# exist afterwards.
+miller_ota: cells sizing ota_bias
+	rm -rf build/run/miller_ota build/spice/miller_ota.spice build/bench/miller_ota.spice && mkdir -p build/run/miller_ota
+	cd build/run/miller_ota && $(MAGIC) $(CURDIR)/blocks/miller_ota/primitives.tcl < /dev/null > magic.log 2>&1 \
+		|| { tail -20 magic.log; exit 1; }
+	@! grep -H "Error parsing" build/run/miller_ota/magic.log
+	test -f build/spice/miller_ota.spice && test -f build/bench/miller_ota.spice
 
 check-layout: cells ota_bias
 	tclsh colmatch/check/check_layout.tcl build/mag/cm_*.mag build/mag/ota_bias.mag

@@ -1,0 +1,272 @@
+set miller_ota_home [file dirname [file normalize [info script]]]
+lappend auto_path [file join [file dirname [file dirname $miller_ota_home]] colmatch]
+package require colmatch
+
+namespace eval miller_ota {
+    variable home $::miller_ota_home
+    variable root [file dirname [file dirname $home]]
+    variable cell miller_ota
+    variable ports {vdd vss inp inn out}
+
+    # INSTANCES
+    # Name, entry of the design point, and the block net on each port. The
+    # pair's A side is the diode side of the load, so the OTA does not invert
+    # from inp. first is node 1, plate the end of Rz at Cc; the bias cell's
+    # entry is the block ota_bias itself.
+    variable instances {
+        PAIR   pair   {da diode db first ga inn gb inp s tail}
+        LOAD   load   {ref diode out1 first s vss b vss}
+        SECOND second {d out g first s vss b vss}
+        CC     cc     {top1 plate bot out}
+        RZ     rz     {a first b plate sub vss}
+        BIAS   bias   {vdd vdd vss vss vbp vbp tail tail out out}
+    }
+
+    # With the bottom plate on node 1, Cc's nets swap
+    variable plates {
+        output {top1 plate bot out}
+        node1  {top1 out bot plate}
+    }
+
+    variable procs {pair pair load mirror second fet cc mimcap_array rz res_array}
+}
+
+# DESIGN POINT
+# Variables of a design or sizing file, read in a safe interpreter so that a
+# garbled file fails naming its path
+proc miller_ota::read_variables {path space names} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set reader [interp create -safe]
+    try {
+        if {[catch {$reader eval $text} message]} {
+            error "$path does not read as Tcl: $message"
+        }
+        set values {}
+        foreach name $names {
+            if {![$reader eval [list info exists ::${space}::$name]]} {
+                error "$path sets no ${space}::$name"
+            }
+            dict set values $name [$reader eval [list set ::${space}::$name]]
+        }
+    } finally {
+        interp delete $reader
+    }
+    return $values
+}
+
+# Primitive options of each device, checked against the cell names that the
+# sizing wrote beside them, and the bench levels from the design file
+proc miller_ota::design_point {point_path design_path} {
+    variable procs
+    set entries [dict keys $procs]
+    set point [read_variables $point_path miller_ota::point [concat $entries bias_mirror cc_bottom cells]]
+    set cells [dict get $point cells]
+    if {[catch {dict size $cells}]} {
+        error "$point_path: cells must be a list of entries and cell names, got {$cells}"
+    }
+    set options {}
+    foreach entry [concat $entries bias_mirror] {
+        set procname [expr {$entry eq "bias_mirror" ? "mirror" : [dict get $procs $entry]}]
+        set value [dict get $point $entry]
+        if {[catch {dict size $value}]} {
+            error "$point_path: $entry must be a list of options, got {$value}"
+        }
+        if {$procname in {pair mirror fet}} {
+            foreach key {-device -w -l} {
+                if {![dict exists $value $key]} {
+                    error "$point_path: $entry {$value} names no $key"
+                }
+            }
+        }
+        if {[catch {colmatch::${procname}_name {*}$value} name]} {
+            error "$point_path: $entry is no legal $procname: $name"
+        }
+        if {![dict exists $cells $entry]} {
+            error "$point_path: cells names no cell for $entry"
+        }
+        if {[dict get $cells $entry] ne $name} {
+            error "$point_path: $entry {$value} is the cell $name, but cells names [dict get $cells $entry]"
+        }
+        dict set options $entry $value
+    }
+
+    # The load must be a 1:1 mirror, or the first stage is unbalanced
+    set ratio [dict get $options load -ratio]
+    if {[llength $ratio] != 2 || [lindex $ratio 0] != [lindex $ratio 1]} {
+        error "$point_path: load must be a mirror of two equal branches, got -ratio {$ratio}"
+    }
+    set bottom [dict get $point cc_bottom]
+    if {![dict exists $::miller_ota::plates $bottom]} {
+        error "$point_path: cc_bottom must be output or node1, got {$bottom}"
+    }
+
+    set design [read_variables $design_path miller_ota {vdd vcm cl}]
+    dict with design {}
+    foreach name {vdd vcm cl} {
+        if {![string is double -strict [set $name]]} {
+            error "$design_path: $name must be a number, got {[set $name]}"
+        }
+    }
+    if {$vcm <= 0 || $vcm >= $vdd} {
+        error "$design_path: vcm must lie between 0 and vdd ($vdd V), got $vcm"
+    }
+    if {$cl <= 0 || $cl > 1e-9} {
+        error "$design_path: cl must be a load in farad between 0 and 1 nF, got $cl"
+    }
+    dict create options $options cells $cells cc_bottom $bottom vcm $vcm cl $cl
+}
+
+# Instance list of a design point: the nets of Cc follow its bottom plate
+proc miller_ota::instances {point} {
+    variable instances
+    variable plates
+    set list {}
+    foreach {name entry nets} $instances {
+        if {$name eq "CC"} {
+            set nets [dict get $plates [dict get $point cc_bottom]]
+        }
+        lappend list $name $entry $nets
+    }
+    return $list
+}
+
+# Generator call of each primitive entry
+proc miller_ota::calls {point} {
+    variable procs
+    set calls {}
+    dict for {entry procname} $procs {
+        dict set calls $entry [list $procname {*}[dict get $point options $entry]]
+    }
+    return $calls
+}
+
+# NETLIST
+proc miller_ota::subckt_ports {path cell} {
+    if {![file readable $path]} {
+        error "miller_ota: cannot read the netlist $path of $cell"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    foreach line [split $text \n] {
+        if {[lindex $line 0] eq ".subckt" && [lindex $line 1] eq $cell} {
+            return [lrange $line 2 end]
+        }
+    }
+    error "miller_ota: no subcircuit $cell in $path"
+}
+
+# Nets in each subcircuit's own port order
+proc miller_ota::lines {point cells outdir} {
+    set lines {}
+    foreach {name entry nets} [instances $point] {
+        set cell [dict get $cells $entry]
+        set ports [subckt_ports [file join $outdir spice $cell.spice] $cell]
+        if {[lsort [dict keys $nets]] ne [lsort $ports]} {
+            error "miller_ota: instance $name names ports {[dict keys $nets]}, but $cell has {$ports}"
+        }
+        set nodes [lmap port $ports {dict get $nets $port}]
+        lappend lines "X$name [join $nodes] $cell"
+    }
+    return $lines
+}
+
+# Every cell of the design point, the bias cell's too, must be built
+proc miller_ota::missing_cells {point outdir} {
+    set missing {}
+    foreach cell [dict values [dict get $point cells]] {
+        foreach kind {mag spice} {
+            if {![file exists [file join $outdir $kind $cell.$kind]]} {
+                lappend missing $cell.$kind
+            }
+        }
+    }
+    return $missing
+}
+
+# BENCH VALUES
+# The load and common-mode level of every bench, and copies of the bias
+# mirror's core diode, tail and output branches for the op bench to meter
+# the currents with each drain held at the branch's own voltage.
+proc miller_ota::bench_text {point} {
+    set lines [list \
+        "* Bench values of miller_ota, written by blocks/miller_ota/miller_ota.tcl from" \
+        "* blocks/miller_ota/design.tcl and the design point of make sizing" \
+        "" \
+        ".param cl = [dict get $point cl]" \
+        ".param vcm = [dict get $point vcm]" \
+        ""]
+    set mirror [dict get $point options bias_mirror]
+    set device "sky130_fd_pr__[dict get $mirror -device] w=[dict get $mirror -w] l=[dict get $mirror -l] nf=1"
+    set fingers [colmatch::mirror_fingers {*}$mirror]
+    if {[llength $fingers] != 4} {
+        error "miller_ota: bias_mirror needs four branches (core diode and output, M5, M7), got [llength $fingers]"
+    }
+    foreach {branch role} {core "core diode" tail M5 second M7} count [lreplace $fingers 1 1] {
+        lappend lines \
+            "* $role, $count fingers" \
+            ".subckt miller_ota_$branch d g s" \
+            "XCOPY d g s s $device m=$count" \
+            ".ends miller_ota_$branch" ""
+    }
+    return [join $lines \n]
+}
+
+# Writes the primitives (drawn in Magic, netlists only in tclsh), the
+# block's netlist and the bench values. Returns the cells by entry.
+proc miller_ota::build {outdir {point_path ""} {design_path ""}} {
+    variable cell
+    variable ports
+    variable root
+    if {$point_path eq ""} {
+        set point_path [file join $root build sizing miller_ota.tcl]
+    }
+    if {$design_path eq ""} {
+        set design_path [file join $root blocks miller_ota design.tcl]
+    }
+    set point [design_point $point_path $design_path]
+    set cells {}
+    dict for {entry call} [calls $point] {
+        dict set cells $entry [colmatch::[lindex $call 0] {*}[lrange $call 1 end] -outdir $outdir]
+    }
+    dict set cells bias ota_bias
+    set text [colmatch::netlist::frame $cell $ports [lines $point $cells $outdir]]
+    colmatch::netlist::write_text [file join $outdir spice] $cell $text
+    colmatch::netlist::write_text [file join $outdir bench] $cell [bench_text $point]
+    return $cells
+}
+
+# MAIN
+if {![namespace exists ::magic] && [info exists argv0] &&
+        [file normalize $argv0] eq [file normalize [info script]]} {
+    set outdir [file join $miller_ota::root build]
+    set point ""
+    set design ""
+    if {[llength $argv] % 2} {
+        puts stderr "miller_ota: options come in pairs, got {$argv}"
+        exit 2
+    }
+    foreach {option value} $argv {
+        switch -- $option {
+            -outdir { set outdir [file normalize $value] }
+            -point { set point [file normalize $value] }
+            -design { set design [file normalize $value] }
+            default {
+                puts stderr "miller_ota: unknown option $option (known: -outdir, -point, -design)"
+                exit 2
+            }
+        }
+    }
+    if {[catch {
+        miller_ota::build $outdir $point $design
+    } message]} {
+        puts stderr "miller_ota: $message"
+        exit 1
+    }
+    puts "miller_ota: [file join $outdir spice miller_ota.spice] [file join $outdir bench miller_ota.spice]"
+}
