@@ -1,0 +1,35 @@
+ac_void: the ac bench with a unity-gain crossing that the open loop never reaches, so its measure fails
+
+.include $ROOT/build/bench/miller_ota.spice
+
+XDUT vdd 0 in minus out miller_ota
+VDD vdd 0 {vdd}
+VIN in 0 DC {vcm} AC 1
+CL out 0 {cl}
+
+* DC FEEDBACK
+* LC resonates near 1.6e-13 Hz, so at 1 mHz the returned fraction is about
+* 2.5e-20 and the loop is open, while at DC minus is tied to out.
+LFEEDBACK out minus 1e12
+CGROUND minus 0 1e12
+
+.control
+* RESISTOR COEFFICIENT
+set bench_root = "$ROOT"
+source $ROOT/benches/resistor_tc.ctl
+
+ac dec 20 1m 1g
+let open = v(out) / (v(in) - v(minus))
+let open_db = db(open)
+let open_deg = cph(open) * 180 / pi
+meas ac gain_db find open_db at=1m
+meas ac gbw when open_db=200 fall=1
+meas ac phase_at_gbw find open_deg when open_db=200 fall=1
+let gbw_mhz = gbw / 1e6
+let pm_open_deg = 180 + phase_at_gbw
+print gain_db
+print gbw_mhz
+print pm_open_deg
+.endc
+
+.end
