@@ -268,4 +268,36 @@ harness::expect "ota: bench values of the build from the design file" {
     list [regexp -line -inline {^\.param cl = .*$} $bench] [regexp -line -inline {^\.param vcm = .*$} $bench]
 } [list {{.param cl = 2e-12}} {{.param vcm = 0.35}}]
 
+# BENCHES
+# Each deck has a title line, includes the bench values, instantiates the
+# OTA by name and types no device, and applies the resistor's coefficient
+# before its first analysis.
+foreach name {op ac loopgain} {
+    set deck [file join $root benches $name.sp]
+    set lines [split [read_file $deck] \n]
+    harness::expect "ota: $name.sp has a title line and includes the bench values" {
+        list [string match "$name: *" [lindex $lines 0]] \
+            [expr {{.include $ROOT/build/bench/miller_ota.spice} in $lines}]
+    } {1 1}
+    harness::expect "ota: $name.sp instantiates miller_ota and types no device" {
+        set duts 0
+        set typed {}
+        foreach line [lrange $lines 0 [lsearch -exact $lines .control]] {
+            if {![regexp -nocase {^[xm]} $line]} continue
+            set model [lindex $line end]
+            if {$model eq "miller_ota"} {
+                incr duts
+            } elseif {$model ni {miller_ota_core miller_ota_tail miller_ota_second} || [string match -nocase *m=* $line]} {
+                lappend typed $line
+            }
+        }
+        list $duts $typed
+    } {1 {}}
+    harness::expect "ota: $name.sp applies the resistor coefficient before its first analysis" {
+        set step [lsearch -exact $lines {source $ROOT/benches/resistor_tc.ctl}]
+        set first [lsearch -regexp $lines {^(op|ac|dc|tran|noise)(\s|$)}]
+        expr {$step >= 0 && $first > $step}
+    } 1
+}
+
 harness::summary
