@@ -1,6 +1,8 @@
 # Temperature coefficient of res_xhigh_po in the bias cell
 
-The signed-off simulation does not see the temperature coefficient of the res_xhigh_po body. The kit writes the body's resistance as an expression of its own terminal voltages, and ngspice drops the tc1 and tc2 of its model for such a resistor, so the body keeps its 25 C value at every temperature. Only the heads, which are plain values, keep their small coefficients. The 27 kOhm array of the bias cell therefore measures 26.97 kOhm at -40 C, 26.98 kOhm at 27 C and 26.89 kOhm at 125 C at tt in ngspice, where the kit's model says 31.5 kOhm, 26.9 kOhm and 21.1 kOhm. Every current, GBW and supply figure of the sign-off that depends on R is therefore off at the hot and cold corners. This note gives the bias cell's core current with and without the coefficient; the OTA's supply current and GBW follow once the OTA is built.
+The benches did not see the temperature coefficient of the res_xhigh_po body when this study was made. The kit writes the body's resistance as an expression of its own terminal voltages, and ngspice turns such a resistor into a B source and drops the tc1 and tc2 of its model, so the body keeps its 25 C value at every temperature. Only the heads, which are plain values, keep their small coefficients. The 27 kOhm array of the bias cell therefore measured 26.97 kOhm at -40 C, 26.98 kOhm at 27 C and 26.89 kOhm at 125 C at tt in ngspice, where the kit's model says 31.5 kOhm, 26.9 kOhm and 21.1 kOhm. This note gives the bias cell's core current with and without the coefficient, and stays as the record of the difference.
+
+Since commit a403a16 every bench whose netlist holds a res_xhigh_po body sources `benches/resistor_tc.ctl` before its first analysis. The step reads ngspice's expanded listing, gives each body's B source the tc1 and tc2 of its own model with `alter`, and moves the B source's reference temperature from the circuit's 27 C to the model's 25 C with `dtemp`. Since `alter` does not parse the circuit again, a sign-off run keeps its mismatch draw. The kit's sheet parameter cannot be stepped with `alterparam` instead, because ngspice 45 finds no parameter whose expression holds `GAUSS`. `tests/test_resistor_tc.tcl` holds the stepped 27 kOhm array to the model with its coefficient within 0.5 % at ss_m40_rchigh, tt_m40, tt_27, tt_125 and ff_125_rclow; it agreed within 0.005 % at each on commit a403a16.
 
 ## Method
 
