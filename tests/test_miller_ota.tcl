@@ -266,7 +266,9 @@ harness::expect "ota: bias cell of the build holds the design point's mirror" {
 harness::expect "ota: bench values of the build from the design file" {
     set bench [read_file [file join $root build bench miller_ota.spice]]
     list [regexp -line -inline {^\.param cl = .*$} $bench] [regexp -line -inline {^\.param vcm = .*$} $bench]
-} [list {{.param cl = 2e-12}} {{.param vcm = 0.35}}]
+} [lmap name {cl vcm} {
+    list ".param $name = [dict get [miller_ota::read_variables [file join $root blocks miller_ota design.tcl] miller_ota $name] $name]"
+}]
 
 # BENCHES
 # Each deck has a title line, includes the bench values, instantiates the
