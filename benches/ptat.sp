@@ -2,13 +2,13 @@ ptat: core and branch currents of the bias cell and the voltage across R against
 
 .include $ROOT/build/bench/ota_bias.spice
 
-XDUT vdd_dut 0 vbp ota_bias
+XDUT vdd_dut 0 vbp tail out ota_bias
 VDUT vdd_dut 0 {vdd}
 VBENCH vdd 0 {vdd}
 
 * LOAD
-* M5 and M7 of the OTA's design point, fed by the bench
-XLOAD vbp vdd ota_bias_load
+* The drains of M5 and M7 where the OTA holds them
+XLOAD tail out ota_bias_load
 
 * BRANCH CURRENTS
 * Units of the mirror with their drains held at the diode's and at the
@@ -43,7 +43,9 @@ let vr_mv = vr * 1e3
 let ut_ln8_mv = v(ut_ln8) * 1e3
 let vr_ratio = vr / v(ut_ln8)
 let ptat_ratio = i_core * (vr / i_r) / v(ut_ln8)
-let i_start_na = (-i(vdut) - i(vmeterb) - i_r) * 1e9
+let i_tail_ua = i(xload.vtail) * 1e6
+let i_out_ua = i(xload.vout) * 1e6
+let i_start_na = (-i(vdut) - i(vmeterb) - i_r - i(xload.vtail) - i(xload.vout)) * 1e9
 let dveb_mv = (v(xdut.e1) - v(xdut.e8)) * 1e3
 let vds_a_v = v(vbp) - v(xdut.top)
 let vsd_b_v = v(vdd_dut) - v(xdut.gate)
@@ -51,6 +53,8 @@ print i_core_ua
 print i_a_ua
 print i_b_ua
 print i_r_ua
+print i_tail_ua
+print i_out_ua
 print mirror_ratio
 print vr_mv
 print ut_ln8_mv

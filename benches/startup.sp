@@ -3,11 +3,11 @@ startup: core current after supply ramps of 1 us and 1 ms and after a held-off c
 .option method=gear
 .include $ROOT/build/bench/ota_bias.spice
 
-XDUT vdd 0 vbp ota_bias
+XDUT vdd 0 vbp tail out ota_bias
 
 * LOAD
-* M5 and M7 of the OTA's design point
-XLOAD vbp vdd ota_bias_load
+* The drains of M5 and M7 where the OTA holds them
+XLOAD tail out ota_bias_load
 
 * SUPPLY
 VSUPPLY vdd 0 DC {vdd} PWL(0 0 1u {vdd})

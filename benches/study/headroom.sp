@@ -2,8 +2,8 @@ headroom: the drops of both core branches of the bias cell and the saturation vo
 
 .include $ROOT/build/bench/ota_bias.spice
 
-XDUT vdd 0 vbp ota_bias
-XLOAD vbp vdd ota_bias_load
+XDUT vdd 0 vbp tail out ota_bias
+XLOAD tail out ota_bias_load
 VSUPPLY vdd 0 {vdd}
 BUT ut4 0 V=4*8.617333e-5*(temper+273.15)
 

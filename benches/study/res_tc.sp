@@ -2,7 +2,8 @@ res_tc: core current of the bias cell, its R voltage and the resistance of its a
 
 .include $ROOT/build/bench/ota_bias.spice
 
-XDUT vdd 0 vbp ota_bias
+XDUT vdd 0 vbp tail out ota_bias
+XLOAD tail out ota_bias_load
 VSUPPLY vdd 0 {vdd}
 
 * CORE CURRENT

@@ -1,8 +1,8 @@
 namespace eval ota_bias {
     # CORE
-    # The mirror unit is the one of the OTA's M5 and M7, so vbp copies the
-    # core current into them.
-    variable mirror {-device pfet_01v8_lvt -w 1 -l 1 -ratio {1 1}}
+    # The core's mirror is the OTA's bias mirror, read from the design point:
+    # its diode on vbp, out1 on the gate line, out2 (M5) on tail and out3 (M7)
+    # on out.
 
     # Weak inversion at 2 uA; lvt for the body effect of sources at VEB
     variable pair {-device nfet_01v8_lvt -w 5 -l 2 -fingers 4 -split 1}

@@ -7,14 +7,18 @@ namespace eval ota_bias {
     variable home $::ota_bias_home
     variable root [file dirname [file dirname $home]]
     variable cell ota_bias
-    variable ports {vdd vss vbp}
+    variable ports {vdd vss vbp tail out}
+
+    # The OTA's bias mirror, set from the design point by build
+    variable mirror {}
 
     # INSTANCES
     # Name, entry of design.tcl, and the block net on each primitive port.
     # The nfet gate line is gate, the top of R is top; sense, latch and foot
-    # belong to the start-up.
+    # belong to the start-up. The mirror's out2 and out3 are M5 and M7 of
+    # the OTA.
     variable instances {
-        MIRROR     mirror             {ref vbp out1 gate s vdd}
+        MIRROR     mirror             {ref vbp out1 gate out2 tail out3 out s vdd}
         PAIR       pair               {da vbp db gate ga gate gb gate sa top sb e1 b vss}
         R          resistor           {a top b e8 sub vss}
         PNP        pnp                {e1 e1 e8 e8 b vss c vss}
@@ -41,6 +45,9 @@ proc ota_bias::calls {} {
     foreach {name entry nets} $instances {
         if {![dict exists $procs $entry]} {
             error "ota_bias: instance $name uses $entry, which design.tcl does not define"
+        }
+        if {[set ::ota_bias::$entry] eq ""} {
+            error "ota_bias: instance $name has no $entry yet, which comes from the design point"
         }
         dict set calls $entry [list [dict get $procs $entry] {*}[set ::ota_bias::$entry]]
     }
@@ -106,11 +113,11 @@ proc ota_bias::read_variables {path space names} {
     return $values
 }
 
-# The OTA's bias mirror (core diode and output, M5, M7) from the design point
-# that make sizing writes, with the fingers of each branch, and the OTA's
-# common-mode level from its design file
+# The OTA's bias mirror (core diode and output, M5, M7) and M5's drain
+# voltage from the design point that make sizing writes, with the fingers of
+# each branch, and the OTA's common-mode level from its design file
 proc ota_bias::design_point {point_path design_path} {
-    set point [read_variables $point_path miller_ota::point {bias_mirror tail_units second_units}]
+    set point [read_variables $point_path miller_ota::point {bias_mirror tail_units second_units tail_voltage}]
     set mirror [dict get $point bias_mirror]
     foreach name {tail_units second_units} {
         set value [dict get $point $name]
@@ -145,43 +152,45 @@ proc ota_bias::design_point {point_path design_path} {
     if {$vcm <= 0 || $vcm >= $vdd} {
         error "$design_path: vcm must lie between 0 and vdd ($vdd V), got $vcm"
     }
-    dict create unit [dict filter $mirror key -device -w -l] fingers $fingers vcm $vcm
+    set tail [dict get $point tail_voltage]
+    if {![string is double -strict $tail]} {
+        error "$point_path: tail_voltage must be a voltage, got {$tail}"
+    }
+    if {$tail <= 0 || $tail >= $vdd} {
+        error "$point_path: tail_voltage must lie between 0 and vdd ($vdd V), got $tail"
+    }
+    dict create mirror $mirror unit [dict filter $mirror key -device -w -l] fingers $fingers \
+        vcm $vcm tail_voltage $tail
 }
 
 # BENCH DEVICES
 # Subcircuits that the benches of the cell include, so that no bench types a
-# size: the load on vbp (M5 and M7 with their drains at the common-mode
-# level), one ratio unit of the core mirror as a current meter, and a copy
-# of R.
+# size: the drains of M5 and M7 held where the OTA holds them, one ratio
+# unit of the mirror family as a current meter, and a copy of R.
 proc ota_bias::bench_text {point cells outdir} {
-    variable mirror
     set lines [list \
         "* Bench devices of ota_bias, written by blocks/ota_bias/ota_bias.tcl from the" \
         "* design point of miller_ota (make sizing) and the design files of both blocks" \
         ""]
 
     # LOAD
-    set unit [dict get $point unit]
-    set model sky130_fd_pr__[dict get $unit -device]
-    set size "w=[dict get $unit -w] l=[dict get $unit -l] nf=1"
-    set vcm [dict get $point vcm]
     lassign [dict get $point fingers] diode output tail second
     lappend lines \
-        "* M5 ($tail fingers) and M7 ($second fingers) of the OTA's bias mirror" \
-        ".subckt ota_bias_load vbp vdd" \
-        "XM5 tail vbp vdd vdd $model $size m=$tail" \
-        "XM7 out vbp vdd vdd $model $size m=$second" \
-        "VTAIL tail 0 $vcm" \
-        "VOUT out 0 $vcm" \
+        "* Drains of M5 ($tail fingers) at the OTA's tail and of M7 ($second fingers)" \
+        "* at its common-mode level" \
+        ".subckt ota_bias_load tail out" \
+        "VTAIL tail 0 [dict get $point tail_voltage]" \
+        "VOUT out 0 [dict get $point vcm]" \
         ".ends ota_bias_load" ""
 
     # COPY
-    set ratio [dict get $mirror -ratio]
-    set per_unit [expr {[lindex [colmatch::mirror_fingers {*}$mirror] 0] / [lindex $ratio 0]}]
+    set unit [dict get $point unit]
+    set ratio [dict get $point mirror -ratio]
+    set per_unit [expr {$diode / [lindex $ratio 0]}]
     lappend lines \
-        "* One unit of the core mirror's ratio, $per_unit fingers" \
+        "* One unit of the mirror family, $per_unit fingers" \
         ".subckt ota_bias_copy d g s" \
-        "XCOPY d g s s sky130_fd_pr__[dict get $mirror -device] w=[dict get $mirror -w] l=[dict get $mirror -l] nf=1 m=$per_unit" \
+        "XCOPY d g s s sky130_fd_pr__[dict get $unit -device] w=[dict get $unit -w] l=[dict get $unit -l] nf=1 m=$per_unit" \
         ".ends ota_bias_copy" ""
 
     # RESISTOR
@@ -212,6 +221,7 @@ proc ota_bias::build {outdir {point_path ""} {design_path ""}} {
         set design_path [file join $root blocks miller_ota design.tcl]
     }
     set point [design_point $point_path $design_path]
+    variable mirror [dict get $point mirror]
     set cells {}
     dict for {entry call} [calls] {
         dict set cells $entry [colmatch::[lindex $call 0] {*}[lrange $call 1 end] -outdir $outdir]
