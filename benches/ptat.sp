@@ -30,6 +30,10 @@ ERBOTTOM rbottom_hold 0 xdut.e8 0 1
 BUT ut_ln8 0 V=8.617333e-5*(temper+273.15)*ln(8)
 
 .control
+* RESISTOR COEFFICIENT
+set bench_root = "$ROOT"
+source $ROOT/benches/resistor_tc.ctl
+
 op
 let i_core = i(vmetera)
 let i_r = i(vrmeter)

@@ -33,6 +33,10 @@ SGATE xdut.gate 0 hold 0 hold_switch
 .model hold_switch sw vt=0.5 vh=0.1 ron=10 roff=1e13
 
 .control
+* RESISTOR COEFFICIENT
+set bench_root = "$ROOT"
+source $ROOT/benches/resistor_tc.ctl
+
 * RUNNING STATE
 op
 let i_run = i(vmeter)

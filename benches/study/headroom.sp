@@ -8,6 +8,10 @@ VSUPPLY vdd 0 {vdd}
 BUT ut4 0 V=4*8.617333e-5*(temper+273.15)
 
 .control
+* RESISTOR COEFFICIENT
+set bench_root = "$ROOT"
+source $ROOT/benches/resistor_tc.ctl
+
 op
 let vsg_diode_v = v(vdd) - v(vbp)
 let vds_a_v = v(vbp) - v(xdut.top)
