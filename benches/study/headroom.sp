@@ -2,12 +2,16 @@ headroom: the drops of both core branches of the bias cell and the saturation vo
 
 .include $ROOT/build/bench/ota_bias.spice
 
-XDUT vdd 0 vbp ota_bias
-XLOAD vbp vdd ota_bias_load
+XDUT vdd 0 vbp tail out ota_bias
+XLOAD tail out ota_bias_load
 VSUPPLY vdd 0 {vdd}
 BUT ut4 0 V=4*8.617333e-5*(temper+273.15)
 
 .control
+* RESISTOR COEFFICIENT
+set bench_root = "$ROOT"
+source $ROOT/benches/resistor_tc.ctl
+
 op
 let vsg_diode_v = v(vdd) - v(vbp)
 let vds_a_v = v(vbp) - v(xdut.top)
