@@ -47,9 +47,9 @@ let vr_mv = vr * 1e3
 let ut_ln8_mv = v(ut_ln8) * 1e3
 let vr_ratio = vr / v(ut_ln8)
 let ptat_ratio = i_core * (vr / i_r) / v(ut_ln8)
-let i_tail_ua = i(xload.vtail) * 1e6
-let i_out_ua = i(xload.vout) * 1e6
-let i_start_na = (-i(vdut) - i(vmeterb) - i_r - i(xload.vtail) - i(xload.vout)) * 1e9
+let i_tail_ua = i(v.xload.vtail) * 1e6
+let i_out_ua = i(v.xload.vout) * 1e6
+let i_start_na = (-i(vdut) - i(vmeterb) - i_r - i(v.xload.vtail) - i(v.xload.vout)) * 1e9
 let dveb_mv = (v(xdut.e1) - v(xdut.e8)) * 1e3
 let vds_a_v = v(vbp) - v(xdut.top)
 let vsd_b_v = v(vdd_dut) - v(xdut.gate)

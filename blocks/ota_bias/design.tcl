@@ -7,8 +7,8 @@ namespace eval ota_bias {
     # Weak inversion at 2 uA; lvt for the body effect of sources at VEB
     variable pair {-device nfet_01v8_lvt -w 5 -l 2 -fingers 4 -split 1}
 
-    # About 27 kOhm, so UT ln 8 / R is about 2 uA at tt 27 C
-    variable resistor {-width 1.41 -length 4.375 -segments 4}
+    # About 26 kOhm, so UT ln 8 / R is about 2.1 uA at tt 27 C
+    variable resistor {-width 1.41 -length 4.15 -segments 4}
 
     variable pnp {-device pnp_05v5_W3p40L3p40}
 
@@ -26,4 +26,9 @@ namespace eval ota_bias {
 
     # The sense device and the diode under it
     variable startup_sense {-device nfet_01v8_lvt -w 2 -l 1 -fingers 4}
+
+    # PULL discharges vbp while sense is up. The gates of M5 and M7 load vbp
+    # with several picofarads, which the core alone slews for microseconds
+    # once INJECT has let go.
+    variable startup_pull {-device nfet_01v8 -w 0.42 -l 1 -fingers 2}
 }

@@ -29,11 +29,13 @@ namespace eval ota_bias {
         SENSE      startup_sense      {d sense g gate s foot b vss}
         FOOT       startup_sense      {d foot g foot s vss b vss}
         INJECT     startup_switch     {d gate g latch s vdd b vdd}
+        PULL       startup_pull       {d vbp g sense s vss b vss}
     }
 
     variable procs {
         mirror mirror pair pair resistor res_array pnp pnp_array
         startup_switch fet startup_hold fet startup_latch_down fet startup_sense fet
+        startup_pull fet
     }
 }
 
