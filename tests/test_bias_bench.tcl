@@ -76,7 +76,10 @@ harness::expect "bench: fingers of the drawn 1:6:25 mirror" {
 # DESIGN POINT
 harness::expect "bench: design point of the made-up OTA" {
     ota_bias::design_point [case bias_point_ok.tcl] [case bias_design_ok.tcl]
-} {unit {-device pfet_01v8_lvt -w 2 -l 2} fingers {4 4 36 72} vcm 0.35}
+} {mirror {-device pfet_01v8_lvt -w 2 -l 2 -ratio {1 1 9 18}} unit {-device pfet_01v8_lvt -w 2 -l 2} fingers {4 4 36 72} vcm 0.35 tail_voltage 1.35}
+harness::expect "bench: M5's drain 10 mV under the supply" {
+    dict get [ota_bias::design_point [case bias_point_tail_inside.tcl] [case bias_design_ok.tcl]] tail_voltage
+} 1.79
 harness::expect "bench: design point whose mirror fills a row" {
     dict get [ota_bias::design_point [case bias_point_full.tcl] [case bias_design_ok.tcl]] fingers
 } {4 4 40 80}
@@ -85,6 +88,10 @@ foreach {label point design pattern} {
     "missing point file"    bias_point_absent.tcl    bias_design_ok.tcl "cannot read *bias_point_absent.tcl"
     "garbled point file"    bias_point_garbled.tcl   bias_design_ok.tcl "*bias_point_garbled.tcl does not read as Tcl: *"
     "point without M7"      bias_point_no_second.tcl bias_design_ok.tcl "*bias_point_no_second.tcl sets no miller_ota::point::second_units"
+    "point without M5's drain" bias_point_no_tail.tcl bias_design_ok.tcl "*bias_point_no_tail.tcl sets no miller_ota::point::tail_voltage"
+    "garbled M5 drain"      bias_point_tail_garbled.tcl bias_design_ok.tcl "*bias_point_tail_garbled.tcl: tail_voltage must be a voltage, got {1,35}"
+    "M5 drain at the supply" bias_point_tail_high.tcl bias_design_ok.tcl "*bias_point_tail_high.tcl: tail_voltage must lie between 0 and vdd (1.8 V), got 1.8"
+    "M5 drain at ground"    bias_point_tail_zero.tcl bias_design_ok.tcl "*bias_point_tail_zero.tcl: tail_voltage must lie between 0 and vdd (1.8 V), got 0"
     "ratio against M7"      bias_point_ratio.tcl     bias_design_ok.tcl "*bias_point_ratio.tcl: bias_mirror * needs -ratio {1 1 9 17}"
     "half a unit"           bias_point_count.tcl     bias_design_ok.tcl "*bias_point_count.tcl: tail_units must be a whole count of at least 1, got {9.5}"
     "no unit for M7"        bias_point_zero.tcl      bias_design_ok.tcl "*bias_point_zero.tcl: second_units must be a whole count of at least 1, got {0}"
@@ -113,20 +120,23 @@ if {[catch {ota_bias::build $outdir [case bias_point_ok.tcl] [case bias_design_o
     harness::report "bench: devices of the made-up OTA written" 0 $message
 } else {
     harness::report "bench: devices of the made-up OTA written" 1 ""
-    harness::expect "bench: M5 and M7 of the made-up OTA" {
-        lmap line [lrange [subckt_lines $bench ota_bias_load] 0 1] {
-            list [lindex $line 0] [lindex $line 5] [parameter $line w] [parameter $line l] [parameter $line m]
-        }
-    } {{XM5 sky130_fd_pr__pfet_01v8_lvt 2 2 36} {XM7 sky130_fd_pr__pfet_01v8_lvt 2 2 72}}
-    harness::expect "bench: drains of the load at the made-up level" {
-        lmap line [lrange [subckt_lines $bench ota_bias_load] 2 3] {lindex $line end}
-    } {0.35 0.35}
-    harness::expect "bench: copy is one unit of the core mirror" {
+    harness::expect "bench: load holds M5 and M7 of the made-up OTA at its levels" {
+        subckt_lines $bench ota_bias_load
+    } {{VTAIL tail 0 1.35} {VOUT out 0 0.35}}
+    harness::expect "bench: load ports of the made-up OTA" {
+        regexp -line -inline {^\.subckt ota_bias_load .*$} [read_file $bench]
+    } {{.subckt ota_bias_load tail out}}
+    harness::expect "bench: copy is one unit of the made-up family" {
         set line [lindex [subckt_lines $bench ota_bias_copy] 0]
         list [lindex $line 5] [parameter $line w] [parameter $line l] [parameter $line m]
-    } [list sky130_fd_pr__[dict get $ota_bias::mirror -device] [dict get $ota_bias::mirror -w] \
-           [dict get $ota_bias::mirror -l] \
-           [lindex [colmatch::mirror_fingers {*}$ota_bias::mirror] 0]]
+    } {sky130_fd_pr__pfet_01v8_lvt 2 2 4}
+    set netlist [file join $outdir spice ota_bias.spice]
+    harness::expect "bench: ports of the made-up cell" {
+        regexp -line -inline {^\.subckt ota_bias .*$} [read_file $netlist]
+    } {{.subckt ota_bias vdd vss vbp tail out}}
+    harness::expect "bench: the made-up family is the cell's mirror" {
+        lsearch -inline -glob [subckt_lines $netlist ota_bias] XMIRROR*
+    } "XMIRROR vbp gate tail out vdd [colmatch::mirror_name -device pfet_01v8_lvt -w 2 -l 2 -ratio {1 1 9 18}]"
     harness::expect "bench: copy of R is the core's array" {
         lindex [subckt_lines $bench ota_bias_rcopy] 0 end
     } [colmatch::res_array_name {*}$ota_bias::resistor]
@@ -167,19 +177,24 @@ harness::expect_error "bench: generator refuses an option without a value" {
 # Those of make ota_bias follow the design point of make sizing.
 set point [file join $root build sizing miller_ota.tcl]
 set bench [file join $root build bench ota_bias.spice]
-harness::expect "bench: M5 and M7 of the build follow its design point" {
-    set expected [ota_bias::design_point $point [file join $root blocks miller_ota design.tcl]]
-    set unit [dict get $expected unit]
-    set load [subckt_lines $bench ota_bias_load]
-    set found {}
-    foreach line [lrange $load 0 1] {
-        lappend found [list [lindex $line 5] [parameter $line w] [parameter $line l] [parameter $line m]]
-    }
-    set wanted {}
-    foreach count [lrange [dict get $expected fingers] 2 3] {
-        lappend wanted [list sky130_fd_pr__[dict get $unit -device] [dict get $unit -w] [dict get $unit -l] $count]
-    }
+set expected [ota_bias::design_point $point [file join $root blocks miller_ota design.tcl]]
+harness::expect "bench: load of the build follows its design point" {
+    set found [subckt_lines $bench ota_bias_load]
+    set wanted [list "VTAIL tail 0 [dict get $expected tail_voltage]" "VOUT out 0 [dict get $expected vcm]"]
     expr {$found eq $wanted ? "agree" : "found {$found}, expected {$wanted}"}
+} agree
+harness::expect "bench: copy of the build is one unit of its family" {
+    set unit [dict get $expected unit]
+    set line [lindex [subckt_lines $bench ota_bias_copy] 0]
+    set found [list [lindex $line 5] [parameter $line w] [parameter $line l] [parameter $line m]]
+    set wanted [list sky130_fd_pr__[dict get $unit -device] [dict get $unit -w] [dict get $unit -l] \
+                    [expr {[lindex [dict get $expected fingers] 0] / [lindex [dict get $expected mirror -ratio] 0]}]]
+    expr {$found eq $wanted ? "agree" : "found {$found}, expected {$wanted}"}
+} agree
+harness::expect "bench: mirror of the built cell is the design point's" {
+    set found [lindex [lsearch -inline -glob [subckt_lines [file join $root build spice ota_bias.spice] ota_bias] XMIRROR*] end]
+    set wanted [colmatch::mirror_name {*}[dict get $expected mirror]]
+    expr {$found eq $wanted ? "agree" : "found $found, expected $wanted"}
 } agree
 
 # BENCHES

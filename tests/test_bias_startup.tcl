@@ -74,6 +74,31 @@ harness::expect_true "startup: the late start is inside 5 % at the end of its tr
     expr {[ota_bias::startup::error_pct $late $late_running 3.9e-6] < 5}
 }
 
+# HELD CASE WITH THE FAMILY MIRROR
+# Released at 2 us and judged from 4 us, at sf -40 C on the schematic with
+# the resistor's coefficient. Without PULL the core creeps up from a few
+# nanoamperes and is still 97 % off at 5 us, and with it the core is inside
+# the band 0.66 us after release.
+set release 2e-6
+set held_judge 4e-6
+foreach {label name} {"with PULL" startup_held_sf_m40 "without PULL" startup_held_nopull_sf_m40} {
+    set held_running [expr {1e-6 * [deck_figure i_run_ua $name.out]}]
+    harness::expect_near "startup: held error $label agrees with the deck's err_held_pct" {
+        ota_bias::startup::error_pct [case $name.txt] $held_running $held_judge
+    } [deck_figure err_held_pct $name.out] 0.001
+}
+set held_running [expr {1e-6 * [deck_figure i_run_ua startup_held_sf_m40.out]}]
+harness::expect_true "startup: held case with PULL passes" {
+    expr {[ota_bias::startup::check [case startup_held_sf_m40.txt] $held_running $held_judge 5] < 0.1}
+}
+harness::expect_near "startup: held settling time with PULL agrees with the deck's t_held_us" {
+    expr {1e6 * ([ota_bias::startup::settle_time [case startup_held_sf_m40.txt] $held_running 0] - $release)}
+} [deck_figure t_held_us startup_held_sf_m40.out] 0.005
+set held_running [expr {1e-6 * [deck_figure i_run_ua startup_held_nopull_sf_m40.out]}]
+harness::expect_error "startup: held case without PULL fails" {
+    ota_bias::startup::check [case startup_held_nopull_sf_m40.txt] $held_running $held_judge 5
+} "start-up: the core current is 97.4* % off its running state*"
+
 # MISSING AND GARBLED INPUT
 foreach {label name pattern} {
     "missing trace" startup_absent.txt "no trace *"

@@ -107,6 +107,17 @@ if {[catch {study::res_tc::run_all $runs} results]} {
             set without [study::res_tc::ratio [dict get $signed i_core_ua] [dict get $signed hand_ua]]
             expr {[figures::agree $with $without $ratio_tolerance ratio] < $ratio_tolerance}
         }
+        # The shared step of benches/resistor_tc.ctl in the ptat bench
+        # against the study's copy of the array with scaled bodies
+        harness::expect_true "res_tc: $name, core current of the shared step against the scaled array" {
+            set folder [file join $runs $name step]
+            set netlists [study::ota_bias $folder]
+            set output [study::run [file join $folder run] [file join $root benches ptat.sp] $netlists \
+                            [dict get $corners $name] $folder]
+            set stepped [figures::value [figures::from_output $output] i_core_ua]
+            puts "res_tc: $name core current, shared step $stepped uA, scaled array [dict get $scaled i_core_ua] uA"
+            expr {[figures::agree $stepped [dict get $scaled i_core_ua] $ratio_tolerance current] < $ratio_tolerance}
+        }
         set temp [dict get $scaled temp]
         if {$temp != 27} {
             set sign [expr {$temp < 27 ? -1 : 1}]

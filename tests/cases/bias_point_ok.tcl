@@ -4,4 +4,5 @@ namespace eval miller_ota::point {
 
     variable tail_units 9
     variable second_units 18
+    variable tail_voltage 1.35
 }
