@@ -10,14 +10,14 @@ set runs [file join [pwd] study]
 # terms, under 0.1 % here.
 set resistance_tolerance 0.002
 # The core current against UT ln 8 / R, with and without the coefficient.
-# The core departs from UT ln 8 / R by up to 22 % (its mirror's drain
+# The core departs from UT ln 8 / R by up to 14 % (its mirror's drain
 # voltages and its PNPs), by nearly the same factor with and without the
 # coefficient. The coefficient moves the current by up to 26 %, which moves
 # the mirror's diode and output drain voltages apart by (2 n + 1) UT ln 1.26,
-# about 30 mV at 125 C. At the mirror's 0.2 to 0.3 /V of the ptat bench that
-# is up to 0.9 % of its branch ratio, and the ptat runs at tt move the core's
-# ratio by 1.9 times ln of the branch ratio: up to 1.7 %, and the PNPs'
-# current density adds a few tenths. The runs show at most 2.1 % (fs 125 C).
+# about 30 mV at 125 C, and so the core's ratio by up to about 2 %. With the
+# 2 um family unit the runs show at most 1.4 % (fs 125 C), with the 1 um
+# unit of the earlier cell 2.1 %. The same tolerance holds the shared step
+# against the scaled array, which apply the same factor to the body.
 set ratio_tolerance 0.03
 
 proc case {name} {
