@@ -67,7 +67,7 @@ The step and that note's method (a copy of the array with its body lengths scale
 
 Both branches add their drops to the 1.8 V supply. For branch A (the diode side) they are the mirror's VSG, MA's VDS, V(R) and VEB8. For branch B they are the mirror output's VSD, MB's VGS and VEB1. A device's saturation voltage is the larger of the model's vdsat and 4 UT, where the weak-inversion factor 1 - exp(-VDS/UT) reaches 98 %. "Left" is the drain voltage above saturation of MA (branch A) and of the mirror output (branch B).
 
-The table comes from `signoff extract signoff/miller_ota.toml ota_bias`, then `tclsh benches/study/headroom.tcl -extracted build/extracted/ota_bias.spice` at commit e2c52bf, on the extracted cell with M5 and M7 inside and their drains held by `ota_bias_load`, with the resistor's coefficient, one run a corner in `build/run/study/headroom_extracted`. The study probes the extracted finger of MA and of the mirror output that has the same model and nets as in the schematic. The least headroom is 0.140 V, in branch A at sf -40 C, against the 0.1 V we require. The same study on the schematic (`tclsh benches/study/headroom.tcl`) gives the same least values.
+The table comes from `signoff extract signoff/miller_ota.toml ota_bias`, then `tclsh benches/study/headroom.tcl -extracted build/extracted/ota_bias.spice` at commit e2c52bf, on the extracted cell with M5 and M7 inside and their drains held by `ota_bias_load`, with the resistor's coefficient, one run a corner in `build/run/study/headroom_extracted`. The study probes the extracted finger of MA and of the mirror output that has the same model and nets as in the schematic. The least headroom is 0.140 V, in branch A at sf -40 C, against the 0.1 V we require. The same study on the schematic (`tclsh benches/study/headroom.tcl`) gives the same least values. `tests/test_bias_headroom.tcl` checks the lookup of the extracted fingers on a made-up netlist.
 
 | Corner | VSG diode | VDS MA | V(R) | VEB8 | sat MA | left A | VSD out | VGS MB | VEB1 | sat out | left B |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -171,6 +171,7 @@ The schematic has the same margin now. `signoff sim signoff/miller_ota.toml star
 - The primitive cells and the cell `ota_bias` pass DRC, LVS and extraction in `signoff run signoff/miller_ota.toml --only drc,lvs,pex,spec -j 3` at commit e2c52bf (30 of 30 cells each).
 - `ota_bias_load` holds `tail` and `out` at fixed levels during the ramps as well. Until the supply passes 1.35 V, M5's drain stands above its source and well, which a real OTA's tail does not do.
 - The drawn cell takes 12250 um2, three times the 4072 um2 of its primitives, because the two rows are as long as the 116-finger mirror. It now holds M5 and M7, but it is still far over the 2500 um2 of the bias cell in the area row of the colmatch architecture, section Budgets at tt 27 C.
+- PULL overdrives the family for about 0.1 us after a held core is released. At sf -40 C on the schematic the core reaches 16.8 uA, so M5 and M7 together carry about 27 times that for a moment, which the OTA's supply will see.
 - Mismatch is not simulated in the cell. The family unit has 16 um2 of gate a branch, and its offset moves V(R) directly.
 - The core current with the coefficient reaches 4.50 uA at ff 125 C with R low, over the 4 uA of the stretch rows, and the OTA's supply current scales with it.
 - `make ota_bias` runs `make sizing` first, whose design point must set `tail_voltage`.
