@@ -84,7 +84,9 @@ proc simulate {name deck {netlist ""}} {
     file mkdir $folder
     write_text [file join $folder .spiceinit] \
         "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset rndseed=1\n"
-    set lines [split [figures::read_text $deck] \n]
+    # $ROOT stands for the project, as in signoff
+    global root
+    set lines [split [string map [list {$ROOT} $root] [figures::read_text $deck]] \n]
     set models [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
     set header [list [lindex $lines 0] ".lib \"$models\" tt" ".temp 27" ".param vdd=1.8"]
     if {$netlist ne ""} {

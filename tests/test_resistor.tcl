@@ -189,33 +189,33 @@ harness::expect "resistor: design point of the sizing present" {
     source $point_file
     info exists miller_ota::point::rz
 } 1
-set bias_cell [colmatch::res_array_name {*}$::ota_bias::resistor]
-harness::expect "resistor: res_array bench runs the bias core's array" {
-    regexp -line "^XARRAY a b 0 $bias_cell\\s*$" [figures::read_text [file join $root benches res_array.sp]]
-} 1
-
-# The Rz bench with the sized Rz in place of the gallery's array, and its
-# netlist from the generator
-proc sized_rz {array} {
+# A bench with its array swapped for the given one, and the array's netlist
+# from the generator
+proc swapped_deck {name deck array} {
     global root runs
-    set folder [file join $runs sized_rz_cell]
+    set folder [file join $runs ${name}_cell]
     file delete -force $folder
     set cell [colmatch::res_array {*}$array -outdir $folder]
-    set text [figures::read_text [file join $root benches res_rz.sp]]
+    set text [figures::read_text [file join $root benches $deck]]
     if {[regsub -all -line {^(XARRAY a b 0 )\S+\s*$} $text "\\1$cell" text] != 1} {
-        error "res_rz.sp has no single XARRAY line"
+        error "$deck has no single XARRAY line"
     }
-    write_text [file join $folder res_rz_sized.sp] $text
-    list [file join $folder res_rz_sized.sp] [file join $folder spice $cell.spice]
+    write_text [file join $folder $name.sp] $text
+    list [file join $folder $name.sp] [file join $folder spice $cell.spice]
 }
 set sized {}
 harness::expect_true "resistor: sized Rz netlist written" {
-    set sized [sized_rz $miller_ota::point::rz]
+    set sized [swapped_deck sized_rz res_rz.sp $miller_ota::point::rz]
     file exists [lindex $sized 1]
+}
+set core {}
+harness::expect_true "resistor: bias core's array netlist written" {
+    set core [swapped_deck bias_core res_array.sp $::ota_bias::resistor]
+    file exists [lindex $core 1]
 }
 
 set arrays [list \
-    bias_core [file join $root benches res_array.sp] $::ota_bias::resistor {} \
+    bias_core [lindex $core 0] $::ota_bias::resistor [lindex $core 1] \
     gallery_rz [file join $root benches res_rz.sp] {-width 1.41 -length 1.5 -segments 2} {} \
     sized_rz [lindex $sized 0] [expr {[info exists miller_ota::point::rz] ? $miller_ota::point::rz : {}}] [lindex $sized 1] \
     narrow [case res_narrow.sp] {-width 0.35 -length 0.35 -segments 1} {}]
@@ -228,10 +228,16 @@ foreach {name deck array netlist} $arrays {
         set netlist [file join $root build spice $cell.spice]
     }
     harness::expect_true "resistor: $name $cell simulated within 0.2 % of the model" {
+        # A bench that applies the shared coefficient step is held to the
+        # model with its coefficient, 0.5 % under the plain value at 27 C.
+        set conditions $typical
+        if {[string match "*benches/resistor_tc.ctl*" [figures::read_text $deck]]} {
+            dict set conditions coefficient 1
+        }
         simulate $name $deck $netlist
         set simulated [run_figure $name r_kohm]
-        set model [model_kohm $array $typical]
-        set difference [against_model $simulated $array]
+        set model [model_kohm $array $conditions]
+        set difference [figures::agree $simulated $model $tolerance resistance]
         puts [format "info resistor: %s %s at tt 27 C, model %.4f kOhm, simulated %.4f kOhm, %+.4f %%" \
                   $name $cell $model $simulated [expr {100 * ($simulated / $model - 1)}]]
         expr {$difference < $tolerance}
