@@ -1,13 +1,21 @@
 namespace eval miller_ota {
     # SPECIFICATION
+    # Aims inside the limits. The phase margin and the noise leave room for
+    # extraction, and all hold at the worst of the corners below.
     variable cl 2e-12
     variable vdd 1.8
     variable vcm 0.35                   ;# input and output level of every bench
-    variable gbw 12e6                   ;# at the speed corner, 10 MHz in the limits
+    variable gbw 11e6                   ;# at the speed corner, 10 MHz in the limits
     variable current 140e-6             ;# at the power corner, 150 uA in the limits
+    variable phase_margin 65            ;# 60 deg in the limits
+    variable noise_100k 27.5e-9         ;# 30 nV/rtHz in the limits
 
     # METHOD
-    variable alpha 2.0                  ;# CLeff / Cc, before Cc is grown to the GBW limit
+    # Cc is grown from CLeff / alpha until the speed corner is at the GBW
+    # aim, so the alpha of the point comes out a little lower. The first
+    # point aimed at 12 MHz without the resistor's coefficient and ended at
+    # 1.87; the same split reaches 11 MHz with it at about 2.
+    variable alpha 2.0                  ;# CLeff / Cc, before Cc is grown to the GBW aim
     variable beta 3.0                   ;# Cc / Cn1 at most, which sets fT6 and L6
     variable gamma 2.2                  ;# fnd / GBW at every stability corner
     variable rz_gm6 3.0                 ;# Rz gm6 at tt 27 C
@@ -23,8 +31,10 @@ namespace eval miller_ota {
     # At the same L and current the lvt load has a sixth of the plain nfet's
     # flicker noise density at 100 kHz in the tables (two fifths at 1 kHz),
     # and its VGS stays within 0.1 V of M6's, which holds the systematic
-    # offset.
-    variable load {device nfet_01v8_lvt gm_id 12 l 2 vds 0.9 widest 2}
+    # offset. Its thermal noise leads at 100 kHz, but below gm/ID 12 the
+    # gain at 125 C falls under 66 dB and the flicker noise at 1 kHz rises,
+    # so the load runs at 13, where the mirror pole keeps 3.2 GBW.
+    variable load {device nfet_01v8_lvt gm_id 13 l 2 vds 0.9 widest 2}
 
     # Unit of the bias mirror family: the core's two pfets, M5 and M7. M7's
     # drain sits 1.45 V below the supply, so with the 1 um unit it carries
@@ -36,32 +46,79 @@ namespace eval miller_ota {
     variable rz {width 1.41 segments 2}
 
     # CORNERS
-    # The locked passive corners with the resistor body as ngspice runs it
-    # (coefficient 0) and with its real temperature coefficient (1)
+    # The locked corners, every one with the res_xhigh_po body's real
+    # temperature coefficient, as the benches apply it
     variable corners {
-        tt_27            {process tt temperature 27 passives nominal coefficient 1}
-        ss_m40_rchigh    {process ss temperature -40 passives high coefficient 0}
-        ss_m40_rchigh_tc {process ss temperature -40 passives high coefficient 1}
-        ff_125_rclow     {process ff temperature 125 passives low coefficient 0}
-        ff_125_rclow_tc  {process ff temperature 125 passives low coefficient 1}
+        tt_m40        {process tt temperature -40 passives nominal coefficient 1}
+        tt_27         {process tt temperature 27 passives nominal coefficient 1}
+        tt_125        {process tt temperature 125 passives nominal coefficient 1}
+        ss_m40        {process ss temperature -40 passives nominal coefficient 1}
+        ss_27         {process ss temperature 27 passives nominal coefficient 1}
+        ss_125        {process ss temperature 125 passives nominal coefficient 1}
+        ff_m40        {process ff temperature -40 passives nominal coefficient 1}
+        ff_27         {process ff temperature 27 passives nominal coefficient 1}
+        ff_125        {process ff temperature 125 passives nominal coefficient 1}
+        sf_m40        {process sf temperature -40 passives nominal coefficient 1}
+        sf_27         {process sf temperature 27 passives nominal coefficient 1}
+        sf_125        {process sf temperature 125 passives nominal coefficient 1}
+        fs_m40        {process fs temperature -40 passives nominal coefficient 1}
+        fs_27         {process fs temperature 27 passives nominal coefficient 1}
+        fs_125        {process fs temperature 125 passives nominal coefficient 1}
+        ss_m40_rchigh {process ss temperature -40 passives high coefficient 1}
+        ff_125_rclow  {process ff temperature 125 passives low coefficient 1}
     }
     variable roles {
         design tt_27
         speed {ss_m40_rchigh}
-        stability {ff_125_rclow ff_125_rclow_tc}
-        power {ff_125_rclow_tc}
+        stability {tt_125 ss_125 ff_125 sf_125 fs_125 ff_125_rclow}
+        power {ff_125_rclow}
+    }
+
+    # The first design point (commit cec0b97), evaluated at these corners
+    # beside the alphas of the note
+    variable first_point {
+        pair {-device pfet_01v8 -w 4.475 -l 1 -fingers 6}
+        load {-device nfet_01v8_lvt -w 1.59 -l 2 -ratio {1 1}}
+        second {-device nfet_01v8 -w 4.455 -l 0.25 -fingers 12}
+        cc {-unit 11.67 -rows 2 -columns 2}
+        rz {-width 1.41 -length 1.01 -segments 2}
+        tail_units 9
+        second_units 18
     }
 
     # BIAS
-    # Core current over UT ln 8 / R and the e1 branch over the diode branch,
-    # from the notes "PTAT bias cell of the Miller OTA" (Currents) and
-    # "Temperature coefficient of res_xhigh_po in the bias cell" (Results),
-    # both for the 1 um unit. The first note gives 0.864 to 1.097 for the
-    # 2 um unit over all corners, so the 1 um figures err on the safe side
-    # for GBW cold and for current hot.
+    # Core current over UT ln 8 / R and the e1 branch over the diode branch
+    # at every corner, each with the run it comes from. Both runs are of the
+    # 1 um unit; the bias cell's note gives 0.878 to 1.133 and 0.958 to
+    # 1.061 for the 2 um unit, so these err low cold and high hot, which is
+    # the safe side for GBW and for supply current. Runs of the family unit
+    # replace the rows and the run names here.
+    variable bias_runs {
+        res_tc {command "tclsh benches/study/res_tc.tcl" commit 794743a
+            about "schematic, 1 um unit, with the coefficient"}
+        ptat {command "signoff sim signoff/miller_ota.toml startup ptat -j 2" commit 794743a
+            about "extracted, 1 um unit, without the coefficient"}
+    }
+    variable bias_ratios {
+        tt_m40        0.907 res_tc  0.946 ptat
+        tt_27         1.028 res_tc  1.008 ptat
+        tt_125        1.119 res_tc  1.071 ptat
+        ss_m40        0.847 res_tc  0.918 ptat
+        ss_27         0.988 res_tc  0.987 ptat
+        ss_125        1.086 res_tc  1.049 ptat
+        ff_m40        0.963 res_tc  0.972 ptat
+        ff_27         1.068 res_tc  1.030 ptat
+        ff_125        1.164 res_tc  1.109 ptat
+        sf_m40        0.843 res_tc  0.917 ptat
+        sf_27         0.987 res_tc  0.987 ptat
+        sf_125        1.085 res_tc  1.047 ptat
+        fs_m40        0.967 res_tc  0.972 ptat
+        fs_27         1.074 res_tc  1.035 ptat
+        fs_125        1.192 res_tc  1.144 ptat
+        ss_m40_rchigh 0.853 res_tc  0.918 ptat
+        ff_125_rclow  1.154 res_tc  1.099 ptat
+    }
     variable bias {
-        core_ratio {tt_27 1.027 ss_m40_rchigh 0.845 ss_m40_rchigh_tc 0.852 ff_125_rclow 1.172 ff_125_rclow_tc 1.154}
-        branch_ratio {tt_27 1.008 ss_m40_rchigh 0.918 ss_m40_rchigh_tc 0.918 ff_125_rclow 1.099 ff_125_rclow_tc 1.099}
         startup 0.1e-6
         area 2455
     }

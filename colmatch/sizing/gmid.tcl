@@ -381,7 +381,8 @@ proc colmatch::sizing::gmid::area {kind options} {
 
 # Checked once, so that the chain below can read them freely
 proc colmatch::sizing::gmid::design_inputs {arguments} {
-    set scalars {-gbw Hz -cl F -current A -vdd V -vcm V -alpha {} -beta {} -gamma {} -rz_gm6 {} -mirror_pole {}}
+    set scalars {-gbw Hz -cl F -current A -vdd V -vcm V -alpha {} -beta {} -gamma {} -rz_gm6 {} -mirror_pole {}
+        -phase_margin deg -noise_100k V/rtHz}
     set structured {-pair -load -second -family -cc -rz -bias -allowances -corners -roles -tables}
     if {[llength $arguments] % 2} {
         error "colmatch::sizing::gmid::miller: options come in pairs, got {$arguments}"
@@ -824,7 +825,7 @@ proc colmatch::sizing::gmid::miller {args} {
         set width [dict get $design rz width]
         set segments [dict get $design rz segments]
         set length [on_grid [colmatch::sizing::resistor::length $width $segments [expr {[dict get $design rz_gm6] / [dict get $figures gm6]}] \
-                                 [dict replace [resistor_conditions [dict get $design corners $design_corner]] coefficient 0]]]
+                                 [resistor_conditions [dict get $design corners $design_corner]]]]
         if {$length < 0.35 || $length > 50.0} {
             error [format "colmatch::sizing::gmid::miller: Rz in %d segments of %s um needs %.3f um segments, outside 0.35 to 50 um" \
                        $segments $width $length]
@@ -878,28 +879,56 @@ proc colmatch::sizing::gmid::area_figures {design point} {
     dict create parts $parts sum $sum total [expr {$sum * [dict get $design allowances routing]}]
 }
 
-# The sizing's own aims at their corners
+# Corner of names whose figure at path is the least (sense least) or the
+# greatest (sense greatest), with that figure; the first of equals wins
+proc colmatch::sizing::gmid::worst {corners names path sense} {
+    set where ""
+    foreach name $names {
+        if {![dict exists $corners $name {*}$path]} {
+            error "colmatch::sizing::gmid::worst: corner $name has no figure $path"
+        }
+        set value [dict get $corners $name {*}$path]
+        if {![string is double -strict $value] || $value != $value} {
+            error "colmatch::sizing::gmid::worst: $path at $name is {$value}, not a number"
+        }
+        if {$where eq "" || ($sense eq "least" ? $value < $found : $value > $found)} {
+            set where $name
+            set found $value
+        }
+    }
+    if {$where eq ""} {
+        error "colmatch::sizing::gmid::worst: no corner to pick $path from"
+    }
+    list $where $found
+}
+
+# The sizing's own aims, each at the worst of its corners: GBW at the speed
+# corners, gamma and M6's gm/ID at the stability corners, supply current at
+# the power corners, and the mirror pole over GBW, the phase margin and the
+# noise at 100 kHz at every corner
 proc colmatch::sizing::gmid::checks {design corners} {
+    set roles [dict get $design roles]
+    set every [dict keys $corners]
+    foreach corner $every {
+        dict set corners $corner pole_ratio [expr {[dict get $corners $corner mirror_pole] / [dict get $corners $corner gbw]}]
+    }
     set checks {}
-    foreach corner [dict get $design roles speed] {
-        set value [dict get $corners $corner gbw]
-        lappend checks [list gbw $corner $value [dict get $design gbw] [expr {$value >= [dict get $design gbw]}]]
-    }
-    foreach corner [dict get $design roles stability] {
-        set value [dict get $corners $corner gamma]
-        lappend checks [list gamma $corner $value [dict get $design gamma] [expr {$value >= [dict get $design gamma] * (1 - 1e-9)}]]
-        set value [dict get $corners $corner gm_id6]
-        lappend checks [list gm_id6 $corner $value [dict get $design second gm_id] \
-                            [expr {$value >= [dict get $design second gm_id] * (1 - 1e-6)}]]
-    }
-    foreach corner [dict get $design roles power] {
-        set value [dict get $corners $corner supply]
-        lappend checks [list supply $corner $value [dict get $design current] [expr {$value <= [dict get $design current]}]]
-    }
-    dict for {corner figures} $corners {
-        set least [expr {[dict get $design mirror_pole] * [dict get $figures gbw]}]
-        set value [dict get $figures mirror_pole]
-        lappend checks [list mirror_pole $corner $value $least [expr {$value >= $least}]]
-    }
+    lassign [worst $corners [dict get $roles speed] gbw least] corner value
+    lappend checks [list gbw $corner $value [dict get $design gbw] [expr {$value >= [dict get $design gbw]}]]
+    lassign [worst $corners [dict get $roles stability] gamma least] corner value
+    lappend checks [list gamma $corner $value [dict get $design gamma] [expr {$value >= [dict get $design gamma] * (1 - 1e-9)}]]
+    lassign [worst $corners [dict get $roles stability] gm_id6 least] corner value
+    lappend checks [list gm_id6 $corner $value [dict get $design second gm_id] \
+                        [expr {$value >= [dict get $design second gm_id] * (1 - 1e-6)}]]
+    lassign [worst $corners [dict get $roles power] supply greatest] corner value
+    lappend checks [list supply $corner $value [dict get $design current] [expr {$value <= [dict get $design current]}]]
+    lassign [worst $corners $every pole_ratio least] corner ratio
+    set value [dict get $corners $corner mirror_pole]
+    set least [expr {[dict get $design mirror_pole] * [dict get $corners $corner gbw]}]
+    lappend checks [list mirror_pole $corner $value $least [expr {$value >= $least}]]
+    lassign [worst $corners $every phase_margin least] corner value
+    lappend checks [list phase_margin $corner $value [dict get $design phase_margin] [expr {$value >= [dict get $design phase_margin]}]]
+    lassign [worst $corners $every {noise 100k total} greatest] corner value
+    lappend checks [list noise_100k $corner $value [dict get $design noise_100k] [expr {$value <= [dict get $design noise_100k]}]]
     return $checks
 }
