@@ -121,8 +121,20 @@ harness::expect_error "gmid: a second stage without its gm/ID refused" {
     size_ota -second {device nfet_01v8 vds 0.35 widest 5}
 } "*-second has no gm_id*"
 harness::expect_error "gmid: a role on an unknown corner refused" {
-    size_ota -roles {design tt_27 speed ss_m40 stability ff_125_rclow power ff_125_rclow_tc}
-} "*-roles speed names ss_m40, which -corners does not define"
+    size_ota -roles {design tt_27 speed ss_m40_tc stability ff_125_rclow power ff_125_rclow}
+} "*-roles speed names ss_m40_tc, which -corners does not define"
+harness::expect_error "gmid: a corner without its coefficient refused" {
+    size_ota -corners [dict replace $::miller_ota::corners tt_27 {process tt temperature 27 passives nominal}]
+} "*-corners tt_27 has no coefficient*"
+harness::expect_error "gmid: a garbled corner entry refused" {
+    size_ota -corners [dict replace $::miller_ota::corners tt_27 {process tt temperature}]
+} "*-corners tt_27 must be a list of names and values*"
+harness::expect_error "gmid: a phase margin aim of zero refused" {
+    size_ota -phase_margin 0
+} "*-phase_margin must be a positive number in deg, got {0}"
+harness::expect_error "gmid: a noise aim that is not a number refused" {
+    size_ota -noise_100k 27.5n
+} "*-noise_100k must be a positive number in V/rtHz, got {27.5n}"
 harness::expect_error "gmid: a missing option refused" {
     colmatch::sizing::gmid::miller {*}[dict remove [design_options] -pair]
 } "*-pair is missing"
@@ -208,22 +220,134 @@ harness::expect_near "gmid: a mirror pole at 3 GBW" {
 } [expr {90 - $cost}] 0.01
 harness::expect_true "gmid: a mirror pole at 3 GBW costs under 9 deg" {expr {$cost < 9}}
 
+# WORST CORNER
+foreach {label corners} {
+    "larger first" {a {gbw 12e6} b {gbw 10e6}}
+    "larger second" {b {gbw 10e6} a {gbw 12e6}}
+} {
+    harness::expect "gmid: least GBW picked, $label" {
+        colmatch::sizing::gmid::worst $corners [dict keys $corners] gbw least
+    } {b 10e6}
+    harness::expect "gmid: greatest GBW picked, $label" {
+        colmatch::sizing::gmid::worst $corners [dict keys $corners] gbw greatest
+    } {a 12e6}
+}
+harness::expect "gmid: of equal figures the first is picked" {
+    colmatch::sizing::gmid::worst {a {x 1.0} b {x 1.0}} {b a} x least
+} {b 1.0}
+harness::expect "gmid: a nested figure picked" {
+    colmatch::sizing::gmid::worst {a {noise {100k {total 2e-8}}} b {noise {100k {total 3e-8}}}} {a b} {noise 100k total} greatest
+} {b 3e-8}
+harness::expect_error "gmid: a corner without the figure refused" {
+    colmatch::sizing::gmid::worst {a {x 1.0} b {y 1.0}} {a b} x least
+} "*corner b has no figure x"
+harness::expect_error "gmid: a figure that is not a number refused" {
+    colmatch::sizing::gmid::worst {a {x 1.0} b {x abc}} {a b} x least
+} "*x at b is {abc}, not a number"
+harness::expect_error "gmid: a nan figure refused" {
+    colmatch::sizing::gmid::worst {a {x NaN} b {x 1.0}} {a b} x least
+} "*x at a is {NaN}, not a number"
+harness::expect_error "gmid: no corner to pick from refused" {
+    colmatch::sizing::gmid::worst {a {x 1.0}} {} x least
+} "*no corner to pick x from"
+
 # AIMS
 # Each aim met exactly and missed just past it
-set aims [dict create gbw 12e6 gamma 2.2 current 140e-6 mirror_pole 3.0 second {gm_id 16} \
-              roles {design a speed a stability a power a}]
-foreach {label figures expected} {
-    "all at their bounds" {gbw 12e6 gamma 2.2 gm_id6 16 supply 140e-6 mirror_pole 36e6} {1 1 1 1 1}
-    "GBW just under" {gbw 11.999e6 gamma 2.2 gm_id6 16 supply 140e-6 mirror_pole 36e6} {0 1 1 1 1}
-    "gamma just under" {gbw 12e6 gamma 2.199 gm_id6 16 supply 140e-6 mirror_pole 36e6} {1 0 1 1 1}
-    "gm/ID of M6 just under" {gbw 12e6 gamma 2.2 gm_id6 15.99 supply 140e-6 mirror_pole 36e6} {1 1 0 1 1}
-    "supply just over" {gbw 12e6 gamma 2.2 gm_id6 16 supply 140.01e-6 mirror_pole 36e6} {1 1 1 0 1}
-    "mirror pole just under" {gbw 12e6 gamma 2.2 gm_id6 16 supply 140e-6 mirror_pole 35.99e6} {1 1 1 1 0}
+set aims [dict create gbw 11e6 gamma 2.2 current 140e-6 mirror_pole 3.0 second {gm_id 16} \
+              phase_margin 65 noise_100k 27.5e-9 roles {design a speed a stability a power a}]
+set bounds {gbw 11e6 gamma 2.2 gm_id6 16 supply 140e-6 mirror_pole 33e6 phase_margin 65 noise {100k {total 27.5e-9}}}
+foreach {label change expected} {
+    "all at their bounds" {} {1 1 1 1 1 1 1}
+    "GBW just under" {gbw 10.999e6 mirror_pole 32.997e6} {0 1 1 1 1 1 1}
+    "gamma just under" {gamma 2.199} {1 0 1 1 1 1 1}
+    "gm/ID of M6 just under" {gm_id6 15.99} {1 1 0 1 1 1 1}
+    "supply just over" {supply 140.01e-6} {1 1 1 0 1 1 1}
+    "mirror pole just under" {mirror_pole 32.99e6} {1 1 1 1 0 1 1}
+    "phase margin just under" {phase_margin 64.99} {1 1 1 1 1 0 1}
+    "noise at 100 kHz just over" {noise {100k {total 27.51e-9}}} {1 1 1 1 1 1 0}
 } {
     harness::expect "gmid: aims, $label" {
-        lmap check [colmatch::sizing::gmid::checks $aims [dict create a $figures]] {lindex $check end}
+        lmap check [colmatch::sizing::gmid::checks $aims [dict create a [dict merge $bounds $change]]] {lindex $check end}
     } $expected
 }
+
+# Two corners: each aim is judged at the worse one, in either order
+set both [dict replace $aims roles {design a speed {a b} stability {a b} power {a b}}]
+set worse {gbw 10.9e6 gamma 2.1 gm_id6 15.9 supply 141e-6 mirror_pole 32e6 phase_margin 64 noise {100k {total 28e-9}}}
+foreach {label corners} [list \
+    "worse second" [dict create a $bounds b $worse] \
+    "worse first" [dict create b $worse a $bounds]] {
+    harness::expect "gmid: aims at two corners, $label" {
+        lmap check [colmatch::sizing::gmid::checks $both $corners] {list [lindex $check 1] [lindex $check end]}
+    } {{b 0} {b 0} {b 0} {b 0} {b 0} {b 0} {b 0}}
+}
+
+# THE LOCKED CORNERS
+set limits_file [file join $root signoff miller_ota.limits.toml]
+set locked {}
+harness::expect "gmid: the limits lock 17 corners" {
+    set locked [miller_ota::read_corners $limits_file]
+    dict size $locked
+} 17
+harness::expect "gmid: the design's corners are the locked ones" {
+    miller_ota::check_corners $::miller_ota::corners $locked
+} ""
+foreach {label corners pattern} [list \
+    "a locked corner missing" [dict remove $::miller_ota::corners tt_m40] "*has no corner tt_m40, which the limits lock" \
+    "a corner the limits lack" [dict replace $::miller_ota::corners tt_0 {process tt temperature 0 passives nominal coefficient 1}] \
+        "*corner tt_0 is not one of the limits" \
+    "a corner on the wrong process" [dict replace $::miller_ota::corners sf_27 {process fs temperature 27 passives nominal coefficient 1}] \
+        "*sf_27 has process fs, the limits sf" \
+    "a corner at the wrong temperature" [dict replace $::miller_ota::corners tt_125 {process tt temperature 124 passives nominal coefficient 1}] \
+        "*tt_125 is at 124 C, the limits at 125 C" \
+    "a corner with the wrong passives" [dict replace $::miller_ota::corners ff_125_rclow {process ff temperature 125 passives high coefficient 1}] \
+        "*ff_125_rclow has passives high, the limits low" \
+    "a corner without the coefficient" [dict replace $::miller_ota::corners ss_m40_rchigh {process ss temperature -40 passives high coefficient 0}] \
+        "*ss_m40_rchigh leaves out the resistor's coefficient*" \
+    "a corner entry without its temperature" [dict replace $::miller_ota::corners tt_27 {process tt passives nominal coefficient 1}] \
+        "*corner tt_27 has no temperature"] {
+    harness::expect_error "gmid: $label refused" {
+        miller_ota::check_corners $corners $locked
+    } $pattern
+}
+harness::expect_error "gmid: a locked corner without its temperature refused" {
+    miller_ota::read_corners [case sizing_corner_no_temp.toml]
+} {*a \[\[corner\]\] has no temp}
+harness::expect_error "gmid: a locked corner with R and C apart refused" {
+    miller_ota::check_corners {tt_27 {process tt temperature 27 passives high coefficient 1}} \
+        [miller_ota::read_corners [case sizing_corner_mixed.toml]]
+} "*tt_27 has R high and C low*"
+harness::expect_error "gmid: limits without corners refused" {
+    miller_ota::read_corners [case sizing_no_corners.toml]
+} {*holds no \[\[corner\]\] entries}
+
+# BIAS RATIOS
+set ratios_table $::miller_ota::bias_ratios
+set runs $::miller_ota::bias_runs
+harness::expect "gmid: the bias table has a ratio for every corner" {
+    set ratios [miller_ota::bias_ratios $ratios_table $runs $::miller_ota::corners]
+    expr {[lsort [dict keys [dict get $ratios core_ratio]]] eq [lsort [dict keys $::miller_ota::corners]]
+          && [lsort [dict keys [dict get $ratios branch_ratio]]] eq [lsort [dict keys $::miller_ota::corners]]}
+} 1
+harness::expect "gmid: the bias table's figures reach the sizing" {
+    dict get [design_options] -bias core_ratio ss_m40_rchigh
+} [lindex $ratios_table [expr {[lsearch -exact $ratios_table ss_m40_rchigh] + 1}]]
+set first_row [lrange $ratios_table 0 4]
+foreach {label table pattern} [list \
+    "a row short of an entry" [lrange $ratios_table 0 end-1] "*rows of five entries*" \
+    "a row for no corner" [concat $ratios_table [list tt_0 1.0 res_tc 1.0 ptat]] "*row for tt_0, which is not a corner*" \
+    "a corner twice" [concat $ratios_table $first_row] "*two rows for tt_m40" \
+    "a corner missing" [lrange $ratios_table 5 end] "*no row for tt_m40" \
+    "a ratio that is not a number" [lreplace $ratios_table 1 1 0.9o7] "*core ratio at tt_m40 must be a positive number, got {0.9o7}" \
+    "a ratio of zero" [lreplace $ratios_table 3 3 0] "*branch ratio at tt_m40 must be a positive number, got {0}" \
+    "an unknown run" [lreplace $ratios_table 2 2 res_tc2] "*names the run res_tc2, which bias_runs does not describe"] {
+    harness::expect_error "gmid: bias table with $label refused" {
+        miller_ota::bias_ratios $table $runs $::miller_ota::corners
+    } $pattern
+}
+harness::expect_error "gmid: a bias run without its commit refused" {
+    miller_ota::bias_ratios $ratios_table [dict replace $runs ptat {command "signoff sim" about "extracted"}] $::miller_ota::corners
+} "*the run ptat must give its command, commit and about"
 
 # THE OTA'S DESIGN POINT
 set result {}
@@ -334,6 +458,42 @@ if {[dict size $result]} {
         }
     }
 }
+# THE GENERATOR
+# The point file keeps the names the block generator reads, and gives the
+# tail voltage at the design corner to 10 mV.
+set generated [file join $runs generator]
+file delete -force $generated
+file mkdir $generated
+harness::expect "gmid: the generator writes the point and the note" {
+    exec tclsh [file join $root colmatch sizing miller_ota.tcl] -output [file join $generated point.tcl] \
+        -report [file join $generated sizing.md]
+    list [file exists [file join $generated point.tcl]] [file exists [file join $generated sizing.md]]
+} {1 1}
+harness::expect "gmid: the point file has every name the block generator reads" {
+    uplevel #0 [list source [file join $generated point.tcl]]
+    lmap name {pair load second bias_mirror cc rz bias_resistor tail_units second_units cc_bottom cells tail_voltage} {
+        info exists ::miller_ota::point::$name
+    }
+} {1 1 1 1 1 1 1 1 1 1 1 1}
+if {[dict size $result]} {
+    harness::expect "gmid: tail_voltage is the pair's common source at the design corner" {
+        set ::miller_ota::point::tail_voltage
+    } [format "%.2f" [expr {round([dict get $result corners [dict get $::miller_ota::roles design] vtail] * 100) / 100.0}]]
+}
+harness::expect_true "gmid: the note gives every corner" {
+    set text [figures::read_text [file join $generated sizing.md]]
+    expr {[llength [lmap name [dict keys $::miller_ota::corners] {expr {[string first "| $name |" $text] >= 0 ? 1 : [continue]}}]] == 17}
+}
+set broken [file join $generated design.tcl]
+write_text $broken "[figures::read_text [file join $root blocks miller_ota design.tcl]]\ndict unset miller_ota::corners fs_27\n"
+harness::expect_error "gmid: the generator stops on a design without a locked corner" {
+    exec tclsh [file join $root colmatch sizing miller_ota.tcl] -design $broken \
+        -output [file join $generated broken.tcl] -report [file join $generated broken.md]
+} "*the design has no corner fs_27, which the limits lock*"
+harness::expect "gmid: a stopped generator writes no point" {
+    file exists [file join $generated broken.tcl]
+} 0
+
 foreach {label first second} {
     "4.99 % apart, larger first" 1.0499 1.0 "4.99 % apart, larger second" 1.0 1.0499
 } {

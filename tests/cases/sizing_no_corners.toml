@@ -1,0 +1,6 @@
+kind = "analog"
+
+[[spec]]
+name = "gbw"
+figure = "ac.gbw_mhz"
+min = 10
