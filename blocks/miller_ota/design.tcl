@@ -14,7 +14,7 @@ namespace eval miller_ota {
     # Cc is grown from CLeff / alpha until the speed corner is at the GBW
     # aim, so the alpha of the point comes out a little lower. The first
     # point aimed at 12 MHz without the resistor's coefficient and ended at
-    # 1.87; the same split reaches 11 MHz with it at about 2.
+    # 1.86; the same split reaches 11 MHz with it at 1.98.
     variable alpha 2.0                  ;# CLeff / Cc, before Cc is grown to the GBW aim
     variable beta 3.0                   ;# Cc / Cn1 at most, which sets fT6 and L6
     variable gamma 2.2                  ;# fnd / GBW at every stability corner
