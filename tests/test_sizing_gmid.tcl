@@ -323,9 +323,9 @@ harness::expect_error "gmid: limits without corners refused" {
 
 # BIAS RATIOS
 set ratios_table $::miller_ota::bias_ratios
-set runs $::miller_ota::bias_runs
+set bias_runs $::miller_ota::bias_runs
 harness::expect "gmid: the bias table has a ratio for every corner" {
-    set ratios [miller_ota::bias_ratios $ratios_table $runs $::miller_ota::corners]
+    set ratios [miller_ota::bias_ratios $ratios_table $bias_runs $::miller_ota::corners]
     expr {[lsort [dict keys [dict get $ratios core_ratio]]] eq [lsort [dict keys $::miller_ota::corners]]
           && [lsort [dict keys [dict get $ratios branch_ratio]]] eq [lsort [dict keys $::miller_ota::corners]]}
 } 1
@@ -342,11 +342,11 @@ foreach {label table pattern} [list \
     "a ratio of zero" [lreplace $ratios_table 3 3 0] "*branch ratio at tt_m40 must be a positive number, got {0}" \
     "an unknown run" [lreplace $ratios_table 2 2 res_tc2] "*names the run res_tc2, which bias_runs does not describe"] {
     harness::expect_error "gmid: bias table with $label refused" {
-        miller_ota::bias_ratios $table $runs $::miller_ota::corners
+        miller_ota::bias_ratios $table $bias_runs $::miller_ota::corners
     } $pattern
 }
 harness::expect_error "gmid: a bias run without its commit refused" {
-    miller_ota::bias_ratios $ratios_table [dict replace $runs ptat {command "signoff sim" about "extracted"}] $::miller_ota::corners
+    miller_ota::bias_ratios $ratios_table [dict replace $bias_runs ptat {command "signoff sim" about "extracted"}] $::miller_ota::corners
 } "*the run ptat must give its command, commit and about"
 
 # THE OTA'S DESIGN POINT
