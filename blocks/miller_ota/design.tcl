@@ -87,36 +87,31 @@ namespace eval miller_ota {
     }
 
     # BIAS
-    # Core current over UT ln 8 / R and the e1 branch over the diode branch
-    # at every corner, each with the run it comes from. Both runs are of the
-    # 1 um unit; the bias cell's note gives 0.878 to 1.133 and 0.958 to
-    # 1.061 for the 2 um unit, so these err low cold and high hot, which is
-    # the safe side for GBW and for supply current. Runs of the family unit
-    # replace the rows and the run names here.
+    # Core current over UT ln 8 / R (ptat_ratio) and the e1 branch over the
+    # diode branch (mirror_ratio) at every corner, from the ptat bench on the
+    # extracted bias cell with the family unit and the resistor's coefficient
     variable bias_runs {
-        res_tc {command "tclsh benches/study/res_tc.tcl" commit 794743a
-            about "schematic, 1 um unit, with the coefficient"}
-        ptat {command "signoff sim signoff/miller_ota.toml startup ptat -j 2" commit 794743a
-            about "extracted, 1 um unit, without the coefficient"}
+        ptat {command "signoff run signoff/miller_ota.toml --only drc,lvs,pex,spec -j 3" commit e2c52bf
+            about "extracted, 2 um family unit, with the coefficient"}
     }
     variable bias_ratios {
-        tt_m40        0.907 res_tc  0.946 ptat
-        tt_27         1.028 res_tc  1.008 ptat
-        tt_125        1.119 res_tc  1.071 ptat
-        ss_m40        0.847 res_tc  0.918 ptat
-        ss_27         0.988 res_tc  0.987 ptat
-        ss_125        1.086 res_tc  1.049 ptat
-        ff_m40        0.963 res_tc  0.972 ptat
-        ff_27         1.068 res_tc  1.030 ptat
-        ff_125        1.164 res_tc  1.109 ptat
-        sf_m40        0.843 res_tc  0.917 ptat
-        sf_27         0.987 res_tc  0.987 ptat
-        sf_125        1.085 res_tc  1.047 ptat
-        fs_m40        0.967 res_tc  0.972 ptat
-        fs_27         1.074 res_tc  1.035 ptat
-        fs_125        1.192 res_tc  1.144 ptat
-        ss_m40_rchigh 0.853 res_tc  0.918 ptat
-        ff_125_rclow  1.154 res_tc  1.099 ptat
+        tt_m40        0.923 ptat  0.972 ptat
+        tt_27         1.011 ptat  0.999 ptat
+        tt_125        1.076 ptat  1.023 ptat
+        ss_m40        0.884 ptat  0.959 ptat
+        ss_27         0.985 ptat  0.991 ptat
+        ss_125        1.055 ptat  1.014 ptat
+        ff_m40        0.960 ptat  0.983 ptat
+        ff_27         1.037 ptat  1.009 ptat
+        ff_125        1.101 ptat  1.038 ptat
+        sf_m40        0.882 ptat  0.960 ptat
+        sf_27         0.984 ptat  0.991 ptat
+        sf_125        1.055 ptat  1.014 ptat
+        fs_m40        0.962 ptat  0.982 ptat
+        fs_27         1.039 ptat  1.010 ptat
+        fs_125        1.114 ptat  1.050 ptat
+        ss_m40_rchigh 0.889 ptat  0.959 ptat
+        ff_125_rclow  1.095 ptat  1.034 ptat
     }
     variable bias {
         startup 0.1e-6

@@ -338,14 +338,6 @@ foreach {name primitive options_of role} $devices {
     }
     dict set cells $name $cell
 }
-set unit_note ""
-set bias_unit [dict filter $ota_bias::mirror key -device -w -l]
-foreach key {-device -w -l} {
-    if {![dict exists $bias_unit $key] || [dict get $bias_unit $key] ne [dict get $family $key]} {
-        set unit_note [format "The bias cell's design file has the mirror unit %s, not the family unit %s of this design point." \
-                           "`$bias_unit`" "`$family`"]
-    }
-}
 if {[dict get $miller_ota::allowances bottom] eq "output"} {
     set plates "Cc's bottom plate (bot) is on the output, and Rz runs from node 1 to top1."
 } else {
@@ -509,9 +501,6 @@ foreach {name label} {pair "Input pair" load "Load mirror" second "Second stage"
 lappend rows [list "Bias mirror unit" [dict get $miller_ota::family device] "set by the core" \
                   "[dict get $miller_ota::family l] um, fingers of [dict get $miller_ota::family w] um" ""]
 lappend doc [table [list Device Model "gm/ID at $design_corner" Length "Table VDS (V)"] $rows] ""
-if {$unit_note ne ""} {
-    lappend doc $unit_note ""
-}
 
 lappend doc "## Choice of alpha" ""
 lappend doc "The first design point (commit cec0b97) aimed at 12 MHz at `$speed_corner` without the resistor's coefficient. With the coefficient it reaches [number [expr {[lindex [dict get $first_figures gbw] 1] / 1e6}] 2] MHz there. Raising the tail current until that corner reaches $gbw_aim MHz would raise the supply current at `$power_corner` with it, so the sizing keeps the current and lowers Cc instead. The table gives the same design with other choices of alpha, each sized and evaluated at every corner, and the first point evaluated at every corner. GBW is at `$speed_corner`, the supply current at `$power_corner`, and the phase margin and the noise at 100 kHz at the worst corner." ""
