@@ -18,7 +18,8 @@ build/tables/sweep.done: tables/sweep.tcl scripts/jobs.tcl colmatch/sizing/table
 	tclsh tables/sweep.tcl -jobs $(JOBS)
 	touch $@
 
-# Writes build/sizing/miller_ota.tcl and doc/sizing.md in a few seconds.
+# Writes build/sizing/miller_ota.tcl and a draft of the sizing note in
+# build/sizing/sizing.md, in about half a minute.
 sizing: tables
 	tclsh colmatch/sizing/miller_ota.tcl
 
@@ -53,13 +54,17 @@ test: all check-layout
 signoff: all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-# Writes doc/primitives.md from the last sign-off report. COMMIT names the
+# Writes doc/primitives.md from the last sign-off report, and doc/sizing.md
+# with the run's figures beside the predictions. COMMIT names the
 # commit that the run was made on, when that is not the checked-out one.
 # No build may come between the run and this, because every cell is compared
 # with the one the run read, and a rebuilt .mag has a new timestamp.
 COMMIT ?= $(shell git rev-parse --short HEAD)
 doc:
 	tclsh scripts/primitives_doc.tcl -commit $(COMMIT)
+	mkdir -p build/run/doc
+	tclsh colmatch/sizing/miller_ota.tcl -output build/run/doc/miller_ota.tcl -report doc/sizing.md \
+		-values build/signoff/miller_ota/spec/values.csv -run "the sign-off run on commit $(COMMIT)"
 
 clean:
 	rm -rf build

@@ -224,8 +224,21 @@ harness::expect_error "ota: generator refuses an unknown option" {
 } "miller_ota: unknown option -points*"
 
 # CELLS OF THE DESIGN POINT
+# A build folder that holds the made-up point's bias mirror and arrays only
+proc partial_build {point} {
+    global runs
+    set outdir [file join $runs partial_build]
+    file delete -force $outdir
+    foreach kind {mag spice} {
+        file mkdir [file join $outdir $kind]
+        foreach entry {bias_mirror rz bias_resistor} {
+            close [open [file join $outdir $kind [dict get $point cells $entry].$kind] w]
+        }
+    }
+    return $outdir
+}
 harness::expect "ota: cells of the made-up point missing from the build" {
-    miller_ota::missing_cells $made_up [file join $root build]
+    miller_ota::missing_cells $made_up [partial_build $made_up]
 } [list cm_pair_pfet_w5_l1_f4x2_d1.mag cm_pair_pfet_w5_l1_f4x2_d1.spice \
        cm_mirror_nfetlvt_w2_l2_r1x1_d1.mag cm_mirror_nfetlvt_w2_l2_r1x1_d1.spice \
        cm_fet_nfet_w4_l0p25_f10_d1.mag cm_fet_nfet_w4_l0p25_f10_d1.spice \

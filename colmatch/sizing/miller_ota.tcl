@@ -2,6 +2,7 @@ set root [file dirname [file dirname [file dirname [file normalize [info script]
 source [file join $root colmatch sizing gmid.tcl]
 lappend auto_path [file join $root colmatch]
 package require colmatch
+package require csv
 namespace eval miller_ota {}
 
 # INPUTS
@@ -174,6 +175,83 @@ proc miller_ota::sizing_options {resistor tables} {
         -corners $::miller_ota::corners -roles $::miller_ota::roles -tables $tables
 }
 
+# SIGN-OFF FIGURES
+# Rows of a sign-off run's spec/values.csv, by row and corner, for the rows
+# asked for. Sample rows (where is not a bare corner name) are left out.
+proc miller_ota::read_values {path rows} {
+    if {![file readable $path]} {
+        error "cannot read the sign-off figures $path"
+    }
+    set lines [split [string trim [miller_ota::read_text $path]] \n]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "$path does not start with the header row,where,value,unit,netlist"
+    }
+    set values {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        if {[catch {csv::split $line} fields] || [llength $fields] != 5} {
+            error "$path:$number: expected five fields, got {$line}"
+        }
+        lassign $fields row where value unit netlist
+        if {$row ni $rows || ![regexp {^\w+$} $where]} {
+            continue
+        }
+        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+            error "$path:$number: $row at $where is not a number: {$value}"
+        }
+        dict set values $row $where [list [expr {double($value)}] $netlist]
+    }
+    foreach row $rows {
+        if {![dict exists $values $row]} {
+            error "$path holds no figure of the row $row"
+        }
+    }
+    return $values
+}
+
+# Predicted against simulated at the given corners: a list of
+# {row corner predicted simulated netlist}. A corner without a figure fails.
+proc miller_ota::against_benches {values rows corners predictor} {
+    set compared {}
+    foreach row $rows {
+        foreach corner $corners {
+            if {![dict exists $values $row $corner]} {
+                error "the sign-off figures hold no $row at $corner"
+            }
+            lassign [dict get $values $row $corner] simulated netlist
+            lappend compared [list $row $corner [{*}$predictor $row $corner] $simulated $netlist]
+        }
+    }
+    return $compared
+}
+
+# The worst corner of one row's figures: {corner value}. A row with a min
+# is worst at its least value, one with a max at its greatest, and the
+# offset row at its greatest size.
+proc miller_ota::worst_simulated {figures limit} {
+    if {![dict size $figures]} {
+        error "no figures of the row [dict get $limit name]"
+    }
+    set worst ""
+    dict for {corner entry} $figures {
+        set value [lindex $entry 0]
+        if {[dict get $limit name] eq "offset_systematic"} {
+            set badness [expr {abs($value)}]
+        } elseif {[dict exists $limit min]} {
+            set badness [expr {-$value}]
+        } elseif {[dict exists $limit max]} {
+            set badness $value
+        } else {
+            error "the row [dict get $limit name] has no bound"
+        }
+        if {$worst eq "" || $badness > [lindex $worst 2]} {
+            set worst [list $corner $value $badness]
+        }
+    }
+    lrange $worst 0 1
+}
+
 # The commit the note's figures come from: the last that changed the
 # sizing's inputs (the package, the design files, the table sweep and the
 # locked corners), so a commit of notes alone leaves the note as it is.
@@ -227,7 +305,9 @@ set bias_file [file join $root blocks ota_bias design.tcl]
 set limits_file [file join $root signoff miller_ota.limits.toml]
 set tables [file join $root build tables]
 set output [file join $root build sizing miller_ota.tcl]
-set report [file join $root doc sizing.md]
+set report [file join $root build sizing sizing.md]
+set values_path ""
+set values_run ""
 foreach {option value} $argv {
     switch -- $option {
         -design { set design_file $value }
@@ -236,6 +316,8 @@ foreach {option value} $argv {
         -tables { set tables $value }
         -output { set output $value }
         -report { set report $value }
+        -values { set values_path $value }
+        -run { set values_run $value }
         default { puts stderr "sizing: unknown option $option"; exit 2 }
     }
 }
@@ -275,6 +357,22 @@ set design_corner [dict get $miller_ota::roles design]
 set speed_corner [lindex [dict get $miller_ota::roles speed] 0]
 set power_corner [lindex [dict get $miller_ota::roles power] 0]
 set chosen [miller_ota::summary $design $corners]
+
+# SIGN-OFF FIGURES
+# With -values, the predictions are set beside a sign-off run's figures.
+set compared_rows {dc_gain gbw phase_margin supply_current offset_systematic}
+if {$values_path ne ""} {
+    if {$values_run eq ""} {
+        puts stderr "sizing: -values needs -run, the run that wrote it"
+        exit 2
+    }
+    if {[catch {
+        set bench_values [miller_ota::read_values $values_path $compared_rows]
+    } message]} {
+        puts stderr "sizing: $message"
+        exit 1
+    }
+}
 
 # ALPHA AND THE STRETCH ROWS
 # The same design with other alphas, the first design point evaluated at
@@ -437,7 +535,7 @@ proc corner_table {header columns} {
 set doc {}
 set gbw_aim [number [expr {$miller_ota::gbw / 1e6}] 0]
 lappend doc "# Sizing of the Miller OTA" ""
-lappend doc "This note is generated. `make sizing` runs `$command`, which sizes the OTA from `blocks/miller_ota/design.tcl`, the bias cell's `blocks/ota_bias/design.tcl` and the gm/ID tables of `make tables` in `build/tables`, writes the design point `build/sizing/miller_ota.tcl` for the block generator and writes this note. Every figure below comes from that run, made on $run, unless it names another. Change the design file and run `make sizing` rather than editing this note." ""
+lappend doc "This note is generated. `make sizing` runs `$command`, which sizes the OTA from `blocks/miller_ota/design.tcl`, the bias cell's `blocks/ota_bias/design.tcl` and the gm/ID tables of `make tables` in `build/tables`, writes the design point `build/sizing/miller_ota.tcl` for the block generator and a draft of this note in `build/sizing/sizing.md`. After a sign-off run, `make doc` runs it again with the run's figures and writes this note. Every figure below comes from the sizing made on $run, unless it names another run. Change the design file and run `make sizing` rather than editing this note." ""
 
 lappend doc "## Method" ""
 lappend doc "We follow the systematic design of the Miller OTA in \"Systematic Design of Operational Amplifiers\" (Design of Miller CMOS OTA, Design for GBW and phase margin), with the gm/ID tables in place of the square law. The designer chooses alpha = CLeff / Cc, beta = Cc / Cn1, gamma = fnd / GBW and a gm/ID and L for each device. Currents come in units of the bias core's mirror: the core current is UT ln 8 / R times the core's own ratio to it, with R at the corner's sheet and temperature." ""
@@ -647,6 +745,37 @@ foreach check [dict get $result checks] {
 }
 lappend doc [table {Aim Corner Predicted Bound Verdict} $rows] ""
 
+if {$values_path ne ""} {
+    proc row_prediction {row corner} {
+        foreach limit $::limits {
+            if {[dict get $limit name] eq $row} {
+                return [predicted [dict get $limit figure] $corner]
+            }
+        }
+        error "no row $row in the limits"
+    }
+    if {[catch {miller_ota::against_benches $bench_values $compared_rows \
+                    [list $design_corner $speed_corner $power_corner] row_prediction} compared]} {
+        puts stderr "sizing: $compared"
+        exit 1
+    }
+    lappend doc "## Against the benches" ""
+    lappend doc "The sizing's predictions beside the figures of the benches in $values_run, on the netlist named in the last column, at $design_corner and the two corners with R and C set. The row's worst value over all [llength $corner_names] corners follows in the second table." ""
+    set rows {}
+    foreach item $compared {
+        lassign $item row corner prediction simulated netlist
+        lappend rows [list $row $corner [number $prediction 2] [number $simulated 2] \
+                          [format %+.2f [expr {$simulated - $prediction}]] $netlist]
+    }
+    lappend doc [table {Row Corner Predicted Simulated "Simulated less predicted" Netlist} $rows] ""
+    set rows {}
+    foreach row $compared_rows {
+        set limit [lindex [lsearch -inline -index 1 [lmap limit $limits {list $limit [dict get $limit name]}] $row] 0]
+        set worst [miller_ota::worst_simulated [dict get $bench_values $row] $limit]
+        lappend rows [list $row [number [lindex $worst 1] 2] [lindex $worst 0] [dict size [dict get $bench_values $row]]]
+    }
+    lappend doc [table {Row "Worst simulated" Corner Corners} $rows] ""
+}
 lappend doc "## Stretch rows" ""
 lappend doc "The slew rate is least at `[lindex [dict get $chosen slew] 0]`, where the output's (I7 - I5) / CLeff limits it before I5 / Cc, and the noise at 1 kHz is largest at `[lindex [dict get $chosen noise_1k] 0]`, where the load mirror's flicker noise leads. Each change below is sized (or, for M7, evaluated) at every corner with the rest of the design as it is. The table of alpha above gives the effect of one tail unit less." ""
 proc stretch_row {label figures} {
@@ -736,7 +865,7 @@ if {[llength $misses]} {
     lappend doc ""
 }
 lappend doc "- The tables hold W = 5 um devices, and narrower fingers differ from their per-um figures. `tests/test_sizing_gmid.tcl` holds M6 on its [dict get $point second -w] um fingers to its own operating point and prints how far the load's [dict get $point load -w] um fingers and the bias unit's [dict get $family -w] um fingers are from the tables. The mirror ratios are not affected, but the load's gm/ID and VGS and the core's VSG are somewhat off."
-lappend doc "- The core and branch ratios come from runs of the bias cell with the 1 um mirror unit, and the branch ratios from a run without the resistor's coefficient (see Bias currents). The 2 um unit's range in the bias cell's note is narrower at both ends, so the currents above err low at -40 C and high at 125 C. Each 1 % of core current moves the supply current at `$power_corner` by [number [expr {[lindex [dict get $chosen supply] 1] * 1e6 / 100}] 2] uA."
+lappend doc "- The core and branch ratios come from one run of the bias cell (see Bias currents), made before this point moved: its R is the bias cell's, but its load held M7 to 18 units of the first point. Each 1 % of core current moves the supply current at `$power_corner` by [number [expr {[lindex [dict get $chosen supply] 1] * 1e6 / 100}] 2] uA."
 set junction_n [dict get $miller_ota::allowances junction n]
 set junction_p [dict get $miller_ota::allowances junction p]
 set w1 [colmatch::sizing::gmid::pair_width [dict get $point pair]]

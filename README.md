@@ -116,12 +116,29 @@ which reads the design choices of its `design.tcl`, draws every primitive,
 writes the block's netlist of primitive instances and, in Magic, places the
 primitives and routes every net on metal3 and metal4 above them
 (`colmatch/block.tcl`). The first block is `ota_bias`, the PTAT bias cell of
-the Miller OTA (`make ota_bias`). Its design note is "PTAT bias cell of the
-Miller OTA" in `doc/`. The same run writes `build/bench/ota_bias.spice`, the
-devices that its benches put around it: M5 and M7 of the OTA's design point
-(`make sizing`) as the load on `vbp`, one unit of the core mirror as a
-current meter and a copy of R. The benches include that file and name no
-device size of their own.
+the Miller OTA (`make ota_bias`), with ports `vdd vss vbp tail out`. It holds
+the OTA's bias mirror, one lvt array of the core's two pfets, M5 (the tail)
+and M7 (the second stage's load), as the design point of `make sizing` gives
+it. Its design note is "PTAT bias cell of the Miller OTA" in `doc/`. The same
+run writes `build/bench/ota_bias.spice`, the devices that its benches put
+around it: sources that hold `tail` and `out` at the design point's voltages,
+one unit of the mirror as a current meter and a copy of R. The benches
+include that file and name no device size of their own.
+
+The second block is `miller_ota` (`make miller_ota`), ports `vdd vss inp inn
+out`: the pfet input pair, the nfet load mirror, M6, Cc as a MiM group with
+Rz as a res_xhigh_po array in series, and `ota_bias`, each the cell of the
+design point. Only its netlist is built so far, so sign-off holds its rows to
+the schematic. Its benches `op`, `ac` and `loopgain` include
+`build/bench/miller_ota.spice`, which holds CL and the common-mode level of
+`blocks/miller_ota/design.tcl`.
+
+Every bench whose netlist holds a res_xhigh_po body sources
+`benches/resistor_tc.ctl` before its first analysis. ngspice turns the kit's
+body into a B source and drops the temperature coefficient of its model, so
+the step gives each body's B source the tc1 and tc2 of its own model with
+`alter`, which keeps a sign-off run's mismatch draw. The note "Temperature
+coefficient of res_xhigh_po in the bias cell" in `doc/` explains it.
 
 ## Tables and sizing
 
@@ -131,6 +148,12 @@ and noise tables to `build/tables/` (about 3 minutes on two cores; remade only
 when their sources change). `colmatch/sizing/sansen.tcl` holds Sansen's
 Miller method in the square law and recomputes the worked cases of
 "Systematic Design of Operational Amplifiers" in its tests.
+
+`make sizing` sizes the Miller OTA on the tables at the 17 locked corners
+(`colmatch/sizing/gmid.tcl`, `colmatch/sizing/miller_ota.tcl`) and writes the
+design point to `build/sizing/miller_ota.tcl`, which the blocks read. After a
+sign-off run, `make doc` writes the note "Sizing of the Miller OTA" with the
+run's figures beside the predictions.
 
 ## Own checks
 

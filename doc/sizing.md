@@ -1,6 +1,6 @@
 # Sizing of the Miller OTA
 
-This note is generated. `make sizing` runs `tclsh colmatch/sizing/miller_ota.tcl`, which sizes the OTA from `blocks/miller_ota/design.tcl`, the bias cell's `blocks/ota_bias/design.tcl` and the gm/ID tables of `make tables` in `build/tables`, writes the design point `build/sizing/miller_ota.tcl` for the block generator and writes this note. Every figure below comes from that run, made on commit 227297f with uncommitted changes to blocks/miller_ota/design.tcl, colmatch/sizing/miller_ota.tcl, unless it names another. Change the design file and run `make sizing` rather than editing this note.
+This note is generated. `make sizing` runs `tclsh colmatch/sizing/miller_ota.tcl`, which sizes the OTA from `blocks/miller_ota/design.tcl`, the bias cell's `blocks/ota_bias/design.tcl` and the gm/ID tables of `make tables` in `build/tables`, writes the design point `build/sizing/miller_ota.tcl` for the block generator and writes this note. Every figure below comes from that run, made on commit fdb269d, unless it names another. Change the design file and run `make sizing` rather than editing this note.
 
 ## Method
 
