@@ -255,17 +255,18 @@ harness::expect_error "gmid: no corner to pick from refused" {
 # AIMS
 # Each aim met exactly and missed just past it
 set aims [dict create gbw 11e6 gamma 2.2 current 140e-6 mirror_pole 3.0 second {gm_id 16} \
-              phase_margin 65 noise_100k 27.5e-9 roles {design a speed a stability a power a}]
-set bounds {gbw 11e6 gamma 2.2 gm_id6 16 supply 140e-6 mirror_pole 33e6 phase_margin 65 noise {100k {total 27.5e-9}}}
+              phase_margin 65 noise_100k 27.5e-9 slew 5.1e6 roles {design a speed a stability a power a}]
+set bounds {gbw 11e6 gamma 2.2 gm_id6 16 supply 140e-6 mirror_pole 33e6 phase_margin 65 noise {100k {total 27.5e-9}} slew 5.1e6}
 foreach {label change expected} {
-    "all at their bounds" {} {1 1 1 1 1 1 1}
-    "GBW just under" {gbw 10.999e6 mirror_pole 32.997e6} {0 1 1 1 1 1 1}
-    "gamma just under" {gamma 2.199} {1 0 1 1 1 1 1}
-    "gm/ID of M6 just under" {gm_id6 15.99} {1 1 0 1 1 1 1}
-    "supply just over" {supply 140.01e-6} {1 1 1 0 1 1 1}
-    "mirror pole just under" {mirror_pole 32.99e6} {1 1 1 1 0 1 1}
-    "phase margin just under" {phase_margin 64.99} {1 1 1 1 1 0 1}
-    "noise at 100 kHz just over" {noise {100k {total 27.51e-9}}} {1 1 1 1 1 1 0}
+    "all at their bounds" {} {1 1 1 1 1 1 1 1}
+    "GBW just under" {gbw 10.999e6 mirror_pole 32.997e6} {0 1 1 1 1 1 1 1}
+    "gamma just under" {gamma 2.199} {1 0 1 1 1 1 1 1}
+    "gm/ID of M6 just under" {gm_id6 15.99} {1 1 0 1 1 1 1 1}
+    "supply just over" {supply 140.01e-6} {1 1 1 0 1 1 1 1}
+    "mirror pole just under" {mirror_pole 32.99e6} {1 1 1 1 0 1 1 1}
+    "phase margin just under" {phase_margin 64.99} {1 1 1 1 1 0 1 1}
+    "noise at 100 kHz just over" {noise {100k {total 27.51e-9}}} {1 1 1 1 1 1 0 1}
+    "slew rate just under" {slew 5.099e6} {1 1 1 1 1 1 1 0}
 } {
     harness::expect "gmid: aims, $label" {
         lmap check [colmatch::sizing::gmid::checks $aims [dict create a [dict merge $bounds $change]]] {lindex $check end}
@@ -274,13 +275,13 @@ foreach {label change expected} {
 
 # Two corners: each aim is judged at the worse one, in either order
 set both [dict replace $aims roles {design a speed {a b} stability {a b} power {a b}}]
-set worse {gbw 10.9e6 gamma 2.1 gm_id6 15.9 supply 141e-6 mirror_pole 32e6 phase_margin 64 noise {100k {total 28e-9}}}
+set worse {gbw 10.9e6 gamma 2.1 gm_id6 15.9 supply 141e-6 mirror_pole 32e6 phase_margin 64 noise {100k {total 28e-9}} slew 5.0e6}
 foreach {label corners} [list \
     "worse second" [dict create a $bounds b $worse] \
     "worse first" [dict create b $worse a $bounds]] {
     harness::expect "gmid: aims at two corners, $label" {
         lmap check [colmatch::sizing::gmid::checks $both $corners] {list [lindex $check 1] [lindex $check end]}
-    } {{b 0} {b 0} {b 0} {b 0} {b 0} {b 0} {b 0}}
+    } {{b 0} {b 0} {b 0} {b 0} {b 0} {b 0} {b 0} {b 0}}
 }
 
 # THE LOCKED CORNERS
@@ -360,6 +361,14 @@ if {[dict size $result]} {
     set point [dict get $result point]
     set corners [dict get $result corners]
     set speed [dict get $::miller_ota::roles speed]
+
+    # M7 units for the slew aim: without the aim gamma alone sets them
+    harness::expect_true "gmid: the slew aim adds M7 units and is met at the speed corner" {
+        set plain [dict get [size_ota -slew 1] point second_units]
+        set least [tcl::mathfunc::min {*}[lmap corner $speed {dict get $corners $corner slew}]]
+        puts "info gmid: M7 units [dict get $point second_units] with the slew aim, $plain without; least slew [format %.3f [expr {$least / 1e6}]] V/us"
+        expr {[dict get $point second_units] > $plain && $least >= $::miller_ota::slew}
+    }
     set stability [dict get $::miller_ota::roles stability]
     foreach corner $speed {
         harness::expect_true "gmid: Cc grown until GBW at $corner is within 0.5 % over the aim" {
@@ -415,11 +424,6 @@ if {[dict size $result]} {
     # at tt 27 C, each on the fingers of the design point
     set hot [lindex $stability end]
     set design_corner [dict get $::miller_ota::roles design]
-    # The tables hold 5 um fingers, and M6's 4.2 um fingers of the moved
-    # point run 5.08 % under the table's gm at ff_125_rclow (make test at
-    # commit fdb269d), so that case stands as a listed miss.
-    harness::known_miss "gmid: M6 at ff_125_rclow, gm within 5 % of its operating point" \
-        "narrow fingers against the 5 um tables; the note lists the difference under Limits of the prediction"
     foreach {label part corner count current gm_id l vds} [list \
         M6 second $hot [dict get $point second -fingers] [dict get $corners $hot i6] \
             $gm_id6 $l6 $vds6 \

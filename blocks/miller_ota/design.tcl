@@ -9,6 +9,7 @@ namespace eval miller_ota {
     variable current 140e-6             ;# at the power corner, 150 uA in the limits
     variable phase_margin 65            ;# 60 deg in the limits
     variable noise_100k 27.5e-9         ;# 30 nV/rtHz in the limits
+    variable slew 5.1e6                 ;# V/s at the speed corner, 5 V/us stretch row
 
     # METHOD
     # Cc is grown from CLeff / alpha until the speed corner is at the GBW
@@ -32,9 +33,10 @@ namespace eval miller_ota {
     # flicker noise density at 100 kHz in the tables (two fifths at 1 kHz),
     # and its VGS stays within 0.1 V of M6's, which holds the systematic
     # offset. Its thermal noise leads at 100 kHz, but below gm/ID 12 the
-    # gain at 125 C falls under 66 dB and the flicker noise at 1 kHz rises,
-    # so the load runs at 13, where the mirror pole keeps 3.2 GBW.
-    variable load {device nfet_01v8_lvt gm_id 13 l 2 vds 0.9 widest 2}
+    # gain at 125 C falls under 66 dB and the flicker noise at 1 kHz rises.
+    # At 14.5 the larger gate area brings the 1 kHz noise under its stretch
+    # row, and the mirror pole keeps 3.1 GBW; at 15 it falls under 3.
+    variable load {device nfet_01v8_lvt gm_id 14.5 l 2 vds 0.9 widest 2}
 
     # Unit of the bias mirror family: the core's two pfets, M5 and M7. M7's
     # drain sits 1.45 V below the supply, so with the 1 um unit it carries

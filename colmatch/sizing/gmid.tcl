@@ -382,7 +382,7 @@ proc colmatch::sizing::gmid::area {kind options} {
 # Checked once, so that the chain below can read them freely
 proc colmatch::sizing::gmid::design_inputs {arguments} {
     set scalars {-gbw Hz -cl F -current A -vdd V -vcm V -alpha {} -beta {} -gamma {} -rz_gm6 {} -mirror_pole {}
-        -phase_margin deg -noise_100k V/rtHz}
+        -phase_margin deg -noise_100k V/rtHz -slew V/s}
     set structured {-pair -load -second -family -cc -rz -bias -allowances -corners -roles -tables}
     if {[llength $arguments] % 2} {
         error "colmatch::sizing::gmid::miller: options come in pairs, got {$arguments}"
@@ -811,6 +811,24 @@ proc colmatch::sizing::gmid::miller {args} {
             set second_units [expr {max($second_units, int(ceil($gm6 / ($gm_id6 * $per_unit) - 1e-9)))}]
             lappend widths [list $table $per_unit]
         }
+        # M7 UNITS FOR THE SLEW RATE
+        # The output slews at (I7 - I5) / CLeff, so M7 gets units until the
+        # speed corners reach the slew aim, at most eight more.
+        set trial [dict replace $point second_units $second_units]
+        for {set extra 0} {$extra < 8} {incr extra} {
+            set slow 0
+            foreach corner [dict get $design roles speed] {
+                if {[dict get [evaluate $design $trial $corner] slew] < [dict get $design slew]} {
+                    set slow 1
+                }
+            }
+            if {!$slow} {
+                break
+            }
+            incr second_units
+            dict set trial second_units $second_units
+        }
+
         set w6 0.0
         foreach entry $widths {
             lassign $entry table per_unit
@@ -930,5 +948,7 @@ proc colmatch::sizing::gmid::checks {design corners} {
     lappend checks [list phase_margin $corner $value [dict get $design phase_margin] [expr {$value >= [dict get $design phase_margin]}]]
     lassign [worst $corners $every {noise 100k total} greatest] corner value
     lappend checks [list noise_100k $corner $value [dict get $design noise_100k] [expr {$value <= [dict get $design noise_100k]}]]
+    lassign [worst $corners [dict get $roles speed] slew least] corner value
+    lappend checks [list slew $corner $value [dict get $design slew] [expr {$value >= [dict get $design slew]}]]
     return $checks
 }

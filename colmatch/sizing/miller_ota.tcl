@@ -166,7 +166,7 @@ proc miller_ota::sizing_options {resistor tables} {
     list \
         -gbw $::miller_ota::gbw -cl $::miller_ota::cl -current $::miller_ota::current \
         -vdd $::miller_ota::vdd -vcm $::miller_ota::vcm \
-        -phase_margin $::miller_ota::phase_margin -noise_100k $::miller_ota::noise_100k \
+        -phase_margin $::miller_ota::phase_margin -noise_100k $::miller_ota::noise_100k -slew $::miller_ota::slew \
         -alpha $::miller_ota::alpha -beta $::miller_ota::beta -gamma $::miller_ota::gamma \
         -rz_gm6 $::miller_ota::rz_gm6 -mirror_pole $::miller_ota::mirror_pole \
         -pair $::miller_ota::pair -load $::miller_ota::load -second $::miller_ota::second \
@@ -545,6 +545,7 @@ set bottom_node [expr {[dict get $miller_ota::allowances bottom] eq "output" ? "
 lappend doc "- Cc = CLeff / alpha at $design_corner. CLeff is CL, half the gate capacitance of one input device (the two gates are in series through the tail in the follower), the drains on the output and wiring. The MiM bottom plate with its dummy ring counts in $bottom_node."
 lappend doc "- The tail is the least number of units that gives $gbw_aim MHz at [join [dict get $miller_ota::roles speed] {, }]. Cc is then grown until that corner is back at $gbw_aim MHz, so the point's alpha ends a little below the choice."
 lappend doc "- At the stability corners ([join [dict get $miller_ota::roles stability] {, }]) Cn1 may reach Cc / beta. This bounds Cgs6 and sets the least fT6, and L6 is the longest tabulated length whose fT at M6's gm/ID still reaches it. gm6 gives fnd = gamma GBW with the real Cn1 in the two-pole response, and M6 runs at gm/ID [dict get $miller_ota::second gm_id] or more there, with its gds read at VDS [dict get $miller_ota::second vds] V."
+lappend doc "- M7 then gets further units, at most eight, until the output's slew rate (I7 - I5) / CLeff reaches [number [expr {$miller_ota::slew / 1e6}] 1] V/us at [join [dict get $miller_ota::roles speed] {, }], the aim under the slew rate's stretch row."
 lappend doc "- Rz is near [number $miller_ota::rz_gm6 0] / gm6 at $design_corner, and the load mirror's pole gm3 / (2 pi C3) must stay at [number $miller_ota::mirror_pole 0] GBW or more."
 lappend doc "- Each device is then evaluated at every corner with its fixed width, at its own current density and drain voltage (blended between the tabulated 0.35 V and 0.9 V), and the follower's loop gain is solved with the Rz zero, the Rz pole and the mirror's pole and zero." ""
 
@@ -736,6 +737,7 @@ foreach check [dict get $result checks] {
         mirror_pole { set text [list "Mirror pole (MHz)" [number [expr {$value / 1e6}] 1] "at least [number [expr {$aim / 1e6}] 1]"] }
         phase_margin { set text [list "Phase margin (deg)" [number $value 1] "at least [number $aim 1]"] }
         noise_100k { set text [list "Noise at 100 kHz (nV/rtHz)" [number [expr {$value * 1e9}] 2] "at most [number [expr {$aim * 1e9}] 1]"] }
+        slew { set text [list "Slew rate (V/us)" [number [expr {$value / 1e6}] 2] "at least [number [expr {$aim / 1e6}] 1]"] }
     }
     lassign $text label shown bound
     if {!$ok} {
