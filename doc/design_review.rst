@@ -1,8 +1,9 @@
 Design review
 =============
 
-The review of the architecture found ten faults in the plan, and a second
-reading of the plan added five cases. Each row below gives the failing case,
+The review of the architecture found ten faults in the plan, a second
+reading of the plan added five cases, and a review of the change after the
+primitives landed found six more. Each row below gives the failing case,
 its severity, what we changed and the test or run that covers it. A part that
 is not built yet carries its rule here and has a row in ``signoff/pending``.
 
@@ -49,8 +50,11 @@ Findings of the first review
      - high
      - The gm/ID sizing holds the mirror pole at 3 GBW or more, sizes on
        CLeff and the real Cn1, and budgets the load's flicker noise.
-     - Not built yet (``colmatch:sizing``, ``miller_ota:spec:phase_margin``,
-       ``miller_ota:spec:noise_100k``).
+     - The sizing note "Sizing of the Miller OTA" holds the mirror pole at
+       3.1 GBW or more at all 17 corners. ``loopgain`` measures the phase
+       margin on the OTA's schematic at all 17 corners in ``signoff run signoff/miller_ota.toml`` on commit 87962c6, least
+       74.7 deg at ss_m40. The noise bench and the extracted OTA follow
+       (``miller_ota:spec:noise_100k``, ``colmatch:cell:miller_ota``).
    * - 4
      - On two cores the single-thread runs take about four times the 8-core
        estimate.
@@ -65,14 +69,19 @@ Findings of the first review
      - A study bench scales R by tc1 and tc2 and compares with the hand value.
      - ``tclsh benches/study/res_tc.tcl`` and ``tests/test_bias_tc.tcl``, with
        the report "Temperature coefficient of res_xhigh_po in the bias cell".
-       The OTA's current and GBW at -40 and 125 C wait for the OTA.
+       Every bench now applies the coefficient (finding 11), and the OTA's
+       supply current and GBW are measured with it at all 17 corners in
+       ``signoff run signoff/miller_ota.toml`` on commit 87962c6: 136.4 uA at most (ff_125_rclow) and 11.28 MHz at least
+       (ss_m40_rchigh).
    * - 6
      - GBW and gamma cross their limits at -40 C with R and C high and at
        125 C with R and C low.
      - medium
      - The two passive corners are locked beside the 15 transistor corners.
-     - Every binding row at ``ss_m40_rchigh`` and ``ff_125_rclow`` once the
-       OTA benches exist (``miller_ota:spec:*``).
+     - ``op``, ``ac`` and ``loopgain`` at both corners and the other 15 on the
+       OTA's schematic in ``signoff run signoff/miller_ota.toml`` on commit 87962c6: at ss_m40_rchigh GBW 11.28 MHz, at
+       ff_125_rclow phase margin 76.6 deg and supply 136.4 uA. The rows
+       stay on the pending list until the layout exists.
    * - 7
      - A 0.5 V step from 0.3 V leaves the follower's linear range, so settling
        is never measured.
@@ -84,7 +93,10 @@ Findings of the first review
        the output at 0.3 V.
      - medium
      - Common mode 0.35 V, M6 at gm/ID 16 or more, tables at VDS 0.35 V.
-     - Not built yet (``colmatch:tables``, ``miller_ota:spec:dc_gain``).
+     - ``tests/test_tables.tcl`` holds the tables' VDS 0.35 V columns. M6
+       runs at gm/ID 16.0 at ff_125_rclow in the sizing, and ``ac`` measures
+       the DC gain at all 17 corners in ``signoff run signoff/miller_ota.toml`` on commit 87962c6, least 69.85 dB at
+       ff_125_rclow.
    * - 9
      - CI ran the tests before the build, so tests that read built files fail
        on a clean clone.
@@ -100,6 +112,65 @@ Findings of the first review
      - The ``startup`` bench at all 17 corners on the extracted ``ota_bias``,
        with 1 us and 1 ms ramps and a core held off with the supply up,
        binding rows of our own configuration.
+
+Findings of the review of the change
+------------------------------------
+
+The second review read the plan after the primitives and the bias cell
+landed. Its findings 15 and 16 concern the comparator's phases, which are not
+built yet; they stand in ``signoff/pending`` under
+``colmatch:rtl:az_phases`` and ``colmatch:check:phase_order``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 30 37
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 11
+     - Only GBW, phase margin and supply current were to carry the
+       res_xhigh_po coefficient, so the start-up rows, the gain and the
+       comparator's offset ran on R at its 25 C value.
+     - high
+     - Every bench whose netlist holds a res_xhigh_po body sources
+       ``benches/resistor_tc.ctl``, which gives each body's B source the tc1
+       and tc2 of its own model with ``alter`` and keeps the run's mismatch.
+       ``alterparam`` on the sheet parameter does not work in ngspice 45,
+       which finds no parameter whose expression holds ``GAUSS``.
+     - ``tests/test_resistor_tc.tcl`` holds the stepped array to the model's
+       formula at -40, 27 and 125 C and all three sheets within 0.5 % (it
+       agreed within 0.005 %). The bias benches (``startup``, ``ptat``), the
+       passive benches and ``op``, ``ac`` and ``loopgain`` apply the step at
+       all 17 corners in ``signoff run signoff/miller_ota.toml`` on commit 87962c6.
+   * - 12
+     - ``pair_missized`` named ``spec:offset_systematic``, which was not a
+       row, and a constant offset moves only the mean of the samples.
+     - high
+     - The row is locked with the specification: the offset without mismatch
+       at most 2 mV in size at every corner.
+     - ``op`` measures it on the OTA's schematic at all 17 corners in
+       ``signoff run signoff/miller_ota.toml`` on commit 87962c6, largest +1.30 mV at ff_m40. The fault itself comes with the
+       OTA's layout (``colmatch:fault:pair_missized``).
+   * - 13
+     - The model loading of about 176 spec runs was not in the CI budget.
+     - medium
+     - Benches do several analyses in one run, and the budget is measured on
+       two cores.
+     - ``loopgain`` does both injections in one run. The README's budget table
+       gives the step times of ``.ci/run`` held to two cores.
+   * - 14
+     - Two GBW aims and an old hot current; at the first point's split 11 MHz
+       needs 151 to 157 uA hot.
+     - medium
+     - One aim with the coefficient, 11 MHz at ss_m40_rchigh and 140 uA at
+       ff_125_rclow. The sizing lowers Cc rather than raising current and
+       states the phase margin that this costs.
+     - The note "Sizing of the Miller OTA" (Choice of alpha) and ``op``,
+       ``ac`` and ``loopgain`` in ``signoff run signoff/miller_ota.toml`` on commit 87962c6: 11.28 MHz at ss_m40_rchigh and
+       136.4 uA at ff_125_rclow.
 
 Cases of the second reading
 ---------------------------
@@ -160,5 +231,5 @@ Further notes of the first review
   ``colmatch::mimcap_array``, so the proc's own checks let the tight array
   through, and ``signoff run`` catches the fault in DRC.
 - ``pair_missized`` needs a width change of at least 4.3 % to move the offset
-  past 2 mV at every corner. It waits for the OTA
+  past 2 mV at every corner. It comes with the OTA's layout
   (``colmatch:fault:pair_missized``).
