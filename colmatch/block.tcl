@@ -107,3 +107,64 @@ proc colmatch::block::pin_centre {rect} {
     set grid $::colmatch::rules::grid
     list $layer [expr {($x1 + $x2) / 2 / $grid * $grid}] [expr {($y1 + $y2) / 2 / $grid * $grid}]
 }
+
+# NETLISTS
+# Ports of a subcircuit in a netlist file; block names the caller in errors
+proc colmatch::block::subckt_ports {block path cell} {
+    if {![file readable $path]} {
+        error "$block: cannot read the netlist $path of $cell"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    foreach line [split $text \n] {
+        if {[lindex $line 0] eq ".subckt" && [lindex $line 1] eq $cell} {
+            return [lrange $line 2 end]
+        }
+    }
+    error "$block: no subcircuit $cell in $path"
+}
+
+# Instance lines of a block: each entry's cell with the block's nets in the
+# cell's own port order
+proc colmatch::block::instance_lines {block instances cells outdir} {
+    set lines {}
+    foreach {name entry nets} $instances {
+        set cell [dict get $cells $entry]
+        set ports [subckt_ports $block [file join $outdir spice $cell.spice] $cell]
+        if {[lsort [dict keys $nets]] ne [lsort $ports]} {
+            error "$block: instance $name names ports {[dict keys $nets]}, but $cell has {$ports}"
+        }
+        set nodes [lmap port $ports {dict get $nets $port}]
+        lappend lines "X$name [join $nodes] $cell"
+    }
+    return $lines
+}
+
+# DESIGN FILES
+# Variables of a design or sizing file, read in a safe interpreter so that a
+# garbled file fails naming its path
+proc colmatch::block::read_variables {path space names} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set reader [interp create -safe]
+    try {
+        if {[catch {$reader eval $text} message]} {
+            error "$path does not read as Tcl: $message"
+        }
+        set values {}
+        foreach name $names {
+            if {![$reader eval [list info exists ::${space}::$name]]} {
+                error "$path sets no ${space}::$name"
+            }
+            dict set values $name [$reader eval [list set ::${space}::$name]]
+        }
+    } finally {
+        interp delete $reader
+    }
+    return $values
+}

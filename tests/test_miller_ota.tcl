@@ -280,7 +280,7 @@ harness::expect "ota: bench values of the build from the design file" {
     set bench [read_file [file join $root build bench miller_ota.spice]]
     list [regexp -line -inline {^\.param cl = .*$} $bench] [regexp -line -inline {^\.param vcm = .*$} $bench]
 } [lmap name {cl vcm} {
-    list ".param $name = [dict get [miller_ota::read_variables [file join $root blocks miller_ota design.tcl] miller_ota $name] $name]"
+    list ".param $name = [dict get [colmatch::block::read_variables [file join $root blocks miller_ota design.tcl] miller_ota $name] $name]"
 }]
 
 # BENCHES

@@ -32,39 +32,12 @@ namespace eval miller_ota {
 }
 
 # DESIGN POINT
-# Variables of a design or sizing file, read in a safe interpreter so that a
-# garbled file fails naming its path
-proc miller_ota::read_variables {path space names} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    set reader [interp create -safe]
-    try {
-        if {[catch {$reader eval $text} message]} {
-            error "$path does not read as Tcl: $message"
-        }
-        set values {}
-        foreach name $names {
-            if {![$reader eval [list info exists ::${space}::$name]]} {
-                error "$path sets no ${space}::$name"
-            }
-            dict set values $name [$reader eval [list set ::${space}::$name]]
-        }
-    } finally {
-        interp delete $reader
-    }
-    return $values
-}
-
 # Primitive options of each device, checked against the cell names that the
 # sizing wrote beside them, and the bench levels from the design file
 proc miller_ota::design_point {point_path design_path} {
     variable procs
     set entries [dict keys $procs]
-    set point [read_variables $point_path miller_ota::point [concat $entries bias_mirror cc_bottom cells]]
+    set point [colmatch::block::read_variables $point_path miller_ota::point [concat $entries bias_mirror cc_bottom cells]]
     set cells [dict get $point cells]
     if {[catch {dict size $cells}]} {
         error "$point_path: cells must be a list of entries and cell names, got {$cells}"
@@ -105,7 +78,7 @@ proc miller_ota::design_point {point_path design_path} {
         error "$point_path: cc_bottom must be output or node1, got {$bottom}"
     }
 
-    set design [read_variables $design_path miller_ota {vdd vcm cl}]
+    set design [colmatch::block::read_variables $design_path miller_ota {vdd vcm cl}]
     dict with design {}
     foreach name {vdd vcm cl} {
         if {![string is double -strict [set $name]]} {
@@ -146,34 +119,9 @@ proc miller_ota::calls {point} {
 }
 
 # NETLIST
-proc miller_ota::subckt_ports {path cell} {
-    if {![file readable $path]} {
-        error "miller_ota: cannot read the netlist $path of $cell"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    foreach line [split $text \n] {
-        if {[lindex $line 0] eq ".subckt" && [lindex $line 1] eq $cell} {
-            return [lrange $line 2 end]
-        }
-    }
-    error "miller_ota: no subcircuit $cell in $path"
-}
-
 # Nets in each subcircuit's own port order
 proc miller_ota::lines {point cells outdir} {
-    set lines {}
-    foreach {name entry nets} [instances $point] {
-        set cell [dict get $cells $entry]
-        set ports [subckt_ports [file join $outdir spice $cell.spice] $cell]
-        if {[lsort [dict keys $nets]] ne [lsort $ports]} {
-            error "miller_ota: instance $name names ports {[dict keys $nets]}, but $cell has {$ports}"
-        }
-        set nodes [lmap port $ports {dict get $nets $port}]
-        lappend lines "X$name [join $nodes] $cell"
-    }
-    return $lines
+    colmatch::block::instance_lines miller_ota [instances $point] $cells $outdir
 }
 
 # Every cell of the design point, the bias cell's too, must be built

@@ -56,70 +56,18 @@ proc ota_bias::calls {} {
     return $calls
 }
 
-proc ota_bias::subckt_ports {path cell} {
-    if {![file readable $path]} {
-        error "ota_bias: cannot read the netlist $path of $cell"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    foreach line [split $text \n] {
-        if {[lindex $line 0] eq ".subckt" && [lindex $line 1] eq $cell} {
-            return [lrange $line 2 end]
-        }
-    }
-    error "ota_bias: no subcircuit $cell in $path"
-}
-
 # Nets in each primitive's own port order
 proc ota_bias::lines {cells outdir} {
     variable instances
-    set lines {}
-    foreach {name entry nets} $instances {
-        set cell [dict get $cells $entry]
-        set ports [subckt_ports [file join $outdir spice $cell.spice] $cell]
-        if {[lsort [dict keys $nets]] ne [lsort $ports]} {
-            error "ota_bias: instance $name names ports {[dict keys $nets]}, but $cell has {$ports}"
-        }
-        set nodes [lmap port $ports {dict get $nets $port}]
-        lappend lines "X$name [join $nodes] $cell"
-    }
-    return $lines
+    colmatch::block::instance_lines ota_bias $instances $cells $outdir
 }
 
 # DESIGN POINT
-# Variables of a design or sizing file, read in a safe interpreter so that a
-# garbled file fails naming its path
-proc ota_bias::read_variables {path space names} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    set reader [interp create -safe]
-    try {
-        if {[catch {$reader eval $text} message]} {
-            error "$path does not read as Tcl: $message"
-        }
-        set values {}
-        foreach name $names {
-            if {![$reader eval [list info exists ::${space}::$name]]} {
-                error "$path sets no ${space}::$name"
-            }
-            dict set values $name [$reader eval [list set ::${space}::$name]]
-        }
-    } finally {
-        interp delete $reader
-    }
-    return $values
-}
-
 # The OTA's bias mirror (core diode and output, M5, M7) and M5's drain
 # voltage from the design point that make sizing writes, with the fingers of
 # each branch, and the OTA's common-mode level from its design file
 proc ota_bias::design_point {point_path design_path} {
-    set point [read_variables $point_path miller_ota::point {bias_mirror tail_units second_units tail_voltage}]
+    set point [colmatch::block::read_variables $point_path miller_ota::point {bias_mirror tail_units second_units tail_voltage}]
     set mirror [dict get $point bias_mirror]
     foreach name {tail_units second_units} {
         set value [dict get $point $name]
@@ -144,7 +92,7 @@ proc ota_bias::design_point {point_path design_path} {
     if {![string match pfet_* [dict get $mirror -device]]} {
         error "$point_path: bias_mirror must be a pfet mirror, got [dict get $mirror -device]"
     }
-    set design [read_variables $design_path miller_ota {vdd vcm}]
+    set design [colmatch::block::read_variables $design_path miller_ota {vdd vcm}]
     dict with design {}
     foreach name {vdd vcm} {
         if {![string is double -strict [set $name]]} {
@@ -197,7 +145,7 @@ proc ota_bias::bench_text {point cells outdir} {
 
     # RESISTOR
     set resistor [dict get $cells resistor]
-    set ports [subckt_ports [file join $outdir spice $resistor.spice] $resistor]
+    set ports [colmatch::block::subckt_ports ota_bias [file join $outdir spice $resistor.spice] $resistor]
     if {[lsort $ports] ne {a b sub}} {
         error "ota_bias: the bench copy of R needs the ports a b sub, but $resistor has {$ports}"
     }
