@@ -168,3 +168,34 @@ proc colmatch::block::read_variables {path space names} {
     }
     return $values
 }
+
+# COMMAND LINE
+# tclsh of a block generator: -outdir, -point and -design, then the block's
+# build proc, which writes the netlist and the bench devices
+proc colmatch::block::main {block root arguments} {
+    set outdir [file join $root build]
+    set point ""
+    set design ""
+    if {[llength $arguments] % 2} {
+        puts stderr "$block: options come in pairs, got {$arguments}"
+        exit 2
+    }
+    foreach {option value} $arguments {
+        switch -- $option {
+            -outdir { set outdir [file normalize $value] }
+            -point { set point [file normalize $value] }
+            -design { set design [file normalize $value] }
+            default {
+                puts stderr "$block: unknown option $option (known: -outdir, -point, -design)"
+                exit 2
+            }
+        }
+    }
+    if {[catch {
+        ${block}::build $outdir $point $design
+    } message]} {
+        puts stderr "$block: $message"
+        exit 1
+    }
+    puts "$block: [file join $outdir spice $block.spice] [file join $outdir bench $block.spice]"
+}

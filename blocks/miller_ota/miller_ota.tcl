@@ -192,29 +192,5 @@ proc miller_ota::build {outdir {point_path ""} {design_path ""}} {
 # MAIN
 if {![namespace exists ::magic] && [info exists argv0] &&
         [file normalize $argv0] eq [file normalize [info script]]} {
-    set outdir [file join $miller_ota::root build]
-    set point ""
-    set design ""
-    if {[llength $argv] % 2} {
-        puts stderr "miller_ota: options come in pairs, got {$argv}"
-        exit 2
-    }
-    foreach {option value} $argv {
-        switch -- $option {
-            -outdir { set outdir [file normalize $value] }
-            -point { set point [file normalize $value] }
-            -design { set design [file normalize $value] }
-            default {
-                puts stderr "miller_ota: unknown option $option (known: -outdir, -point, -design)"
-                exit 2
-            }
-        }
-    }
-    if {[catch {
-        miller_ota::build $outdir $point $design
-    } message]} {
-        puts stderr "miller_ota: $message"
-        exit 1
-    }
-    puts "miller_ota: [file join $outdir spice miller_ota.spice] [file join $outdir bench miller_ota.spice]"
+    colmatch::block::main miller_ota $miller_ota::root $argv
 }

@@ -185,29 +185,5 @@ proc ota_bias::build {outdir {point_path ""} {design_path ""}} {
 # MAIN
 if {![namespace exists ::magic] && [info exists argv0] &&
         [file normalize $argv0] eq [file normalize [info script]]} {
-    set outdir [file join $ota_bias::root build]
-    set point ""
-    set design ""
-    if {[llength $argv] % 2} {
-        puts stderr "ota_bias: options come in pairs, got {$argv}"
-        exit 2
-    }
-    foreach {option value} $argv {
-        switch -- $option {
-            -outdir { set outdir [file normalize $value] }
-            -point { set point [file normalize $value] }
-            -design { set design [file normalize $value] }
-            default {
-                puts stderr "ota_bias: unknown option $option (known: -outdir, -point, -design)"
-                exit 2
-            }
-        }
-    }
-    if {[catch {
-        ota_bias::build $outdir $point $design
-    } message]} {
-        puts stderr "ota_bias: $message"
-        exit 1
-    }
-    puts "ota_bias: [file join $outdir spice ota_bias.spice] [file join $outdir bench ota_bias.spice]"
+    colmatch::block::main ota_bias $ota_bias::root $argv
 }
