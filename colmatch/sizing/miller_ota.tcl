@@ -602,7 +602,15 @@ lappend rows [list "Bias mirror unit" [dict get $miller_ota::family device] "set
 lappend doc [table [list Device Model "gm/ID at $design_corner" Length "Table VDS (V)"] $rows] ""
 
 lappend doc "## Choice of alpha" ""
-lappend doc "The first design point (commit cec0b97) aimed at 12 MHz at `$speed_corner` without the resistor's coefficient. With the coefficient it reaches [number [expr {[lindex [dict get $first_figures gbw] 1] / 1e6}] 2] MHz there. Raising the tail current until that corner reaches $gbw_aim MHz would raise the supply current at `$power_corner` with it, so the sizing keeps the current and lowers Cc instead. The table gives the same design with other choices of alpha, each sized and evaluated at every corner, and the first point evaluated at every corner. GBW is at `$speed_corner`, the supply current at `$power_corner`, and the phase margin and the noise at 100 kHz at the worst corner." ""
+set first_gbw [expr {[lindex [dict get $first_figures gbw] 1] / 1e6}]
+set first_supply [expr {[lindex [dict get $first_figures supply] 1] * 1e6}]
+set first_text "The first design point (commit cec0b97) aimed at 12 MHz at `$speed_corner` without the resistor's coefficient, with the bias cell's earlier R (4 x 4.375 um) and the core ratios of the 1 um mirror unit, and its own note put it at 10.35 MHz there with the coefficient. Evaluated here with the bias cell's present R and the family unit's ratios, the same devices reach [number $first_gbw 2] MHz at `$speed_corner` and [number $first_supply 1] uA at `$power_corner`."
+if {$first_gbw * 1e6 >= $miller_ota::gbw && $first_supply * 1e-6 <= $miller_ota::current} {
+    append first_text " The shorter R raises every current by about 5 %, and the family unit's core ratio is higher cold and lower hot than the 1 um unit's, which narrows the spread of the current between the two corners. Together they bring the GBW aim within the supply aim without a larger alpha, so the sizing keeps alpha and spends the GBW above the aim on a larger Cc."
+} else {
+    append first_text " Raising the tail current until that corner reaches $gbw_aim MHz would raise the supply current at `$power_corner` with it, so the sizing keeps the current and lowers Cc instead."
+}
+lappend doc "$first_text The table gives the same design with other choices of alpha, each sized and evaluated at every corner, and the first point evaluated at every corner. GBW is at `$speed_corner`, the supply current at `$power_corner`, and the phase margin and the noise at 100 kHz at the worst corner." ""
 set rows {}
 set header {"alpha chosen" "alpha" "Cc (fF)" "Tail, M7 units" "GBW (MHz)" "Supply (uA)" "Phase margin (deg)" "Noise at 100 kHz (nV/rtHz)" "Slew rate (V/us)"}
 proc alpha_row {label point figures} {
@@ -631,8 +639,18 @@ foreach {alpha entry} $alphas {
     lappend rows [alpha_row $label [dict get $entry point] [dict get $entry figures]]
 }
 lappend doc [table $header $rows] ""
-set cost [expr {[lindex [dict get $first_figures phase_margin] 1] - [lindex [dict get $chosen phase_margin] 1]}]
-lappend doc "This point's alpha of [number [dict get $chosen alpha] 2] against the first point's [number [dict get $first_figures alpha] 2] costs [number $cost 1] deg of phase margin at the worst corner ([worst_text $first_figures phase_margin 1 1] against [worst_text $chosen phase_margin 1 1]) and brings GBW to $gbw_aim MHz with the supply current at [number [expr {[lindex [dict get $chosen supply] 1] * 1e6}] 1] uA. A larger alpha needs fewer tail units and less current and raises the slew rate, but a smaller Cc lowers gm1 with it and the noise at 100 kHz rises past the aim of [number [expr {$miller_ota::noise_100k * 1e9}] 1] nV/rtHz. At the same currents a smaller Cc raises GBW at every corner while fnd and the mirror pole move little, so the phase margin falls with alpha." ""
+set larger ""
+foreach {alpha entry} $alphas {
+    if {$alpha > $miller_ota::alpha && [dict exists $entry figures] && $larger eq ""} {
+        set larger [list $alpha [dict get $entry figures]]
+    }
+}
+set cost_text "This point's alpha is [number [dict get $chosen alpha] 2] against the first point's [number [dict get $first_figures alpha] 2]. Its worst phase margin is [worst_text $chosen phase_margin 1 1] against the first point's [worst_text $first_figures phase_margin 1 1], with GBW at [number [expr {[lindex [dict get $chosen gbw] 1] / 1e6}] 2] MHz and the supply current at [number [expr {[lindex [dict get $chosen supply] 1] * 1e6}] 1] uA."
+if {$larger ne ""} {
+    lassign $larger alpha figures
+    append cost_text " Choosing alpha [number $alpha 2] instead would save [number [expr {([lindex [dict get $chosen supply] 1] - [lindex [dict get $figures supply] 1]) * 1e6}] 1] uA at `$power_corner` and cost [number [expr {[lindex [dict get $chosen phase_margin] 1] - [lindex [dict get $figures phase_margin] 1]}] 1] deg of phase margin, and the noise at 100 kHz would reach [worst_text $figures noise_100k 1e9 2]."
+}
+lappend doc "$cost_text A larger alpha needs fewer tail units and less current and raises the slew rate, but a smaller Cc lowers gm1 with it and the noise at 100 kHz rises toward the aim of [number [expr {$miller_ota::noise_100k * 1e9}] 1] nV/rtHz. At the same currents a smaller Cc raises GBW at every corner while fnd and the mirror pole move little, so the phase margin falls with alpha." ""
 
 lappend doc "## Predictions" ""
 lappend doc "Currents and operating point:" ""
