@@ -1,6 +1,6 @@
 # Sizing of the Miller OTA
 
-This note is generated. `make sizing` runs `tclsh colmatch/sizing/miller_ota.tcl`, which sizes the OTA from `blocks/miller_ota/design.tcl`, the bias cell's `blocks/ota_bias/design.tcl` and the gm/ID tables of `make tables` in `build/tables`, writes the design point `build/sizing/miller_ota.tcl` for the block generator and a draft of this note in `build/sizing/sizing.md`. After a sign-off run, `make doc` runs it again with the run's figures and writes this note. Every figure below comes from the sizing made on commit 87962c6, unless it names another run. Change the design file and run `make sizing` rather than editing this note.
+This note is generated. `make sizing` runs `tclsh colmatch/sizing/miller_ota.tcl`, which sizes the OTA from `blocks/miller_ota/design.tcl`, the bias cell's `blocks/ota_bias/design.tcl` and the gm/ID tables of `make tables` in `build/tables`, writes the design point `build/sizing/miller_ota.tcl` for the block generator and a draft of this note in `build/sizing/sizing.md`. After a sign-off run, `make doc` runs it again with the run's figures and writes this note. Every figure below comes from the sizing made on commit 45769b6, unless it names another run. Change the design file and run `make sizing` rather than editing this note.
 
 ## Method
 
@@ -68,7 +68,7 @@ The design choices were alpha 2.00, beta 3.00 and gamma 2.20. Cc grown to the GB
 
 ## Choice of alpha
 
-The first design point (commit cec0b97) aimed at 12 MHz at `ss_m40_rchigh` without the resistor's coefficient. With the coefficient it reaches 11.31 MHz there. Raising the tail current until that corner reaches 11 MHz would raise the supply current at `ff_125_rclow` with it, so the sizing keeps the current and lowers Cc instead. The table gives the same design with other choices of alpha, each sized and evaluated at every corner, and the first point evaluated at every corner. GBW is at `ss_m40_rchigh`, the supply current at `ff_125_rclow`, and the phase margin and the noise at 100 kHz at the worst corner.
+The first design point (commit cec0b97) aimed at 12 MHz at `ss_m40_rchigh` without the resistor's coefficient, with the bias cell's earlier R (4 x 4.375 um) and the core ratios of the 1 um mirror unit, and its own note put it at 10.35 MHz there with the coefficient. Evaluated here with the bias cell's present R and the family unit's ratios, the same devices reach 11.31 MHz at `ss_m40_rchigh` and 136.6 uA at `ff_125_rclow`. The shorter R raises every current by about 5 %, and the family unit's core ratio is higher cold and lower hot than the 1 um unit's, which narrows the spread of the current between the two corners. Together they bring the GBW aim within the supply aim without a larger alpha, so the sizing keeps alpha and spends the GBW above the aim on a larger Cc. The table gives the same design with other choices of alpha, each sized and evaluated at every corner, and the first point evaluated at every corner. GBW is at `ss_m40_rchigh`, the supply current at `ff_125_rclow`, and the phase margin and the noise at 100 kHz at the worst corner.
 
 | alpha chosen | alpha | Cc (fF) | Tail, M7 units | GBW (MHz) | Supply (uA) | Phase margin (deg) | Noise at 100 kHz (nV/rtHz) | Slew rate (V/us) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -78,7 +78,7 @@ The first design point (commit cec0b97) aimed at 12 MHz at `ss_m40_rchigh` witho
 | 2.30 | 2.30 | 892 | 7, 17 | 11.00 | 122.7 | 72.4 (ff_125_rclow) | 29.67 (sf_125) | 5.68 (ss_m40_rchigh) |
 | 3.00 | 2.66 | 762 | 6, 17 | 11.00 | 118.2 | 70.2 (ff_125_rclow) | 32.04 (sf_125) | 6.19 (ss_m40_rchigh) |
 
-This point's alpha of 1.82 against the first point's 1.87 costs 1.4 deg of phase margin at the worst corner (77.8 (ff_125_rclow) against 76.4 (ss_m40)) and brings GBW to 11 MHz with the supply current at 136.6 uA. A larger alpha needs fewer tail units and less current and raises the slew rate, but a smaller Cc lowers gm1 with it and the noise at 100 kHz rises past the aim of 27.5 nV/rtHz. At the same currents a smaller Cc raises GBW at every corner while fnd and the mirror pole move little, so the phase margin falls with alpha.
+This point's alpha is 1.82 against the first point's 1.87. Its worst phase margin is 76.4 (ss_m40) against the first point's 77.8 (ff_125_rclow), with GBW at 11.01 MHz and the supply current at 136.6 uA. Choosing alpha 2.30 instead would save 13.9 uA at `ff_125_rclow` and cost 4.0 deg of phase margin, and the noise at 100 kHz would reach 29.67 (sf_125). A larger alpha needs fewer tail units and less current and raises the slew rate, but a smaller Cc lowers gm1 with it and the noise at 100 kHz rises toward the aim of 27.5 nV/rtHz. At the same currents a smaller Cc raises GBW at every corner while fnd and the mirror pole move little, so the phase margin falls with alpha.
 
 ## Predictions
 
