@@ -52,13 +52,13 @@ foreach {label figures limit expected} {
     "offset, negative larger first" {a {-1.2 s} b {0.9 s}} {name offset_systematic min -2 max 2} {a -1.2}
     "offset, negative larger second" {a {0.9 s} b {-1.2 s}} {name offset_systematic min -2 max 2} {b -1.2}
 } {
-    harness::expect "sizing values: worst of $label" [list miller_ota::worst_simulated $figures $limit] $expected
+    harness::expect "sizing values: worst of $label" [list miller_ota::worst_figure $figures $limit] $expected
 }
 harness::expect_error "sizing values: no figures fails" {
-    miller_ota::worst_simulated {} {name gain min 65}
+    miller_ota::worst_figure {} {name gain min 65}
 } "no figures of the row gain"
 harness::expect_error "sizing values: a row without a bound fails" {
-    miller_ota::worst_simulated {a {1.0 s}} {name settling}
+    miller_ota::worst_figure {a {1.0 s}} {name settling}
 } "the row settling has no bound"
 
 harness::summary

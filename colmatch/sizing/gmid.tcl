@@ -922,8 +922,8 @@ proc colmatch::sizing::gmid::worst {corners names path sense} {
 
 # The sizing's own aims, each at the worst of its corners: GBW at the speed
 # corners, gamma and M6's gm/ID at the stability corners, supply current at
-# the power corners, and the mirror pole over GBW, the phase margin and the
-# noise at 100 kHz at every corner
+# the power corners, the mirror pole over GBW, the phase margin and the
+# noise at 100 kHz at every corner, and the slew rate at the speed corners
 proc colmatch::sizing::gmid::checks {design corners} {
     set roles [dict get $design roles]
     set every [dict keys $corners]

@@ -226,10 +226,10 @@ proc miller_ota::against_benches {values rows corners predictor} {
     return $compared
 }
 
-# The worst corner of one row's figures: {corner value}. A row with a min
+# The worst corner of one row's figures, predicted or simulated: {corner value}. A row with a min
 # is worst at its least value, one with a max at its greatest, and the
 # offset row at its greatest size.
-proc miller_ota::worst_simulated {figures limit} {
+proc miller_ota::worst_figure {figures limit} {
     if {![dict size $figures]} {
         error "no figures of the row [dict get $limit name]"
     }
@@ -699,29 +699,20 @@ set rows {}
 set misses {}
 foreach limit $limits {
     set figure [dict get $limit figure]
-    set worst ""
-    set where ""
+    set figures {}
     foreach name $corner_names {
         set value [predicted $figure $name]
-        if {$value eq ""} {
-            continue
+        if {$value ne ""} {
+            dict set figures $name [list $value predicted]
         }
-        if {[dict get $limit name] eq "offset_systematic"} {
-            set badness [expr {abs($value)}]
-        } elseif {[dict exists $limit min]} {
-            set badness [expr {-$value}]
-        } else {
-            set badness $value
-        }
-        if {$worst eq "" || $badness > $worst_badness} {
-            set worst $value
-            set worst_badness $badness
-            set where $name
-        }
-        if {$figure eq "miller_ota.area_um2"} {
-            set where "layout"
-            break
-        }
+    }
+    set worst ""
+    set where ""
+    if {$figure eq "miller_ota.area_um2" && [dict size $figures]} {
+        set worst [lindex [dict get $figures $design_corner] 0]
+        set where "layout"
+    } elseif {[dict size $figures]} {
+        lassign [miller_ota::worst_figure $figures $limit] where worst
     }
     set bounds {}
     if {[dict exists $limit min]} { lappend bounds "at least [dict get $limit min]" }
@@ -791,7 +782,7 @@ if {$values_path ne ""} {
     set rows {}
     foreach row $compared_rows {
         set limit [lindex [lsearch -inline -index 1 [lmap limit $limits {list $limit [dict get $limit name]}] $row] 0]
-        set worst [miller_ota::worst_simulated [dict get $bench_values $row] $limit]
+        set worst [miller_ota::worst_figure [dict get $bench_values $row] $limit]
         lappend rows [list $row [number [lindex $worst 1] 2] [lindex $worst 0] [dict size [dict get $bench_values $row]]]
     }
     lappend doc [table {Row "Worst simulated" Corner Corners} $rows] ""
