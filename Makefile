@@ -39,11 +39,11 @@ ota_bias: cells sizing
 # OTA instantiates it by its ports and every cell of the design point must
 # exist afterwards.
 miller_ota: cells sizing ota_bias
-	rm -rf build/run/miller_ota build/spice/miller_ota.spice build/bench/miller_ota.spice && mkdir -p build/run/miller_ota
+	rm -rf build/run/miller_ota build/spice/miller_ota.spice build/bench/miller_ota.spice build/bench/miller_ota_noise.spice && mkdir -p build/run/miller_ota
 	cd build/run/miller_ota && $(MAGIC) $(CURDIR)/blocks/miller_ota/primitives.tcl < /dev/null > magic.log 2>&1 \
 		|| { tail -20 magic.log; exit 1; }
 	@! grep -H "Error parsing" build/run/miller_ota/magic.log
-	test -f build/spice/miller_ota.spice && test -f build/bench/miller_ota.spice
+	test -f build/spice/miller_ota.spice && test -f build/bench/miller_ota.spice && test -f build/bench/miller_ota_noise.spice
 
 check-layout: cells ota_bias
 	tclsh colmatch/check/check_layout.tcl build/mag/cm_*.mag build/mag/ota_bias.mag
@@ -63,7 +63,7 @@ COMMIT ?= $(shell git rev-parse --short HEAD)
 doc:
 	tclsh scripts/primitives_doc.tcl -commit $(COMMIT)
 	mkdir -p build/run/doc
-	tclsh colmatch/sizing/miller_ota.tcl -output build/run/doc/miller_ota.tcl -report doc/sizing.md \
+	tclsh colmatch/sizing/miller_ota.tcl -output build/run/doc/miller_ota.tcl -predictions build/run/doc/predictions.csv -report doc/sizing.md \
 		-values build/signoff/miller_ota/spec/values.csv -run "the sign-off run on commit $(COMMIT)"
 
 clean:

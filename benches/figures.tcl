@@ -51,6 +51,28 @@ proc figures::from_output {path} {
     return $figures
 }
 
+# Figures of one bench at one corner, from the summary lines of signoff sim
+# ("op tt_27: idd_ua=60.9, vos_mv=0.41")
+proc figures::from_summary {output bench corner} {
+    foreach line [split $output \n] {
+        if {![regexp "^$bench $corner: (.*)\$" $line -> text]} {
+            continue
+        }
+        set figures {}
+        foreach pair [split $text ,] {
+            if {![regexp {^\s*([a-z_0-9]+)=(\S+)\s*$} $pair -> name value]} {
+                error "$bench at $corner printed {$text}, not name=number pairs"
+            }
+            if {![is_number $value]} {
+                error "$bench at $corner printed $name=$value, not a number"
+            }
+            dict set figures $name $value
+        }
+        return $figures
+    }
+    error "$bench at $corner printed no figures"
+}
+
 proc figures::value {figures name} {
     if {![dict exists $figures $name]} {
         error "no figure $name"

@@ -192,7 +192,24 @@ if {[catch {made_up_build made_up ota_point_ok.tcl ota_bias_five_ports.spice} ou
             list [lindex $line 5] [lindex $line end]
         }
     } {{sky130_fd_pr__pfet_01v8_lvt m=4} {sky130_fd_pr__pfet_01v8_lvt m=36} {sky130_fd_pr__pfet_01v8_lvt m=72}}
+    harness::expect "ota: noise resistors on the made-up Rz's two segments" {
+        regexp -all -inline -line {^RNOISE_\S+ \S+ \S+} [read_file [file join $outdir bench miller_ota_noise.spice]]
+    } {{RNOISE_xrz_xr1_x0 xdut.xrz.xr1.x0.t1 xdut.xrz.xr1.x0.t2} {RNOISE_xrz_xr2_x0 xdut.xrz.xr2.x0.t1 xdut.xrz.xr2.x0.t2}}
 }
+
+# Bodies under a kit wrapper are its x0; a bare kit body has none, and a
+# dummy with both ends on one net is left out
+harness::expect "ota: resistor bodies by path" {
+    miller_ota::resistor_paths [join {
+        "XR1 a n1 sub sky130_fd_pr__res_xhigh_po_1p41 l=1.135"
+        "XR2 n1 b sub sky130_fd_pr__res_xhigh_po w=0.35 l=2"
+        "XD1 sub sub sub sky130_fd_pr__res_xhigh_po_1p41 l=1.135"
+        "XM1 d g s b sky130_fd_pr__nfet_01v8 w=1 l=1"
+    } \n] [file join $runs no_cells] xdut.xrz
+} {xdut.xrz.xr1.x0 xdut.xrz.xr2}
+harness::expect_error "ota: noise resistors of a netlist without a body refused" {
+    miller_ota::noise_text "XM1 d g s b sky130_fd_pr__nfet_01v8 w=1 l=1" [file join $runs no_cells]
+} "miller_ota: the netlist holds no res_xhigh_po body"
 
 harness::expect "ota: bottom plate on node 1 swaps Cc's nets" {
     set outdir [made_up_build node1 ota_point_node1.tcl ota_bias_five_ports.spice]

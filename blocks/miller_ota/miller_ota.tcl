@@ -165,6 +165,63 @@ proc miller_ota::bench_text {point} {
     return [join $lines \n]
 }
 
+# RESISTOR NOISE
+# Paths of the res_xhigh_po bodies under a DUT instantiated as XDUT, found
+# by walking the netlists; dummies, with both ends on one net, are left out.
+# The kit's wrappers (sky130_fd_pr__res_xhigh_po_1p41 and the other widths)
+# call the body x0.
+proc miller_ota::resistor_paths {text outdir prefix} {
+    set paths {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {![string match -nocase x* [lindex $words 0]]} {
+            continue
+        }
+        set nodes {}
+        set subckt ""
+        foreach word [lrange $words 1 end] {
+            if {[string first = $word] >= 0} {
+                break
+            }
+            if {$subckt ne ""} {
+                lappend nodes $subckt
+            }
+            set subckt $word
+        }
+        set path $prefix.[string tolower [lindex $words 0]]
+        if {[regexp {^sky130_fd_pr__res_xhigh_po(_\S+)?$} $subckt -> wrapper]} {
+            if {[lindex $nodes 0] ne [lindex $nodes 1]} {
+                lappend paths [expr {$wrapper eq "" ? $path : "$path.x0"}]
+            }
+        } elseif {[file exists [file join $outdir spice $subckt.spice]]} {
+            set channel [open [file join $outdir spice $subckt.spice]]
+            set cell [read $channel]
+            close $channel
+            lappend paths {*}[resistor_paths $cell $outdir $path]
+        }
+    }
+    return $paths
+}
+
+# A noisy resistor, its noiseless negative copy and a test source across
+# each body, for benches/resistor_noise.tcl to set at run time
+proc miller_ota::noise_text {text outdir} {
+    set paths [resistor_paths $text $outdir xdut]
+    if {![llength $paths]} {
+        error "miller_ota: the netlist holds no res_xhigh_po body"
+    }
+    set lines [list \
+        "* Noise resistors of miller_ota's res_xhigh_po bodies for a DUT named XDUT," \
+        "* written by blocks/miller_ota/miller_ota.tcl from the netlists" \
+        ""]
+    foreach path $paths {
+        set name [string map {. _} [string range $path 5 end]]
+        set nodes "$path.t1 $path.t2"
+        lappend lines "RNOISE_$name $nodes 1e9" "RCANCEL_$name $nodes -1e9 noisy=0" "ITEST_$name $nodes 0"
+    }
+    return [join $lines \n]
+}
+
 # Writes the primitives (drawn in Magic, netlists only in tclsh), the
 # block's netlist and the bench values. Returns the cells by entry.
 proc miller_ota::build {outdir {point_path ""} {design_path ""}} {
@@ -186,6 +243,7 @@ proc miller_ota::build {outdir {point_path ""} {design_path ""}} {
     set text [colmatch::netlist::frame $cell $ports [lines $point $cells $outdir]]
     colmatch::netlist::write_text [file join $outdir spice] $cell $text
     colmatch::netlist::write_text [file join $outdir bench] $cell [bench_text $point]
+    colmatch::netlist::write_text [file join $outdir bench] ${cell}_noise [noise_text $text $outdir]
     return $cells
 }
 

@@ -306,6 +306,7 @@ set limits_file [file join $root signoff miller_ota.limits.toml]
 set tables [file join $root build tables]
 set output [file join $root build sizing miller_ota.tcl]
 set report [file join $root build sizing sizing.md]
+set predictions [file join $root build sizing predictions.csv]
 set values_path ""
 set values_run ""
 foreach {option value} $argv {
@@ -316,6 +317,7 @@ foreach {option value} $argv {
         -tables { set tables $value }
         -output { set output $value }
         -report { set report $value }
+        -predictions { set predictions $value }
         -values { set values_path $value }
         -run { set values_run $value }
         default { puts stderr "sizing: unknown option $option"; exit 2 }
@@ -468,6 +470,23 @@ lappend lines \
     "    variable cells [list $cells]" \
     "\}"
 miller_ota::write_text $output [join $lines \n]\n
+
+# PREDICTIONS
+# Figures of every corner in SI units, for the tests that hold the benches
+# to the sizing
+set lines [list "corner,figure,value"]
+foreach name $corner_names {
+    set values [dict get $corners $name]
+    foreach frequency {1k 100k} {
+        foreach part {pair load rest total} {
+            lappend lines [format "%s,noise_%s_%s,%.6g" $name $frequency $part [dict get $values noise $frequency $part]]
+        }
+    }
+    foreach key {i1 i5 i6 gm1 gm3 gm6 mim cc cleff slew} {
+        lappend lines [format "%s,%s,%.6g" $name $key [dict get $values $key]]
+    }
+}
+miller_ota::write_text $predictions [join $lines \n]\n
 
 # REPORT HELPERS
 
