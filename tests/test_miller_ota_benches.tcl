@@ -1,46 +1,16 @@
 source [file join [file dirname [info script]] harness.tcl]
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches figures.tcl]
 set runs [pwd]
-
-# Figures of one bench from the summary line of signoff sim
-proc sim_figures {output bench corner} {
-    foreach line [split $output \n] {
-        if {[regexp "^$bench $corner: (.*)\$" $line -> text]} {
-            set figures {}
-            foreach pair [split $text ,] {
-                if {![regexp {^\s*([a-z_0-9]+)=(\S+)\s*$} $pair -> name value]} {
-                    error "$bench at $corner printed {$text}, not name=number pairs"
-                }
-                if {![string is double -strict $value]} {
-                    error "$bench at $corner printed $name=$value, not a number"
-                }
-                dict set figures $name $value
-            }
-            return $figures
-        }
-    }
-    error "$bench at $corner printed no figures"
-}
-
-proc figure {figures name} {
-    if {![dict exists $figures $name]} {
-        error "no figure $name"
-    }
-    set value [dict get $figures $name]
-    if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
-        error "figure $name is {$value}, not a number"
-    }
-    return $value
-}
 
 # COMPARISON
 # The loop-gain probe against the open-loop response with the same load:
 # phase margin within 2 deg, unity-gain frequency within 5 % of GBW.
 proc compare_loop {loop open} {
-    set pm [figure $loop pm_deg]
-    set ugf [figure $loop ugf_mhz]
-    set pm_open [figure $open pm_open_deg]
-    set gbw [figure $open gbw_mhz]
+    set pm [figures::value $loop pm_deg]
+    set ugf [figures::value $loop ugf_mhz]
+    set pm_open [figures::value $open pm_open_deg]
+    set gbw [figures::value $open gbw_mhz]
     if {$gbw <= 0} {
         error "GBW $gbw MHz is no frequency"
     }
@@ -73,12 +43,12 @@ harness::expect_error "benches: comparison without the probe's margin refused" {
 } "no figure pm_deg"
 harness::expect_error "benches: comparison with a garbled GBW refused" {
     compare_loop {pm_deg 70 ugf_mhz 20} {pm_open_deg 70 gbw_mhz nan}
-} "figure gbw_mhz is {nan}, not a number"
+} "figure gbw_mhz is not a number: nan"
 harness::expect_error "benches: summary without a bench's line refused" {
-    sim_figures "op tt_27: idd_ua=60.9" ac tt_27
+    figures::from_summary "op tt_27: idd_ua=60.9" ac tt_27
 } "ac at tt_27 printed no figures"
 harness::expect_error "benches: garbled summary refused" {
-    sim_figures "ac tt_27: gain_db 72.9" ac tt_27
+    figures::from_summary "ac tt_27: gain_db 72.9" ac tt_27
 } "ac at tt_27 printed {gain_db 72.9}, not name=number pairs"
 
 # BENCHES AT TT 27 C
@@ -94,13 +64,13 @@ foreach {bench names} {
     ac {gain_db gbw_mhz pm_open_deg}
     loopgain {pm_deg ugf_mhz}
 } {
-    if {[catch {sim_figures $output $bench tt_27} found]} {
+    if {[catch {figures::from_summary $output $bench tt_27} found]} {
         harness::report "benches: $bench prints its figures at tt_27" 0 $found
         continue
     }
     dict set figures $bench $found
     harness::expect "benches: $bench prints its figures at tt_27" {
-        lmap name $names {expr {[string is double -strict [figure $found $name]] ? "" : $name}}
+        lmap name $names {expr {[string is double -strict [figures::value $found $name]] ? "" : $name}}
     } [lrepeat [llength $names] ""]
 }
 
@@ -108,7 +78,7 @@ if {[dict exists $figures ac] && [dict exists $figures loopgain]} {
     set loop [dict get $figures loopgain]
     set open [dict get $figures ac]
     puts [format "info comparison at tt_27: phase margin %.2f deg (probe) against %.2f deg (open loop), unity-gain frequency %.3f MHz against %.3f MHz" \
-              [figure $loop pm_deg] [figure $open pm_open_deg] [figure $loop ugf_mhz] [figure $open gbw_mhz]]
+              [figures::value $loop pm_deg] [figures::value $open pm_open_deg] [figures::value $loop ugf_mhz] [figures::value $open gbw_mhz]]
     harness::expect "benches: loop-gain probe against the open-loop response at tt_27" {
         compare_loop $loop $open
     } {}
@@ -122,8 +92,8 @@ if {[dict exists $figures ac] && [dict exists $figures loopgain]} {
 if {[dict exists $figures op]} {
     set op [dict get $figures op]
     harness::expect_near "benches: branch copies add up to the supply current at tt_27" {
-        expr {2 * [figure $op i_core_ua] + [figure $op i_tail_ua] + [figure $op i_second_ua]}
-    } [figure $op idd_ua] [expr {0.01 * [figure $op idd_ua]}]
+        expr {2 * [figures::value $op i_core_ua] + [figures::value $op i_tail_ua] + [figures::value $op i_second_ua]}
+    } [figures::value $op idd_ua] [expr {0.01 * [figures::value $op idd_ua]}]
 }
 
 # A measure that finds nothing voids the run
