@@ -362,7 +362,7 @@ set chosen [miller_ota::summary $design $corners]
 
 # SIGN-OFF FIGURES
 # With -values, the predictions are set beside a sign-off run's figures.
-set compared_rows {dc_gain gbw phase_margin supply_current offset_systematic}
+set compared_rows {dc_gain gbw phase_margin noise_100k noise_1k supply_current offset_systematic slew_rate}
 if {$values_path ne ""} {
     if {$values_run eq ""} {
         puts stderr "sizing: -values needs -run, the run that wrote it"

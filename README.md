@@ -129,9 +129,30 @@ The second block is `miller_ota` (`make miller_ota`), ports `vdd vss inp inn
 out`: the pfet input pair, the nfet load mirror, M6, Cc as a MiM group with
 Rz as a res_xhigh_po array in series, and `ota_bias`, each the cell of the
 design point. Only its netlist is built so far, so sign-off holds its rows to
-the schematic. Its benches `op`, `ac` and `loopgain` include
-`build/bench/miller_ota.spice`, which holds CL and the common-mode level of
-`blocks/miller_ota/design.tcl`.
+the schematic. Its benches include `build/bench/miller_ota.spice`, which
+holds CL and the common-mode level of `blocks/miller_ota/design.tcl`:
+
+| Bench | Figures | Circuit |
+|---|---|---|
+| `op` | supply current, offset, branch currents | follower at 0.35 V |
+| `ac` | DC gain, GBW | open loop, DC set through a path that opens above 1 mHz |
+| `loopgain` | phase margin, unity-gain frequency | follower, double injection |
+| `noise` | density at 1 kHz and 100 kHz, with the pair, load, resistor bodies and rest | follower, `.noise` |
+| `offset` | offset, one mismatch sample a run (40 for the sigma) | follower at 0.35 V |
+| `psrr` | supply rejection at 10 kHz (also DC and 1 MHz) | follower, AC on vdd |
+| `tran` | slew rate of the slower edge, settling to 0.1 % | follower, 0.25 to 0.45 V step and back |
+| `range` | follower input range, output swing | slow ramps of a follower and a gain -1 amplifier |
+
+ngspice runs the res_xhigh_po body as a B source, which has no thermal noise
+in `.noise`. The noise bench also includes `build/bench/miller_ota_noise.spice`,
+a noisy resistor with a noiseless negative copy across each body, which
+`benches/resistor_noise.tcl` sets to the body's resistance at run time. The
+tran bench's slope is taken while the output is between 20 % and 80 % of its
+step, which leaves out the input's feedthrough and the second stage's kick.
+The range bench ramps its inputs at 0.2 V/ms in one transient run, because a
+DC sweep in the compatibility mode of sign-off's ngspice solves each point
+from scratch (0.5 s a point); at tt_27 the ramp's ends agree with a 5 mV DC
+sweep within 3 mV.
 
 Every bench whose netlist holds a res_xhigh_po body sources
 `benches/resistor_tc.ctl` before its first analysis. ngspice turns the kit's
