@@ -53,15 +53,22 @@ Findings of the first review
      - The sizing note "Sizing of the Miller OTA" holds the mirror pole at
        3.1 GBW or more at all 17 corners. ``loopgain`` measures the phase
        margin on the OTA's schematic at all 17 corners in ``signoff run signoff/miller_ota.toml`` on commit 87962c6, least
-       74.7 deg at ss_m40. The noise bench and the extracted OTA follow
-       (``miller_ota:spec:noise_100k``, ``colmatch:cell:miller_ota``).
+       74.7 deg at ss_m40. ``noise`` prints the input pair, the load, the
+       resistor bodies and the rest at 1 kHz and 100 kHz at all 17 corners
+       in ``signoff run signoff/miller_ota.toml`` on commit 3e06309: at most
+       26.29 nV/rtHz at 100 kHz (sf_125), where the load gives 20.5 and the
+       pair 16.4. ``tests/test_noise.tcl`` holds the total and both parts to
+       the sizing's hand values within 20 % at tt_27 and sf_125 (24.71
+       against 24.90 and 26.29 against 26.16 nV/rtHz). The extracted OTA
+       follows (``colmatch:cell:miller_ota``).
    * - 4
      - On two cores the single-thread runs take about four times the 8-core
        estimate.
      - high
      - The CI budget is set for two cores and measured with ``.ci/run`` held
        to two cores.
-     - The timed run whose step times stand in the README.
+     - The timed run whose step times stand in the README, last on commit
+       TIMED with the noise, offset, psrr, tran and range benches.
    * - 5
      - ngspice drops the temperature coefficient of res_xhigh_po, so the real
        PTAT current rises 1.69 times from 27 to 125 C.
@@ -87,7 +94,13 @@ Findings of the first review
        is never measured.
      - medium
      - A 0.2 V step from 0.25 to 0.45 V and a ``range`` bench.
-     - Not built yet (``colmatch:stretch:settling``, ``colmatch:bench:range``).
+     - ``tran`` steps the follower from 0.25 to 0.45 V and back and
+       ``range`` ramps the follower and a gain -1 amplifier, both at all 17
+       corners in ``signoff run signoff/miller_ota.toml`` on commit 3e06309.
+       Settling to 0.1 % is measured at every corner, at most 97.2 ns
+       (ss_m40_rchigh), and the follower holds its gain within 0.1 % from
+       0.192 V or less to 0.505 V or more at every corner, so the step stays
+       inside its linear range.
    * - 8
      - M6 at gm/ID 12 loses about 10 dB of second-stage gain at 125 C with
        the output at 0.3 V.
@@ -159,8 +172,11 @@ built yet; they stand in ``signoff/pending`` under
      - medium
      - Benches do several analyses in one run, and the budget is measured on
        two cores.
-     - ``loopgain`` does both injections in one run. The README's budget table
-       gives the step times of ``.ci/run`` held to two cores.
+     - ``loopgain`` does both injections in one run, ``tran`` both edges,
+       ``range`` both circuits in one transient, ``noise`` both frequencies
+       and the device parts from one ``.noise``, and ``psrr`` its three
+       frequencies from one AC sweep. The README's budget table gives the
+       step times of ``.ci/run`` held to two cores on commit TIMED.
    * - 14
      - Two GBW aims and an old hot current; at the first point's split 11 MHz
        needs 151 to 157 uA hot.

@@ -211,7 +211,29 @@ harness::expect_error "offset: zero estimate refused" {
 } "estimate 0 is not a positive number"
 
 # SAMPLE FOLDERS
-set samples [file join $cases offset_samples]
+# Written here in the layout of a signoff run, since .gitignore keeps run.log
+# files out of the repository. A value of "" leaves the sample's figure out.
+proc write_samples {folder numbers values} {
+    foreach number $numbers value $values {
+        set sample [file join $folder offset tt_27_sample_$number]
+        file mkdir $sample
+        set lines [list "Circuit: * run at tt, 1.8 v, 27 c" "resistor_tc_bodies = 1.0000000000e+01"]
+        if {$value ne ""} {
+            lappend lines "vos_mv = $value"
+        }
+        lappend lines "Note: Simulation executed from .control section "
+        set channel [open [file join $sample run.log] w]
+        puts $channel [join $lines \n]
+        close $channel
+    }
+}
+set samples [file join $runs offset_samples]
+file delete -force $samples
+write_samples [file join $samples ok] {1 2 3} {1.0000000000e+00 2.0000000000e+00 4.0000000000e+00}
+write_samples [file join $samples gap] {1 3} {1.0000000000e+00 4.0000000000e+00}
+write_samples [file join $samples garbled] {1 2} {1.0000000000e+00 nan}
+write_samples [file join $samples none] {1 2} {1.0000000000e+00 ""}
+write_samples [file join $samples single] {1} {1.0000000000e+00}
 harness::expect "offset: samples read in order" {
     sample_values [file join $samples ok] offset tt_27 vos_mv
 } {1.0 2.0 4.0}

@@ -1,6 +1,6 @@
 # Sizing of the Miller OTA
 
-This note is generated. `make sizing` runs `tclsh colmatch/sizing/miller_ota.tcl`, which sizes the OTA from `blocks/miller_ota/design.tcl`, the bias cell's `blocks/ota_bias/design.tcl` and the gm/ID tables of `make tables` in `build/tables`, writes the design point `build/sizing/miller_ota.tcl` for the block generator and a draft of this note in `build/sizing/sizing.md`. After a sign-off run, `make doc` runs it again with the run's figures and writes this note. Every figure below comes from the sizing made on commit e8e6332, unless it names another run. Change the design file and run `make sizing` rather than editing this note.
+This note is generated. `make sizing` runs `tclsh colmatch/sizing/miller_ota.tcl`, which sizes the OTA from `blocks/miller_ota/design.tcl`, the bias cell's `blocks/ota_bias/design.tcl` and the gm/ID tables of `make tables` in `build/tables`, writes the design point `build/sizing/miller_ota.tcl` for the block generator and a draft of this note in `build/sizing/sizing.md`. After a sign-off run, `make doc` runs it again with the run's figures and writes this note. Every figure below comes from the sizing made on commit 3e06309, unless it names another run. Change the design file and run `make sizing` rather than editing this note.
 
 ## Method
 
@@ -227,7 +227,7 @@ The sizing's own aims, each at the worst of its corners:
 
 ## Against the benches
 
-The sizing's predictions beside the figures of the benches in the sign-off run on commit 87962c6, on the netlist named in the last column, at tt_27 and the two corners with R and C set. The row's worst value over all 17 corners follows in the second table.
+The sizing's predictions beside the figures of the benches in the sign-off run on commit 3e06309, on the netlist named in the last column, at tt_27 and the two corners with R and C set. The row's worst value over all 17 corners follows in the second table.
 
 | Row | Corner | Predicted | Simulated | Simulated less predicted | Netlist |
 | --- | --- | --- | --- | --- | --- |
@@ -240,20 +240,32 @@ The sizing's predictions beside the figures of the benches in the sign-off run o
 | phase_margin | tt_27 | 79.85 | 78.63 | -1.22 | schematic |
 | phase_margin | ss_m40_rchigh | 80.04 | 78.59 | -1.45 | schematic |
 | phase_margin | ff_125_rclow | 76.57 | 75.57 | -1.00 | schematic |
+| noise_100k | tt_27 | 24.90 | 24.71 | -0.19 | schematic |
+| noise_100k | ss_m40_rchigh | 25.54 | 25.23 | -0.31 | schematic |
+| noise_100k | ff_125_rclow | 24.53 | 24.65 | +0.12 | schematic |
+| noise_1k | tt_27 | 124.24 | 124.28 | +0.04 | schematic |
+| noise_1k | ss_m40_rchigh | 108.87 | 108.53 | -0.35 | schematic |
+| noise_1k | ff_125_rclow | 147.86 | 147.79 | -0.06 | schematic |
 | supply_current | tt_27 | 64.07 | 63.84 | -0.23 | schematic |
 | supply_current | ss_m40_rchigh | 32.16 | 32.01 | -0.15 | schematic |
 | supply_current | ff_125_rclow | 136.59 | 136.37 | -0.22 | schematic |
 | offset_systematic | tt_27 | 1.00 | 0.96 | -0.04 | schematic |
 | offset_systematic | ss_m40_rchigh | 1.25 | 1.21 | -0.05 | schematic |
 | offset_systematic | ff_125_rclow | 0.69 | 0.58 | -0.10 | schematic |
+| slew_rate | tt_27 | 9.79 | 11.14 | +1.34 | schematic |
+| slew_rate | ss_m40_rchigh | 5.19 | 5.37 | +0.18 | schematic |
+| slew_rate | ff_125_rclow | 20.38 | 22.44 | +2.06 | schematic |
 
 | Row | Worst simulated | Corner | Corners |
 | --- | --- | --- | --- |
 | dc_gain | 69.85 | ff_125_rclow | 17 |
 | gbw | 11.28 | ss_m40_rchigh | 17 |
 | phase_margin | 74.68 | ss_m40 | 17 |
+| noise_100k | 26.29 | sf_125 | 17 |
+| noise_1k | 148.09 | ss_125 | 17 |
 | supply_current | 136.37 | ff_125_rclow | 17 |
 | offset_systematic | 1.30 | ff_m40 | 17 |
+| slew_rate | 5.37 | ss_m40_rchigh | 17 |
 
 ## Stretch rows
 
