@@ -68,7 +68,7 @@ Findings of the first review
      - The CI budget is set for two cores and measured with ``.ci/run`` held
        to two cores.
      - The timed run whose step times stand in the README, last on commit
-       TIMED with the noise, offset, psrr, tran and range benches.
+       a9f918f with the noise, offset, psrr, tran and range benches.
    * - 5
      - ngspice drops the temperature coefficient of res_xhigh_po, so the real
        PTAT current rises 1.69 times from 27 to 125 C.
@@ -176,7 +176,7 @@ built yet; they stand in ``signoff/pending`` under
        ``range`` both circuits in one transient, ``noise`` both frequencies
        and the device parts from one ``.noise``, and ``psrr`` its three
        frequencies from one AC sweep. The README's budget table gives the
-       step times of ``.ci/run`` held to two cores on commit TIMED.
+       step times of ``.ci/run`` held to two cores on commit a9f918f.
    * - 14
      - Two GBW aims and an old hot current; at the first point's split 11 MHz
        needs 151 to 157 uA hot.
