@@ -2,49 +2,12 @@ source [file join [file dirname [info script]] harness.tcl]
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
 set runs [pwd]
+source [file join $root benches figures.tcl]
 source [file join $root benches tran_edges.tcl]
 
 proc case {name} {
     global cases
     file join $cases $name
-}
-
-proc read_text {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-# Figures of one bench from the summary line of signoff sim
-proc sim_figures {output bench corner} {
-    foreach line [split $output \n] {
-        if {[regexp "^$bench $corner: (.*)\$" $line -> text]} {
-            set figures {}
-            foreach pair [split $text ,] {
-                if {![regexp {^\s*([a-z_0-9]+)=(\S+)\s*$} $pair -> name value]} {
-                    error "$bench at $corner printed {$text}, not name=number pairs"
-                }
-                if {![string is double -strict $value]} {
-                    error "$bench at $corner printed $name=$value, not a number"
-                }
-                dict set figures $name $value
-            }
-            return $figures
-        }
-    }
-    error "$bench at $corner printed no figures"
-}
-
-proc figure {figures name} {
-    if {![dict exists $figures $name]} {
-        error "no figure $name"
-    }
-    set value [dict get $figures $name]
-    if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
-        error "figure $name is {$value}, not a number"
-    }
-    return $value
 }
 
 # CC FROM THE KIT
@@ -54,7 +17,7 @@ proc figure {figures name} {
 # {a+corner_factor*b}.
 proc mim_capacitance {parameters netlist} {
     set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
-    set text [read_text $parameters]
+    set text [figures::read_text $parameters]
     foreach name {sw_cap_mim_ca sw_cap_mim_dw} {
         if {![regexp "(?n)^\\.param\\s+$name\\s*=\\s*\\{\\s*($number)\\s*\\+\\s*corner_factor\\s*\\*\\s*($number)\\s*\\}" \
                   $text -> nominal step]} {
@@ -70,7 +33,7 @@ proc mim_capacitance {parameters netlist} {
     set offset [expr {$value(sw_cap_mim_dw) * 1e6}]
     set total 0.0
     set units 0
-    foreach line [split [read_text $netlist] \n] {
+    foreach line [split [figures::read_text $netlist] \n] {
         if {![regexp -nocase {^x\S*\s+top1\s+bot\s+sky130_fd_pr__cap_mim_m3_1\s+(.*)$} $line -> terms]} {
             continue
         }
@@ -90,7 +53,7 @@ proc mim_capacitance {parameters netlist} {
 # A .param of the bench values that make miller_ota writes
 proc bench_param {path name} {
     set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
-    if {![regexp "(?n)^\\.param\\s+$name\\s*=\\s*($number)\\s*\$" [read_text $path] -> value]} {
+    if {![regexp "(?n)^\\.param\\s+$name\\s*=\\s*($number)\\s*\$" [figures::read_text $path] -> value]} {
         error "$path gives no readable $name"
     }
     return $value
@@ -98,7 +61,7 @@ proc bench_param {path name} {
 
 # Cell of Cc in the OTA's netlist
 proc cc_cell {netlist} {
-    foreach line [split [read_text $netlist] \n] {
+    foreach line [split [figures::read_text $netlist] \n] {
         if {[regexp -nocase {^xcc\s+\S+\s+\S+\s+(\S+)\s*$} $line -> cell]} {
             return $cell
         }
@@ -110,8 +73,8 @@ proc cc_cell {netlist} {
 # The follower's slew rate against I5 / Cc by hand, within 30 % of the hand
 # value. I5 is the op bench's copy of the tail current, Cc in farad.
 proc compare_slew {tran op cc} {
-    set slew [figure $tran slew_vus]
-    set tail [figure $op i_tail_ua]
+    set slew [figures::value $tran slew_vus]
+    set tail [figures::value $op i_tail_ua]
     if {![string is double -strict $cc] || $cc <= 0} {
         error "Cc {$cc} is no capacitance"
     }
@@ -128,8 +91,8 @@ proc compare_slew {tran op cc} {
 # The follower's supply rejection against the ratio of the open-loop
 # differential and supply gains at 10 kHz, within 3 dB
 proc compare_psrr {psrr open} {
-    set closed [figure $psrr psrr_10k_db]
-    set ratio [expr {[figure $open adm_10k_db] - [figure $open avdd_10k_db]}]
+    set closed [figures::value $psrr psrr_10k_db]
+    set ratio [expr {[figures::value $open adm_10k_db] - [figures::value $open avdd_10k_db]}]
     if {abs($closed - $ratio) > 3.0} {
         return [list [format "supply rejection %.2f dB against %.2f dB from the open-loop gains" $closed $ratio]]
     }
@@ -154,7 +117,7 @@ harness::expect_error "psrr_tran: slew comparison without a slew rate refused" {
 } "no figure slew_vus"
 harness::expect_error "psrr_tran: slew comparison with a garbled tail current refused" {
     compare_slew {slew_vus 20} {i_tail_ua -nan} 1e-12
-} "figure i_tail_ua is {-nan}, not a number"
+} "figure i_tail_ua is not a number: -nan"
 harness::expect_error "psrr_tran: slew comparison without Cc refused" {
     compare_slew {slew_vus 20} {i_tail_ua 20} 0
 } "Cc {0} is no capacitance"
@@ -177,7 +140,7 @@ harness::expect_error "psrr_tran: psrr comparison without the differential gain 
 } "no figure adm_10k_db"
 harness::expect_error "psrr_tran: psrr comparison with a garbled rejection refused" {
     compare_psrr {psrr_10k_db inf} {adm_10k_db 65 avdd_10k_db -9}
-} "figure psrr_10k_db is {inf}, not a number"
+} "figure psrr_10k_db is not a number: inf"
 
 # CC
 set kit_parameters [file join $env(PDK_ROOT) sky130A libs.tech combined continuous parameters_cap_nom.spice]
@@ -193,7 +156,7 @@ harness::expect_error "psrr_tran: a MiM array of dummies only refused" {
 } "*mim_dummies_only.spice holds no cap_mim_m3_1 unit between top1 and bot"
 harness::expect_error "psrr_tran: a missing MiM parameter file refused" {
     mim_capacitance [case mim_parameters_absent.spice] [case mim_dummies_only.spice]
-} "couldn't open *mim_parameters_absent.spice*"
+} "no file *mim_parameters_absent.spice"
 
 # EDGE PICKS OF THE TRAN BENCH
 foreach {label figures slew settle} {
@@ -262,13 +225,13 @@ foreach {bench names} {
     range {vin_low_v vin_high_v vout_low_v vout_high_v}
     psrr_open {adm_10k_db avdd_10k_db}
 } {
-    if {[catch {sim_figures $output $bench tt_27} found]} {
+    if {[catch {figures::from_summary $output $bench tt_27} found]} {
         harness::report "psrr_tran: $bench prints its figures at tt_27" 0 $found
         continue
     }
     dict set figures $bench $found
     harness::expect "psrr_tran: $bench prints its figures at tt_27" {
-        lmap name $names {expr {[string is double -strict [figure $found $name]] ? "" : $name}}
+        lmap name $names {expr {[string is double -strict [figures::value $found $name]] ? "" : $name}}
     } [lrepeat [llength $names] ""]
 }
 
@@ -287,9 +250,9 @@ if {[dict exists $figures tran] && [dict exists $figures op]} {
         harness::report $slew_case 0 $cc
     } else {
         puts [format "info slew rate at tt_27: %.3f V/us (rising %.3f, falling %.3f), I5 / Cc %.3f V/us with I5 %.3f uA and Cc %.1f fF, (I7 - I5) / CL %.3f V/us" \
-                  [figure $tran slew_vus] [figure $tran slew_rise_vus] [figure $tran slew_fall_vus] \
-                  [expr {[figure $op i_tail_ua] / $cc / 1e12}] [figure $op i_tail_ua] [expr {$cc * 1e15}] \
-                  [expr {([figure $op i_second_ua] - [figure $op i_tail_ua]) * 1e-12 / $cl}]]
+                  [figures::value $tran slew_vus] [figures::value $tran slew_rise_vus] [figures::value $tran slew_fall_vus] \
+                  [expr {[figures::value $op i_tail_ua] / $cc / 1e12}] [figures::value $op i_tail_ua] [expr {$cc * 1e15}] \
+                  [expr {([figures::value $op i_second_ua] - [figures::value $op i_tail_ua]) * 1e-12 / $cl}]]
         harness::expect $slew_case {compare_slew $tran $op $cc} {}
     }
 } else {
@@ -300,8 +263,8 @@ if {[dict exists $figures psrr] && [dict exists $figures psrr_open]} {
     set psrr [dict get $figures psrr]
     set open [dict get $figures psrr_open]
     puts [format "info supply rejection at tt_27: %.2f dB (follower), %.2f dB from the open-loop gains (%.2f dB, %.2f dB)" \
-              [figure $psrr psrr_10k_db] [expr {[figure $open adm_10k_db] - [figure $open avdd_10k_db]}] \
-              [figure $open adm_10k_db] [figure $open avdd_10k_db]]
+              [figures::value $psrr psrr_10k_db] [expr {[figures::value $open adm_10k_db] - [figures::value $open avdd_10k_db]}] \
+              [figures::value $open adm_10k_db] [figures::value $open avdd_10k_db]]
     harness::expect "psrr_tran: supply rejection against the open-loop gains at tt_27" {
         compare_psrr $psrr $open
     } {}
