@@ -15,7 +15,7 @@ CGROUND minus 0 1e12
 
 .control
 * RESISTOR COEFFICIENT
-set bench_root = "$ROOT"
+setcs bench_root = "$ROOT"
 source $ROOT/benches/resistor_tc.ctl
 
 ac dec 20 1m 1g

@@ -16,7 +16,7 @@ IPROBE 0 out DC 0 AC 0
 
 .control
 * RESISTOR COEFFICIENT
-set bench_root = "$ROOT"
+setcs bench_root = "$ROOT"
 source $ROOT/benches/resistor_tc.ctl
 
 * VOLTAGE INJECTION

@@ -24,7 +24,7 @@ EHOLD_SECOND second_hold 0 out 0 1
 
 .control
 * RESISTOR COEFFICIENT
-set bench_root = "$ROOT"
+setcs bench_root = "$ROOT"
 source $ROOT/benches/resistor_tc.ctl
 
 op

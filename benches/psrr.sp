@@ -9,7 +9,7 @@ CL out 0 {cl}
 
 .control
 * RESISTOR COEFFICIENT
-set bench_root = "$ROOT"
+setcs bench_root = "$ROOT"
 source $ROOT/benches/resistor_tc.ctl
 
 ac dec 20 1 100meg

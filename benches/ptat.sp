@@ -31,7 +31,7 @@ BUT ut_ln8 0 V=8.617333e-5*(temper+273.15)*ln(8)
 
 .control
 * RESISTOR COEFFICIENT
-set bench_root = "$ROOT"
+setcs bench_root = "$ROOT"
 source $ROOT/benches/resistor_tc.ctl
 
 op

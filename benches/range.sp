@@ -25,7 +25,7 @@ VDRIVE drive 0 PWL(0 -1.2 10m 0.8)
 
 .control
 * RESISTOR COEFFICIENT
-set bench_root = "$ROOT"
+setcs bench_root = "$ROOT"
 source $ROOT/benches/resistor_tc.ctl
 
 * The sweep is a transient because in the HSPICE compatibility mode of our

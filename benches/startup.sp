@@ -34,7 +34,7 @@ SGATE xdut.gate 0 hold 0 hold_switch
 
 .control
 * RESISTOR COEFFICIENT
-set bench_root = "$ROOT"
+setcs bench_root = "$ROOT"
 source $ROOT/benches/resistor_tc.ctl
 
 * RUNNING STATE

@@ -12,7 +12,7 @@ VIN in 0 PWL(0 0.25 100n 0.25 101n 0.45 1.1u 0.45 1.101u 0.25 2.1u 0.25)
 
 .control
 * RESISTOR COEFFICIENT
-set bench_root = "$ROOT"
+setcs bench_root = "$ROOT"
 source $ROOT/benches/resistor_tc.ctl
 
 * The band is 0.2 mV on a 0.45 V output, so the time step is held well

@@ -58,7 +58,7 @@ proc deck_without_body {} {
     set deck [file join $runs no_body.sp]
     write_text $deck [join [list "no_body: the step on a circuit without res_xhigh_po" \
         "VDRIVE a 0 1" "R1 a 0 1k" ".control" \
-        "set bench_root = \"$root\"" "source $root/benches/resistor_tc.ctl" "op" "print v(a)" \
+        "setcs bench_root = \"$root\"" "source $root/benches/resistor_tc.ctl" "op" "print v(a)" \
         ".endc" ".end"] \n]
     if {![catch {simulate no_body $deck}]} {
         return "ran to the end"
@@ -67,6 +67,47 @@ proc deck_without_body {} {
     expr {[string match "*holds no res_xhigh_po body*" $output] ? "stopped at the step" : "failed elsewhere"}
 }
 harness::expect "resistor_tc: a deck without a body stops at the step" deck_without_body "stopped at the step"
+
+# CHECKOUT PATH
+# The res_rz deck and the step, copied with the array's netlist under a path
+# with capitals, a hyphen and a dot, must step all four bodies (two segments,
+# two dummies) and print what the same deck prints from this checkout.
+# ngspice lower-cases the value of a plain set, so the decks use setcs.
+proc res_rz_from {name project} {
+    global root
+    set saved $root
+    set root $project
+    set status [catch {simulate $name [file join $project benches res_rz.sp] \
+                           [file join $project build spice cm_res_xhpo_w1p41_l1p5_s2.spice]} result]
+    set root $saved
+    if {$status} {
+        error $result
+    }
+    set figures [figures::from_output $result]
+    list [figures::value $figures resistor_tc_bodies] [figures::value $figures r_kohm]
+}
+
+proc checkout_copy {folder} {
+    global root runs
+    set checkout [file join $runs $folder ColMatch]
+    file delete -force [file dirname $checkout]
+    foreach path {benches/res_rz.sp benches/resistor_tc.ctl benches/resistor_tc.tcl
+                  build/spice/cm_res_xhpo_w1p41_l1p5_s2.spice} {
+        file mkdir [file join $checkout [file dirname $path]]
+        file copy [file join $root $path] [file join $checkout $path]
+    }
+    return $checkout
+}
+
+set here [res_rz_from res_rz_here $root]
+harness::known_miss "resistor_tc: the step runs from a checkout under Review 2.0/ColMatch" \
+    "ngspice splits the deck's source line at the space in the path"
+foreach {folder run} {Review-2.0 res_rz_there {Review 2.0} res_rz_space} {
+    harness::expect "resistor_tc: the step runs from a checkout under $folder/ColMatch" {
+        set there [res_rz_from $run [checkout_copy $folder]]
+        list [expr {int([lindex $there 0])}] [expr {abs([lindex $there 1] / [lindex $here 1] - 1) < 1e-9}]
+    } {4 1}
+}
 
 # STEPPED RESISTANCE AGAINST THE MODEL
 # The res_array bench on the schematic, at corners that hold the three sheets

@@ -9,7 +9,7 @@ BUT ut4 0 V=4*8.617333e-5*(temper+273.15)
 
 .control
 * RESISTOR COEFFICIENT
-set bench_root = "$ROOT"
+setcs bench_root = "$ROOT"
 source $ROOT/benches/resistor_tc.ctl
 
 op

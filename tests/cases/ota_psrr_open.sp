@@ -14,7 +14,7 @@ CGROUND minus 0 1e12
 
 .control
 * RESISTOR COEFFICIENT
-set bench_root = "$ROOT"
+setcs bench_root = "$ROOT"
 source $ROOT/benches/resistor_tc.ctl
 
 * DIFFERENTIAL GAIN

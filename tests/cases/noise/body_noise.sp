@@ -7,7 +7,7 @@ RCANCEL_xsegment_x0 xsegment.x0.t1 xsegment.x0.t2 -1e9 noisy=0
 ITEST_xsegment_x0 xsegment.x0.t1 xsegment.x0.t2 0
 
 .control
-set bench_root = "$ROOT"
+setcs bench_root = "$ROOT"
 source $ROOT/benches/resistor_tc.ctl
 source $ROOT/benches/resistor_noise.ctl
 
