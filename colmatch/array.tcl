@@ -229,17 +229,17 @@ proc colmatch::array::draw {plan} {
             if {![dict exists $bars $side]} continue
             set y [expr {$y0 + [dict get $level $side]}]
             set fingers [dict get $bars $side]
-            set centres {}
+            set pieces {}
             for {set i 0} {$i < [llength $fingers]} {incr i 2} {
                 set bx1 [lindex $fingers $i 0]
                 set bx2 [lindex $fingers [expr {$i + 1}] 1]
                 colmatch::draw::rect poly $bx1 [expr {$y - $bar_half}] $bx2 [expr {$y + $bar_half}]
-                lappend centres {*}[colmatch::draw::cut_centres \
+                lappend pieces [list $bx1 $bx2 [colmatch::draw::cut_centres \
                     [expr {$bx1 + $::colmatch::rules::poly_over_licon}] \
                     [expr {$bx2 - $::colmatch::rules::poly_over_licon}] \
-                    $::colmatch::rules::licon_size $::colmatch::rules::mcon_space]
+                    $::colmatch::rules::licon_size $::colmatch::rules::mcon_space]]
             }
-            strap $centres $y [set $side] lines
+            strap $pieces $y $bar_half [set $side] lines
         }
 
         # Dummy bar under the row, tied to the body
@@ -379,24 +379,29 @@ proc colmatch::array::dummy_bar {gates y bar_half body linesvar} {
     upvar 1 $linesvar lines
     set overhang $::colmatch::rules::bar_contact_overhang
     set xs {}
-    set centres {}
+    set pieces {}
     foreach gate $gates {
         lassign $gate x1 x2 unit
         if {$unit ne ""} continue
         lappend xs $x1 $x2
-        lappend centres {*}[colmatch::draw::cut_centres [expr {$x1 - $overhang}] [expr {$x2 + $overhang}] \
-                                $::colmatch::rules::licon_size $::colmatch::rules::mcon_space]
+        lappend pieces [list $x1 $x2 [colmatch::draw::cut_centres [expr {$x1 - $overhang}] [expr {$x2 + $overhang}] \
+                                         $::colmatch::rules::licon_size $::colmatch::rules::mcon_space]]
     }
     set x1 [expr {[tcl::mathfunc::min {*}$xs] - $::colmatch::rules::bar_end}]
     set x2 [expr {[tcl::mathfunc::max {*}$xs] + $::colmatch::rules::bar_end}]
     colmatch::draw::rect poly $x1 [expr {$y - $bar_half}] $x2 [expr {$y + $bar_half}]
-    strap $centres $y $body lines
+    strap $pieces $y $bar_half $body lines
     return [list $x1 $x2]
 }
 
-# Poly contacts at the given centres on one level, joined by li and metal1.
-proc colmatch::array::strap {centres y net linesvar} {
+# Poly contacts on one level, joined by li and metal1. Each piece is the
+# poly {x1 x2} of a bar or a gate with the contact centres over it.
+proc colmatch::array::strap {pieces y bar_half net linesvar} {
     upvar 1 $linesvar lines
+    set centres {}
+    foreach piece $pieces {
+        lappend centres {*}[lindex $piece 2]
+    }
     if {![llength $centres]} {
         error "colmatch: no room for a poly contact on $net"
     }
@@ -407,10 +412,39 @@ proc colmatch::array::strap {centres y net linesvar} {
         colmatch::draw::rect pc [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
         colmatch::draw::rect mcon [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     }
+    npc_join $pieces $y $bar_half
     set end [expr {$half + $::colmatch::rules::li_over_licon_end}]
     colmatch::draw::rect li [expr {$xmin - $end}] [expr {$y - $half}] [expr {$xmax + $end}] [expr {$y + $half}]
     set end [expr {$half + $::colmatch::rules::m1_over_mcon_end}]
     dict lappend lines $net [list [expr {$xmin - $end}] [expr {$xmax + $end}] $y]
+}
+
+# Magic writes NPC as each poly contact grown by licon.15 and closes only the
+# gaps that its grow and shrink span. Where two pieces' nearest contacts
+# would leave NPC apart by less than npc.2, the contact and the poly under it
+# run on across the gap, so that Magic writes one NPC shape. Such a gap is at
+# most one source or drain column wide, so no other gate stands in it.
+proc colmatch::array::npc_join {pieces y bar_half} {
+    set size $::colmatch::rules::licon_size
+    set grown [expr {2 * $::colmatch::rules::npc_over_licon}]
+    set previous {}
+    foreach piece [lsort -integer -index 0 $pieces] {
+        lassign $piece x1 x2 centres
+        if {![llength $centres]} continue
+        set first [tcl::mathfunc::min {*}$centres]
+        if {$previous ne {}} {
+            lassign $previous px2 last
+            set space [expr {$first - $last - $size - $grown}]
+            if {$space > $::colmatch::rules::npc_merge && $space < $::colmatch::rules::npc_space} {
+                if {$px2 < $x1} {
+                    colmatch::draw::rect poly $px2 [expr {$y - $bar_half}] $x1 [expr {$y + $bar_half}]
+                }
+                colmatch::draw::rect pc [expr {$last + $size / 2}] [expr {$y - $size / 2}] \
+                    [expr {$first - $size / 2}] [expr {$y + $size / 2}]
+            }
+        }
+        set previous [list $x2 [tcl::mathfunc::max {*}$centres]]
+    }
 }
 
 # Latch-up: every point of diffusion within the tap distance of the ring.

@@ -36,6 +36,13 @@ namespace eval colmatch::rules {
     variable polycon_diff_space 190     ;# licon.14
     variable polycon_pdiff_space 235    ;# licon.9 with psdm.5a
 
+    # NPC
+    # Magic writes NPC as every poly contact grown by licon.15, then grows and
+    # shrinks it by 130 nm, which closes gaps of up to 260 nm and no wider.
+    variable npc_over_licon 100         ;# licon.15
+    variable npc_space 270              ;# npc.2
+    variable npc_merge 260              ;# sky130A.tech cifoutput, NPC grow 130 shrink 130
+
     # LI
     variable li_width 170               ;# li.1
     variable li_space 170               ;# li.3

@@ -26,6 +26,15 @@ mirror -device nfet_01v8 -w 10 -l 8 -ratio {1 6 25} -dummies 4
 fet -device nfet_01v8 -w 0.42 -l 0.15 -fingers 2 -dummies 1
 fet -device nfet_01v8 -w 10 -l 8 -fingers 32 -dummies 4
 
+# Gate lengths at which Magic's NPC was once written 265 nm apart between the
+# contacts of neighbouring dummy gates (npc.2)
+fet -device nfet_01v8 -w 1 -l 1.795 -fingers 2 -dummies 2
+fet -device nfet_01v8 -w 1 -l 3.955 -fingers 2 -dummies 2
+fet -device nfet_01v8 -w 1 -l 4.315 -fingers 2 -dummies 2
+fet -device nfet_01v8 -w 1 -l 6.835 -fingers 2 -dummies 2
+pair -device nfet_01v8 -w 1 -l 3.955 -fingers 2 -dummies 3
+mirror -device pfet_01v8 -w 5.25 -l 3.955 -ratio {1 6} -dummies 3 -well vdd
+
 # Bias core R (about 27 kOhm) and the OTA's nulling resistor Rz (about 5 kOhm)
 res_array -width 1.41 -length 4.375 -segments 4
 res_array -width 1.41 -length 1.5 -segments 2
