@@ -88,6 +88,36 @@ proc compare_slew {tran op cc} {
     return {}
 }
 
+# The slower edge's slew rate against the smaller of the circuit's two
+# limits by hand, within 10 %: I5 / Cc inside the loop and (I7 - I5) / CL at
+# the output. I5 and I7 are the op bench's copies of the tail and M7
+# currents, Cc and CL in farad. Returns the complaints and the hand value.
+proc compare_slew_limit {tran op cc cl} {
+    set slew [figures::value $tran slew_vus]
+    set tail [figures::value $op i_tail_ua]
+    set second [figures::value $op i_second_ua]
+    foreach {name value} [list Cc $cc CL $cl] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "$name {$value} is no capacitance"
+        }
+    }
+    if {$tail <= 0} {
+        error "tail current $tail uA is no current"
+    }
+    if {$second <= $tail} {
+        error "M7 current $second uA does not exceed the tail current $tail uA"
+    }
+    set inner [expr {$tail * 1e-6 / $cc / 1e6}]
+    set outer [expr {($second - $tail) * 1e-6 / $cl / 1e6}]
+    set hand [expr {min($inner, $outer)}]
+    set complaints {}
+    if {abs($slew / $hand - 1) > 0.10} {
+        lappend complaints [format "slew rate %.3f V/us against min(I5 / Cc, (I7 - I5) / CL) = min(%.3f, %.3f) V/us" \
+                                $slew $inner $outer]
+    }
+    list $complaints $hand
+}
+
 # The follower's supply rejection against the ratio of the open-loop
 # differential and supply gains at 10 kHz, within 3 dB
 proc compare_psrr {psrr open} {
@@ -121,6 +151,45 @@ harness::expect_error "psrr_tran: slew comparison with a garbled tail current re
 harness::expect_error "psrr_tran: slew comparison without Cc refused" {
     compare_slew {slew_vus 20} {i_tail_ua 20} 0
 } "Cc {0} is no capacitance"
+
+# SLEW LIMIT CASES
+# 20 uA of tail into 2 pF of Cc is 10 V/us, and 40 uA of M7 leaves 20 uA for
+# 2 pF of CL, 10 V/us as well. Each limit is made the smaller in turn by
+# halving the other's capacitance.
+foreach {limit cc cl} {
+    "I5 / Cc"         2e-12 1e-12
+    "(I7 - I5) / CL"  1e-12 2e-12
+} {
+    foreach {label slew expected} {
+        "9.9 % below"     9.01   0
+        "10.1 % below"    8.99   1
+        "9.9 % above"     10.99  0
+        "10.1 % above"    11.01  1
+    } {
+        harness::expect "psrr_tran: slew limit, $limit the smaller, $label" {
+            lassign [compare_slew_limit [list slew_vus $slew] {i_tail_ua 20 i_second_ua 40} $cc $cl] complaints hand
+            list [llength $complaints] [format %.6g $hand]
+        } [list $expected 10]
+    }
+}
+harness::expect_error "psrr_tran: slew limit without the M7 current refused" {
+    compare_slew_limit {slew_vus 10} {i_tail_ua 20} 2e-12 2e-12
+} "no figure i_second_ua"
+harness::expect_error "psrr_tran: slew limit with a garbled M7 current refused" {
+    compare_slew_limit {slew_vus 10} {i_tail_ua 20 i_second_ua 4O} 2e-12 2e-12
+} "figure i_second_ua is not a number: 4O"
+harness::expect_error "psrr_tran: slew limit without the tail current refused" {
+    compare_slew_limit {slew_vus 10} {i_second_ua 40} 2e-12 2e-12
+} "no figure i_tail_ua"
+harness::expect_error "psrr_tran: slew limit with a garbled tail current refused" {
+    compare_slew_limit {slew_vus 10} {i_tail_ua nan i_second_ua 40} 2e-12 2e-12
+} "figure i_tail_ua is not a number: nan"
+harness::expect_error "psrr_tran: slew limit with M7 no larger than the tail refused" {
+    compare_slew_limit {slew_vus 10} {i_tail_ua 20 i_second_ua 20} 2e-12 2e-12
+} "M7 current 20.0 uA does not exceed the tail current 20.0 uA"
+harness::expect_error "psrr_tran: slew limit without CL refused" {
+    compare_slew_limit {slew_vus 10} {i_tail_ua 20 i_second_ua 40} 2e-12 {}
+} "CL {} is no capacitance"
 
 # PSRR COMPARISON CASES
 # Open-loop gains of 65 dB and -9 dB give 74 dB.
@@ -257,6 +326,35 @@ if {[dict exists $figures tran] && [dict exists $figures op]} {
     }
 } else {
     harness::report $slew_case 0 "a bench gave no figures"
+}
+
+# Slew rate against the smaller of its two limits by hand, at tt_27 and at
+# the slowest corner. Cc is the kit's nominal value at both, as above.
+set status [catch {
+    exec signoff sim tests/cases/ota_psrr_open.toml op tran --corner ss_m40_rchigh --schematic -j 2 \
+        --out [file join $runs sim_slow] 2>@1
+} slow_output]
+puts [join [lmap line [split $slow_output \n] {string cat "info " $line}] \n]
+foreach {corner summary} [list tt_27 $output ss_m40_rchigh $slow_output] {
+    set case "psrr_tran: slew rate against min(I5 / Cc, (I7 - I5) / CL) at $corner"
+    if {[catch {
+        set tran [figures::from_summary $summary tran $corner]
+        set op [figures::from_summary $summary op $corner]
+        set ota [file join $root build spice miller_ota.spice]
+        set cl [bench_param [file join $root build bench miller_ota.spice] cl]
+        set cc [mim_capacitance $kit_parameters [file join $root build spice [cc_cell $ota].spice]]
+        lassign [compare_slew_limit $tran $op $cc $cl] complaints hand
+        puts [format "info slew rate at %s: %.3f V/us, by hand %.3f V/us, I5 / Cc %.3f V/us, (I7 - I5) / CL %.3f V/us with I5 %.3f uA, I7 %.3f uA, Cc %.1f fF, CL %.2f pF" \
+                  $corner [figures::value $tran slew_vus] $hand \
+                  [expr {[figures::value $op i_tail_ua] / $cc / 1e12}] \
+                  [expr {([figures::value $op i_second_ua] - [figures::value $op i_tail_ua]) / $cl / 1e12}] \
+                  [figures::value $op i_tail_ua] [figures::value $op i_second_ua] [expr {$cc * 1e15}] [expr {$cl * 1e12}]]
+        set complaints
+    } result]} {
+        harness::report $case 0 $result
+    } else {
+        harness::report $case [expr {![llength $result]}] [join $result "; "]
+    }
 }
 
 if {[dict exists $figures psrr] && [dict exists $figures psrr_open]} {
