@@ -239,7 +239,7 @@ proc colmatch::array::draw {plan} {
                     [expr {$bx2 - $::colmatch::rules::poly_over_licon}] \
                     $::colmatch::rules::licon_size $::colmatch::rules::mcon_space]]
             }
-            strap $pieces $y $bar_half [set $side] lines
+            strap $pieces $y 0 [set $side] lines
         }
 
         # Dummy bar under the row, tied to the body
@@ -390,13 +390,14 @@ proc colmatch::array::dummy_bar {gates y bar_half body linesvar} {
     set x1 [expr {[tcl::mathfunc::min {*}$xs] - $::colmatch::rules::bar_end}]
     set x2 [expr {[tcl::mathfunc::max {*}$xs] + $::colmatch::rules::bar_end}]
     colmatch::draw::rect poly $x1 [expr {$y - $bar_half}] $x2 [expr {$y + $bar_half}]
-    strap $pieces $y $bar_half $body lines
+    strap $pieces $y 1 $body lines
     return [list $x1 $x2]
 }
 
 # Poly contacts on one level, joined by li and metal1. Each piece is the
-# poly {x1 x2} of a bar or a gate with the contact centres over it.
-proc colmatch::array::strap {pieces y bar_half net linesvar} {
+# poly {x1 x2} of a bar or a gate with the contact centres over it, and
+# continuous tells that one poly bar runs under all the pieces.
+proc colmatch::array::strap {pieces y continuous net linesvar} {
     upvar 1 $linesvar lines
     set centres {}
     foreach piece $pieces {
@@ -412,7 +413,7 @@ proc colmatch::array::strap {pieces y bar_half net linesvar} {
         colmatch::draw::rect pc [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
         colmatch::draw::rect mcon [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     }
-    npc_join $pieces $y $bar_half
+    npc_join $pieces $y $continuous $net
     set end [expr {$half + $::colmatch::rules::li_over_licon_end}]
     colmatch::draw::rect li [expr {$xmin - $end}] [expr {$y - $half}] [expr {$xmax + $end}] [expr {$y + $half}]
     set end [expr {$half + $::colmatch::rules::m1_over_mcon_end}]
@@ -420,30 +421,31 @@ proc colmatch::array::strap {pieces y bar_half net linesvar} {
 }
 
 # Magic writes NPC as each poly contact grown by licon.15 and closes only the
-# gaps that its grow and shrink span. Where two pieces' nearest contacts
-# would leave NPC apart by less than npc.2, the contact and the poly under it
-# run on across the gap, so that Magic writes one NPC shape. Such a gap is at
-# most one source or drain column wide, so no other gate stands in it.
-proc colmatch::array::npc_join {pieces y bar_half} {
+# gaps that its grow and shrink span. Where the nearest contacts of two pieces
+# on one poly bar would leave NPC apart by less than npc.2, the contact runs
+# on across the gap, so that Magic writes one NPC shape. This happens between
+# dummy gates at one length in every contact pitch. The unit bars of a gate
+# level are separate poly, and their equal lengths never leave such a gap at
+# the present pitches, so a gap there is refused rather than drawn.
+proc colmatch::array::npc_join {pieces y continuous net} {
     set size $::colmatch::rules::licon_size
     set grown [expr {2 * $::colmatch::rules::npc_over_licon}]
-    set previous {}
+    set last {}
     foreach piece [lsort -integer -index 0 $pieces] {
-        lassign $piece x1 x2 centres
+        set centres [lsort -integer [lindex $piece 2]]
         if {![llength $centres]} continue
-        set first [tcl::mathfunc::min {*}$centres]
-        if {$previous ne {}} {
-            lassign $previous px2 last
+        set first [lindex $centres 0]
+        if {$last ne {}} {
             set space [expr {$first - $last - $size - $grown}]
             if {$space > $::colmatch::rules::npc_merge && $space < $::colmatch::rules::npc_space} {
-                if {$px2 < $x1} {
-                    colmatch::draw::rect poly $px2 [expr {$y - $bar_half}] $x1 [expr {$y + $bar_half}]
+                if {!$continuous} {
+                    error "colmatch: the NPC of two gate bars on $net would stand [colmatch::netlist::um $space] um apart, under npc.2"
                 }
                 colmatch::draw::rect pc [expr {$last + $size / 2}] [expr {$y - $size / 2}] \
                     [expr {$first - $size / 2}] [expr {$y + $size / 2}]
             }
         }
-        set previous [list $x2 [tcl::mathfunc::max {*}$centres]]
+        set last [lindex $centres end]
     }
 }
 

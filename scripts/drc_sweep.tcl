@@ -243,6 +243,16 @@ proc drc_sweep::report {results before run} {
     lappend lines "\"NPC joined\" counts the cells in which the array engine ran a poly contact and its poly on\
         across a gap, because Magic would otherwise have written two NPC shapes closer than npc.2 (0.27 um)." ""
 
+    lappend lines "## Cause of the npc.2 errors" ""
+    lappend lines "Magic writes NPC as every poly contact grown by 0.1 um (licon.15), then grows and shrinks\
+        the result by 0.13 um, which closes gaps of up to 0.26 um and no wider. The contacts of neighbouring\
+        dummy gates on the dummy bar, and of neighbouring unit bars on a gate level, are centred on their own\
+        poly, so the gap between them moves with the gate length through every value of the 0.36 um contact\
+        pitch. A gap of 0.465 um between two contacts leaves their NPC 0.265 um apart, too wide for Magic's\
+        merge and under npc.2 (0.27 um). On the 5 nm grid this is the only such gap, so the errors come at\
+        one gate length in every 0.36 um. The array engine now runs the poly contact and the poly under it on\
+        across such a gap, so that Magic writes one NPC shape there." ""
+
     set failures [failures $results]
     lappend lines "## Failing cells" ""
     if {![llength $failures]} {

@@ -29,6 +29,9 @@ is `/opt/pdk`), and Magic, netgen, ngspice, KLayout, tclsh with tcllib, and
 they are missing (make, tcl, tcllib, git, rsync and the base tools), after
 `apt-get update`, and fails naming any tool that is still missing.
 
+The checkout's path may hold capitals, hyphens and dots. A space in it stops
+every bench, because ngspice splits the decks' `source` lines at it.
+
 ## Sign-off
 
 The project needs the machine's `signoff` command. It runs the kit's KLayout
@@ -79,6 +82,14 @@ array centre. Each branch has 2 r units, where r is its entry in the ratio
 list, and at most 32 units stand in a row. The fet is one row of two-finger
 units. Every primitive is drawn by one engine (`colmatch/array.tcl`) from a
 plan of rows, so all share the same rails, straps, dummy bar and ring.
+Magic writes NPC as each poly contact grown by 0.1 um and closes only gaps of
+up to 0.26 um between the grown shapes. Where two neighbouring contacts of one
+gate level would leave their NPC closer than npc.2 (0.27 um), the engine runs
+the contact and its poly on across the gap, so that Magic writes one shape.
+`tclsh scripts/drc_sweep.tcl -jobs N` signs off the DRC of a fet at every
+gate length on the 5 nm grid and at finger widths 35 nm apart, and writes the
+note "DRC sweep of the array engine" in `doc/` (about 25 minutes on eight
+cores, outside CI).
 
 The MiM array places its groups in common centroid, each unit paired with
 its point reflection through the array centre, inside a ring of dummy units
