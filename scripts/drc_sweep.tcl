@@ -240,18 +240,31 @@ proc drc_sweep::report {results before run} {
         lappend lines $row
     }
     lappend lines ""
-    lappend lines "\"NPC joined\" counts the cells in which the array engine ran a poly contact and its poly on\
-        across a gap, because Magic would otherwise have written two NPC shapes closer than npc.2 (0.27 um)." ""
+    lappend lines "\"NPC joined\" counts the cells in which the array engine ran a poly contact on across a\
+        gap of the dummy bar, because Magic would otherwise have written two NPC shapes there closer than\
+        npc.2 (0.27 um)." ""
+    if {[llength $before]} {
+        set joined_cells [lsort [lmap result $results {expr {[lindex $result 3] ? [lindex $result 2] : [continue]}}]]
+        set failed_before [lsort [lmap failure [failures $before] {lindex $failure 0}]]
+        if {$joined_cells eq $failed_before} {
+            lappend lines "The cells with a joined contact are exactly the cells that failed before the mend." ""
+        } else {
+            lappend lines "The cells with a joined contact differ from the cells that failed before the mend." ""
+        }
+    }
 
     lappend lines "## Cause of the npc.2 errors" ""
     lappend lines "Magic writes NPC as every poly contact grown by 0.1 um (licon.15), then grows and shrinks\
-        the result by 0.13 um, which closes gaps of up to 0.26 um and no wider. The contacts of neighbouring\
-        dummy gates on the dummy bar, and of neighbouring unit bars on a gate level, are centred on their own\
-        poly, so the gap between them moves with the gate length through every value of the 0.36 um contact\
-        pitch. A gap of 0.465 um between two contacts leaves their NPC 0.265 um apart, too wide for Magic's\
-        merge and under npc.2 (0.27 um). On the 5 nm grid this is the only such gap, so the errors come at\
-        one gate length in every 0.36 um. The array engine now runs the poly contact and the poly under it on\
-        across such a gap, so that Magic writes one NPC shape there." ""
+        the result by 0.13 um, which closes gaps of up to 0.26 um and no wider. The contacts of each dummy\
+        gate are centred on the gate, so the gap between the contacts of two neighbouring dummy gates on the\
+        dummy bar is l + 0.47 um less a whole number of 0.36 um contact pitches. A gap of 0.465 um leaves\
+        their NPC 0.265 um apart, too wide for Magic's merge and under npc.2, and on the 5 nm grid it is the\
+        only such gap. So the errors came at l = n 0.36 um - 0.005 um, once in every contact pitch, in every\
+        cell with two or more dummies at a row end. The contacts of neighbouring unit bars on a gate level\
+        stand 0.38 um apart plus a leftover of 2 l + 0.37 um less whole pitches, which is a multiple of\
+        0.01 um and never leaves the 0.265 um NPC space. The array engine now runs the poly contact on\
+        across such a gap of the dummy bar, so that Magic writes one NPC shape there, and refuses a cell in\
+        which separate gate bars would leave it." ""
 
     set failures [failures $results]
     lappend lines "## Failing cells" ""

@@ -109,4 +109,20 @@ harness::expect_error "drc_sweep: empty results fail" {
     drc_sweep::read_results [case results_empty.tsv]
 } "*results_empty.tsv holds no results"
 
+# REPORT
+harness::expect "drc_sweep: the report finds the joined cells equal to those that failed before" {
+    set text [drc_sweep::report [drc_sweep::read_results [case results_order.tsv]] \
+                  [drc_sweep::read_results [case results_before.tsv]] "a test"]
+    string match "*are exactly the cells that failed before the mend*" $text
+} 1
+harness::expect "drc_sweep: the report finds joined cells that differ from those that failed before" {
+    set text [drc_sweep::report [drc_sweep::read_results [case results_order.tsv]] \
+                  [drc_sweep::read_results [case results_order.tsv]] "a test"]
+    string match "*differ from the cells that failed before the mend*" $text
+} 1
+harness::expect "drc_sweep: the report names a failing cell and its rule" {
+    set text [drc_sweep::report [drc_sweep::read_results [case results_order.tsv]] {} "a test"]
+    string match "*| `cm_a` | npc.2 |*" $text
+} 1
+
 harness::summary

@@ -88,8 +88,9 @@ gate level would leave their NPC closer than npc.2 (0.27 um), the engine runs
 the contact and its poly on across the gap, so that Magic writes one shape.
 `tclsh scripts/drc_sweep.tcl -jobs N` signs off the DRC of a fet at every
 gate length on the 5 nm grid and at finger widths 35 nm apart, and writes the
-note "DRC sweep of the array engine" in `doc/` (about 25 minutes on eight
-cores, outside CI).
+note "DRC sweep of the array engine" in `doc/`. It runs outside CI and took
+20 minutes with four jobs on a machine of eight cores that ran a second sweep
+beside it.
 
 The MiM array places its groups in common centroid, each unit paired with
 its point reflection through the array centre, inside a ring of dummy units
