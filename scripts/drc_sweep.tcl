@@ -7,6 +7,7 @@
 # -rerun 0 only writes the report again from the results in -out.
 
 package require json
+source [file join [file dirname [file dirname [file normalize [info script]]]] colmatch netlist.tcl]
 
 namespace eval drc_sweep {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -30,11 +31,6 @@ proc drc_sweep::write_text {path text} {
     set handle [open $path w]
     puts -nonewline $handle $text
     close $handle
-}
-
-proc drc_sweep::um {nm} {
-    set text [format %.3f [expr {$nm / 1000.0}]]
-    string trimright [string trimright $text 0] .
 }
 
 # SWEEPS
@@ -80,9 +76,9 @@ proc drc_sweep::sweeps {models lmax wmax} {
 proc drc_sweep::call {device swept value} {
     variable width_length
     if {$swept eq "length"} {
-        list fet -device $device -w 1 -l [um $value] -fingers 2 -dummies 2
+        list fet -device $device -w 1 -l [colmatch::netlist::um $value] -fingers 2 -dummies 2
     } elseif {$swept eq "width"} {
-        list fet -device $device -w [um $value] -l [um $width_length] -fingers 2 -dummies 2
+        list fet -device $device -w [colmatch::netlist::um $value] -l [colmatch::netlist::um $width_length] -fingers 2 -dummies 2
     } else {
         error "no sweep of $swept"
     }
@@ -217,7 +213,7 @@ proc drc_sweep::report {results before run} {
     lappend lines "# DRC sweep of the array engine" ""
     lappend lines "We draw one fet of two fingers and two dummies at every gate length on the 5 nm grid\
         from the model's minimum to 8 um, 1 um wide, and at every finger width from the model's minimum\
-        to 10 um by 35 nm (10 um included), [um $width_length] um long, for nfet_01v8 and pfet_01v8_lvt.\
+        to 10 um by 35 nm (10 um included), [colmatch::netlist::um $width_length] um long, for nfet_01v8 and pfet_01v8_lvt.\
         Every cell is signed off by `signoff run --only drc`, which runs the kit's KLayout deck and\
         Magic's full rules. The sweep is `tclsh scripts/drc_sweep.tcl` and runs outside CI." ""
     lappend lines "The figures below are from $run." ""
@@ -232,7 +228,7 @@ proc drc_sweep::report {results before run} {
     lappend lines $header $rule
     dict for {sweep count} $counts {
         dict with count {
-            set row "| $sweep | [um $lo] to [um $hi] um | $cells | $passed | $failed | $joined |"
+            set row "| $sweep | [colmatch::netlist::um $lo] to [colmatch::netlist::um $hi] um | $cells | $passed | $failed | $joined |"
         }
         if {[llength $before]} {
             append row [expr {[dict exists $before_counts $sweep] ? " [dict get $before_counts $sweep failed] |" : " not run |"}]
