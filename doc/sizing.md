@@ -1,6 +1,6 @@
 # Sizing of the Miller OTA
 
-This note is generated. `make sizing` runs `tclsh colmatch/sizing/miller_ota.tcl`, which sizes the OTA from `blocks/miller_ota/design.tcl`, the bias cell's `blocks/ota_bias/design.tcl` and the gm/ID tables of `make tables` in `build/tables`, writes the design point `build/sizing/miller_ota.tcl` for the block generator and a draft of this note in `build/sizing/sizing.md`. After a sign-off run, `make doc` runs it again with the run's figures and writes this note. Every figure below comes from the sizing made on commit 3e06309, unless it names another run. Change the design file and run `make sizing` rather than editing this note.
+This note is generated. `make sizing` runs `tclsh colmatch/sizing/miller_ota.tcl`, which sizes the OTA from `blocks/miller_ota/design.tcl`, the bias cell's `blocks/ota_bias/design.tcl` and the gm/ID tables of `make tables` in `build/tables`, writes the design point `build/sizing/miller_ota.tcl` for the block generator and a draft of this note in `build/sizing/sizing.md`. After a sign-off run, `make doc` runs it again with the run's figures and writes this note. Every figure below comes from the sizing made on commit 2a75409, unless it names another run. Change the design file and run `make sizing` rather than editing this note.
 
 ## Method
 
@@ -227,7 +227,7 @@ The sizing's own aims, each at the worst of its corners:
 
 ## Against the benches
 
-The sizing's predictions beside the figures of the benches in the sign-off run on commit 3e06309, on the netlist named in the last column, at tt_27 and the two corners with R and C set. The row's worst value over all 17 corners follows in the second table.
+The sizing's predictions beside the figures of the benches in the sign-off run on commit 6640690, on the netlist named in the last column, at tt_27 and the two corners with R and C set. The row's worst value over all 17 corners follows in the second table.
 
 | Row | Corner | Predicted | Simulated | Simulated less predicted | Netlist |
 | --- | --- | --- | --- | --- | --- |
