@@ -1,10 +1,5 @@
 # Usage: tclsh scripts/drc_sweep.tcl ?-jobs N? ?-package DIR? ?-out DIR? ?-report FILE?
 #        ?-run TEXT? ?-before DIR? ?-chunk N? ?-every N? ?-rerun 0|1?
-# Draws every cell of the sweeps with the colmatch package under DIR (this
-# checkout by default), signs off their DRC in chunks and writes the report.
-# -before names the folder of an earlier sweep whose results join the table;
-# -every N keeps every Nth value of each sweep and its last, for a quick look;
-# -rerun 0 only writes the report again from the results in -out.
 
 package require json
 source [file join [file dirname [file dirname [file normalize [info script]]]] colmatch netlist.tcl]
@@ -361,6 +356,10 @@ proc drc_sweep::signoff {out cells index jobs} {
 }
 
 # MAIN
+# -package names the checkout whose colmatch draws the cells, and -before the
+# folder of an earlier sweep, whose failures join the report. -every N keeps
+# every Nth value of each sweep and its last, for a quick look, and -rerun 0
+# only writes the report again from the results in -out.
 proc drc_sweep::main {argv} {
     global env
     variable root
