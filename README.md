@@ -227,15 +227,15 @@ written by `check_cases.tcl` from `build/mag`.
 ## CI budget
 
 The budget is for a machine of two cores.
-`.ci/run` was run on a clean clone of commit a9f918f with all its
+`.ci/run` was run on a clean clone of commit 5e415a2 with all its
 processes held to two cores (`taskset -c 0,1 bash .ci/run`). The step times of that run are below, beside the
 plan's estimate for the finished project.
 
 | Step | Measured on 2 cores | Estimate when all blocks exist |
 |---|---|---|
-| Install and tool check | 0 s | 1 min |
-| Build (`make`: 34 primitive cells, the tables, the sizing, `ota_bias`, the `miller_ota` netlist and their bench devices) | 173 s | 5 min |
-| `make test` (1760 cases, with `make check-layout`) | 218 s | 4 min |
-| `signoff run signoff/miller_ota.toml` (DRC, LVS, extraction, the OTA's rows on the schematic with its eight benches at 17 corners and 40 offset samples, the primitives' and bias cell's rows, 6 faults) | 508 s | 30 min |
+| Install and tool check | 1 s | 1 min |
+| Build (`make`: 40 primitive cells, the tables, the sizing, `ota_bias`, the `miller_ota` netlist and their bench devices) | 236 s | 5 min |
+| `make test` (1819 cases, with `make check-layout`) | 329 s | 4 min |
+| `signoff run signoff/miller_ota.toml` (DRC, LVS, extraction of 41 cells, the OTA's rows on the schematic with its eight benches at 17 corners and 40 offset samples, the primitives' and bias cell's rows, 6 faults) | 743 s | 30 min |
 | `signoff run signoff/strongarm.toml` | not built yet | 15 min |
-| Total | 899 s | about 55 min, against 60 min |
+| Total | 1309 s | about 55 min, against 60 min |
