@@ -83,9 +83,11 @@ list, and at most 32 units stand in a row. The fet is one row of two-finger
 units. Every primitive is drawn by one engine (`colmatch/array.tcl`) from a
 plan of rows, so all share the same rails, straps, dummy bar and ring.
 Magic writes NPC as each poly contact grown by 0.1 um and closes only gaps of
-up to 0.26 um between the grown shapes. Where two neighbouring contacts of one
-gate level would leave their NPC closer than npc.2 (0.27 um), the engine runs
-the contact and its poly on across the gap, so that Magic writes one shape.
+up to 0.26 um between the grown shapes. Where the contacts of two neighbouring
+dummy gates would leave their NPC closer than npc.2 (0.27 um), the engine runs
+the poly contact on across the gap in the dummy bar, so that Magic writes one
+shape. The separate unit bars of a gate level never leave such a gap at the
+engine's pitches, and a cell in which they would is refused.
 `tclsh scripts/drc_sweep.tcl -jobs N` signs off the DRC of a fet at every
 gate length on the 5 nm grid and at finger widths 35 nm apart, and writes the
 note "DRC sweep of the array engine" in `doc/`. It runs outside CI and took
