@@ -257,31 +257,22 @@ proc drc_sweep::report {results before run} {
         across such a gap of the dummy bar, so that Magic writes one NPC shape there, and refuses a cell in\
         which separate gate bars would leave it." ""
 
-    set failures [failures $results]
-    lappend lines "## Failing cells" ""
-    if {![llength $failures]} {
-        lappend lines "No cell fails." ""
-    } else {
-        lappend lines "| Cell | Rules |" "|---|---|"
-        foreach failure $failures {
-            lappend lines "| `[lindex $failure 0]` | [join [lindex $failure 1] {, }] |"
-        }
-        lappend lines ""
-    }
+    lappend lines "## Failing cells" "" {*}[failure_table [failures $results] "No cell fails."]
     if {[llength $before]} {
-        lappend lines "## Before the mend" ""
-        set failures [failures $before]
-        if {![llength $failures]} {
-            lappend lines "No cell failed." ""
-        } else {
-            lappend lines "| Cell | Rules |" "|---|---|"
-            foreach failure $failures {
-                lappend lines "| `[lindex $failure 0]` | [join [lindex $failure 1] {, }] |"
-            }
-            lappend lines ""
-        }
+        lappend lines "## Before the mend" "" {*}[failure_table [failures $before] "No cell failed."]
     }
     join $lines \n
+}
+
+proc drc_sweep::failure_table {failures none} {
+    if {![llength $failures]} {
+        return [list $none ""]
+    }
+    set lines [list "| Cell | Rules |" "|---|---|"]
+    foreach failure $failures {
+        lappend lines "| `[lindex $failure 0]` | [join [lindex $failure 1] {, }] |"
+    }
+    lappend lines ""
 }
 
 # DRAWING
