@@ -34,19 +34,19 @@ ota_bias: cells sizing
 	@! grep -H "Error parsing" build/run/ota_bias/magic.log
 	test -f build/mag/ota_bias.mag && test -f build/spice/ota_bias.spice && test -f build/bench/ota_bias.spice
 
-# One Magic draws the OTA's primitives from the design point and writes its
-# netlist and the bench values. The bias cell must be built first, since the
-# OTA instantiates it by its ports and every cell of the design point must
-# exist afterwards.
+# One Magic draws the OTA's primitives from the design point, writes its
+# netlist and the bench values, and draws the block around the bias cell,
+# which must be built first.
 miller_ota: cells sizing ota_bias
-	rm -rf build/run/miller_ota build/spice/miller_ota.spice build/bench/miller_ota.spice build/bench/miller_ota_noise.spice && mkdir -p build/run/miller_ota
-	cd build/run/miller_ota && $(MAGIC) $(CURDIR)/blocks/miller_ota/primitives.tcl < /dev/null > magic.log 2>&1 \
+	rm -rf build/run/miller_ota build/mag/miller_ota.mag build/spice/miller_ota.spice build/bench/miller_ota.spice build/bench/miller_ota_noise.spice && mkdir -p build/run/miller_ota
+	cd build/run/miller_ota && $(MAGIC) $(CURDIR)/blocks/miller_ota/layout.tcl < /dev/null > magic.log 2>&1 \
 		|| { tail -20 magic.log; exit 1; }
 	@! grep -H "Error parsing" build/run/miller_ota/magic.log
-	test -f build/spice/miller_ota.spice && test -f build/bench/miller_ota.spice && test -f build/bench/miller_ota_noise.spice
+	@grep -h "^miller_ota:" build/run/miller_ota/magic.log
+	test -f build/mag/miller_ota.mag && test -f build/spice/miller_ota.spice && test -f build/bench/miller_ota.spice && test -f build/bench/miller_ota_noise.spice
 
 check-layout: cells ota_bias
-	tclsh colmatch/check/check_layout.tcl build/mag/cm_*.mag build/mag/ota_bias.mag
+	tclsh colmatch/check/check_layout.tcl build/mag/cm_*.mag build/mag/ota_bias.mag $(wildcard build/mag/miller_ota.mag)
 
 test: all check-layout
 	tclsh tests/run.tcl

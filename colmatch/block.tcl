@@ -14,14 +14,61 @@ proc colmatch::block::primitive {procname args} {
     return [dict create cell $cell bbox [colmatch::draw::bbox] ports $ports]
 }
 
+# A cell saved before, such as another block, in the same form: its box
+# from Magic and its port rectangles from the labels of its .mag file. Magic
+# must run, and the cell being drawn is loaded again when it is rendered.
+proc colmatch::block::saved {cell directory} {
+    set path [file join $directory $cell.mag]
+    if {![file readable $path]} {
+        error "colmatch::block: cannot read $path"
+    }
+    set handle [open $path]
+    set lines [split [read $handle] \n]
+    close $handle
+
+    # Magic's internal unit is 5 nm in a sky130A cell of magscale 1 2
+    if {[lsearch -exact $lines "magscale 1 2"] < 0} {
+        error "colmatch::block: $path is not at magscale 1 2"
+    }
+    set ports {}
+    set layers {via3 m3 metal3 m4 metal4 m2 metal2 m1 metal1}
+    for {set index 0} {$index < [llength $lines]} {incr index} {
+        set words [lindex $lines $index]
+        if {[lindex $words 0] ne "flabel" || ![string match "port *" [lindex $lines $index+1]]} {
+            continue
+        }
+        if {[llength $words] != 13} {
+            error "colmatch::block: $path line [expr {$index + 1}] is no label: [lindex $lines $index]"
+        }
+        lassign $words - layer x1 y1 x2 y2
+        set layer [dict get {via3 m3 metal3 m3 m4 m4 metal4 m4 m2 m2 metal2 m2 m1 m1 metal1 m1} $layer]
+        dict set ports [lindex $words end] [list $layer [expr {5 * $x1}] [expr {5 * $y1}] [expr {5 * $x2}] [expr {5 * $y2}]]
+    }
+    if {![dict size $ports]} {
+        error "colmatch::block: $path has no port labels"
+    }
+    ::magic::addpath $directory
+    ::magic::load $cell -silent
+    ::magic::select top cell
+    set bbox [lmap value [::magic::box values] {expr {5 * $value}}]
+    ::magic::select clear
+    return [dict create cell $cell bbox $bbox ports $ports]
+}
+
 # Place a primitive as instance name with its origin at x y in the block
-# being drawn, and return its ports moved to the block's coordinates.
-proc colmatch::block::place {name primitive x y directory} {
-    colmatch::draw::instance [dict get $primitive cell] $directory $x $y [dict get $primitive bbox] $name
+# being drawn, and return its ports moved to the block's coordinates. A
+# flipped primitive keeps its box and mirrors its ports about the box's
+# middle.
+proc colmatch::block::place {name primitive x y directory {flip 0}} {
+    colmatch::draw::instance [dict get $primitive cell] $directory $x $y [dict get $primitive bbox] $name $flip
+    lassign [dict get $primitive bbox] bx1 by1 bx2 by2
     set moved {}
-    dict for {name rect} [dict get $primitive ports] {
+    dict for {port rect} [dict get $primitive ports] {
         lassign $rect layer x1 y1 x2 y2
-        dict set moved $name [list $layer [expr {$x1 + $x}] [expr {$y1 + $y}] [expr {$x2 + $x}] [expr {$y2 + $y}]]
+        if {$flip} {
+            lassign [list [expr {$bx1 + $bx2 - $x2}] [expr {$bx1 + $bx2 - $x1}]] x1 x2
+        }
+        dict set moved $port [list $layer [expr {$x1 + $x}] [expr {$y1 + $y}] [expr {$x2 + $x}] [expr {$y2 + $y}]]
     }
     return $moved
 }
@@ -99,6 +146,36 @@ proc colmatch::block::wire {layer x1 y1 x2 y2 {width 400}} {
     } else {
         error "colmatch::block: $layer wire from $x1 $y1 to $x2 $y2 is neither horizontal nor vertical"
     }
+}
+
+# A route from x y through each layer and point that follows: metal3 and
+# metal4 pieces only, each horizontal or vertical, with a via3 wherever the
+# layer changes. Pins at the ends are the caller's.
+proc colmatch::block::path {x y args} {
+    if {[llength $args] == 0 || [llength $args] % 3} {
+        error "colmatch::block: a path needs layer x y steps, got {$args}"
+    }
+    set layer ""
+    foreach {next nx ny} $args {
+        if {$next ni {m3 m4}} {
+            error "colmatch::block: a path runs on m3 and m4 only, got $next"
+        }
+        if {$layer ne "" && $layer ne $next} {
+            via3 $x $y
+        }
+        wire $next $x $y $nx $ny
+        lassign [list $next $nx $ny] layer x y
+    }
+}
+
+# Length in nm of such a path, for the design note
+proc colmatch::block::path_length {x y args} {
+    set length 0
+    foreach {layer nx ny} $args {
+        incr length [expr {abs($nx - $x) + abs($ny - $y)}]
+        lassign [list $nx $ny] x y
+    }
+    return $length
 }
 
 # Centre of a port rectangle on the grid

@@ -35,10 +35,11 @@ proc colmatch::draw::begin {name} {
 }
 
 # A subcell placed with its own origin at x y; bbox is its drawn box, and
-# name its instance name, as in the block's netlist.
-proc colmatch::draw::instance {child directory x y bbox name} {
+# name its instance name, as in the block's netlist. A flipped subcell is
+# mirrored left to right within the box it would take unflipped.
+proc colmatch::draw::instance {child directory x y bbox name {flip 0}} {
     variable instances
-    lappend instances [list $child $directory $x $y $bbox $name]
+    lappend instances [list $child $directory $x $y $bbox $name $flip]
 }
 
 # A string property saved with the cell, such as the unit counts of the
@@ -143,12 +144,15 @@ proc colmatch::draw::render {} {
     variable properties
     ::magic::load $cell -silent
     foreach item $instances {
-        lassign $item child directory x y bbox name
+        lassign $item child directory x y bbox name flip
         ::magic::addpath $directory
         lassign $bbox bx1 by1
         ::magic::box values [um [expr {$x + $bx1}]] [um [expr {$y + $by1}]] [um [expr {$x + $bx1}]] [um [expr {$y + $by1}]]
         ::magic::getcell $child
         ::magic::identify $name
+        if {$flip} {
+            ::magic::sideways
+        }
     }
     foreach layer $paint_order {
         foreach shape $shapes {
