@@ -1,4 +1,5 @@
 source [file join [file dirname [info script]] harness.tcl]
+source [file join [file dirname [info script]] check_script.tcl]
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set cases [file join $root tests cases]
@@ -55,22 +56,6 @@ proc branch {name drain key} {
 
 proc centroid_nets {name} {
     lmap entry [dict get [colmatch::check::check_file [case $name]] centroids] {dict get $entry net}
-}
-
-# Exit status and combined output of the command-line script.
-proc run_script {args} {
-    global script
-    set status 0
-    if {[catch {exec [info nameofexecutable] $script {*}$args 2>@1} output options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS"} {
-            set status [lindex $code 2]
-        } else {
-            set status -1
-        }
-    }
-    regsub {\n?child process exited abnormally$} $output {} output
-    list $status [split [string trim $output] \n]
 }
 
 proc temporary_case {text} {

@@ -209,7 +209,6 @@ proc colmatch::check::body_nets {devices rings} {
 proc colmatch::check::dummy_findings {extraction bodies} {
     set devices [dict get $extraction devices]
     set islands [dict get $extraction islands]
-    set unit [dict get $extraction unit]
     set findings {}
     set index 0
     foreach island $islands {
@@ -231,18 +230,18 @@ proc colmatch::check::dummy_findings {extraction bodies} {
             }
             set neighbour [neighbour_island $devices $islands $index $side]
             if {$neighbour eq ""} {
-                set x [expr {[dict get $device x] * $unit}]
-                set y [expr {[dict get $device y] * $unit}]
-                set message "dummy missing ($side end of island at x=[um $x] y=[um $y] um)"
-                lappend findings [dict create kind dummy_missing where end side $side x $x y $y message $message]
+                lassign [place $extraction [dict get $device x] [dict get $device y]] x y
+                set end [turn_side $extraction $side]
+                set message "dummy missing ($end end of island at x=[um $x] y=[um $y] um)"
+                lappend findings [dict create kind dummy_missing where end side $end x $x y $y message $message]
             } else {
                 lassign [dict get $island box] x1 - x2 -
                 lassign [dict get [lindex $islands $neighbour] box] n1 - n2 -
                 set gap [expr {$side eq "left" ? ($n2 + $x1) / 2.0 : ($x2 + $n1) / 2.0}]
-                set x [expr {$gap * $unit}]
-                set broken [expr {$side eq "left" ? "right" : "left"}]
-                set message "dummy missing (break at x=[um $x] um, $broken side)"
-                lappend findings [dict create kind dummy_missing where break side $broken x $x message $message]
+                lassign [place_line $extraction $gap] axis value
+                set broken [turn_side $extraction [expr {$side eq "left" ? "right" : "left"}]]
+                set message "dummy missing (break at $axis=[um $value] um, $broken side)"
+                lappend findings [dict create kind dummy_missing where break side $broken $axis $value message $message]
             }
         }
         incr index
@@ -328,8 +327,9 @@ proc colmatch::check::resistor_findings {extraction ring_of} {
         set members [lsort -command [list colmatch::check::compare_x $resistors] $members]
         foreach side {left right} member [list [lindex $members 0] [lindex $members end]] {
             if {![dict get [lindex $resistors $member] dummy]} {
-                lappend findings [dict create kind dummy_missing where resistor side $side \
-                    message "dummy missing (resistor $side side)"]
+                set end [turn_side $extraction $side]
+                lappend findings [dict create kind dummy_missing where resistor side $end \
+                    message "dummy missing (resistor $end side)"]
             }
         }
     }
@@ -400,8 +400,8 @@ proc colmatch::check::branches {extraction members} {
 
 proc colmatch::check::position_name {extraction prefix member} {
     set device [lindex [dict get $extraction devices] $member]
-    set unit [dict get $extraction unit]
-    return $prefix@[um [expr {[dict get $device x] * $unit}]],[um [expr {[dict get $device y] * $unit}]]
+    lassign [place $extraction [dict get $device x] [dict get $device y]] x y
+    return $prefix@[um $x],[um $y]
 }
 
 # Area-weighted centre of the members and its offset from the given centre.
@@ -420,10 +420,11 @@ proc colmatch::check::centroid_entry {extraction members centre grouping gate dr
     }
     set x [expr {$sum_x / $area}]
     set y [expr {$sum_y / $area}]
+    lassign [place $extraction $x $y] placed_x placed_y
+    lassign [turn $extraction [expr {$x - $centre_x}] [expr {$y - $centre_y}]] dx dy
     dict create net [expr {$grouping eq "branch" ? $drain : $gate}] \
         grouping $grouping gate $gate drain $drain \
-        x [expr {$x * $unit}] y [expr {$y * $unit}] \
-        dx [expr {($x - $centre_x) * $unit}] dy [expr {($y - $centre_y) * $unit}] \
+        x $placed_x y $placed_y dx $dx dy $dy \
         fingers [llength $members] count [llength $members] area [expr {$area * $unit * $unit}]
 }
 
@@ -495,7 +496,6 @@ proc colmatch::check::centroids {extraction bodies {stated {}}} {
 # Name of each net on a terminal of the units (top plate, emitter): its
 # label, or else prefix@ and the place of its first unit.
 proc colmatch::check::terminal_names {extraction units terminal prefix} {
-    set scale [dict get $extraction unit]
     set names {}
     foreach unit $units {
         set node [dict get $unit $terminal]
@@ -504,7 +504,8 @@ proc colmatch::check::terminal_names {extraction units terminal prefix} {
         }
         set name [net_name $extraction $node]
         if {$name eq ""} {
-            set name $prefix@[um [expr {[dict get $unit x] * $scale}]],[um [expr {[dict get $unit y] * $scale}]]
+            lassign [place $extraction [dict get $unit x] [dict get $unit y]] x y
+            set name $prefix@[um $x],[um $y]
         }
         dict set names $node $name
     }
@@ -551,9 +552,10 @@ proc colmatch::check::group_centroids {extraction items groups grouping} {
         }
         set x [expr {$sum_x / $area}]
         set y [expr {$sum_y / $area}]
+        lassign [place $extraction $x $y] placed_x placed_y
+        lassign [turn $extraction [expr {$x - $centre_x}] [expr {$y - $centre_y}]] dx dy
         lappend entries [dict create net $key grouping $grouping \
-            x [expr {$x * $scale}] y [expr {$y * $scale}] \
-            dx [expr {($x - $centre_x) * $scale}] dy [expr {($y - $centre_y) * $scale}] \
+            x $placed_x y $placed_y dx $dx dy $dy \
             units [llength $members] count [llength $members] area [expr {$area * $scale * $scale}]]
     }
     return $entries
@@ -598,7 +600,7 @@ proc colmatch::check::array_ring_findings {extraction units terminal prefix arra
     }
     set findings {}
     dict for {node members} $arrays {
-        lappend findings {*}[outer_dummies $members [dict get $extraction unit] $kind $label]
+        lappend findings {*}[outer_dummies $extraction $members $kind $label]
     }
     return $findings
 }
@@ -606,7 +608,7 @@ proc colmatch::check::array_ring_findings {extraction units terminal prefix arra
 # The columns and rows of an array come from the centres of its units'
 # boxes, so a unit left out still leaves its place, and every place in the
 # outer columns and rows must hold a dummy.
-proc colmatch::check::outer_dummies {members scale kind terminal} {
+proc colmatch::check::outer_dummies {extraction members kind terminal} {
     set xs {}
     set ys {}
     set widths {}
@@ -646,13 +648,64 @@ proc colmatch::check::outer_dummies {members scale kind terminal} {
             if {$why eq ""} {
                 continue
             }
-            set x [expr {[lindex $columns $column] * $scale}]
-            set y [expr {[lindex $rows $row] * $scale}]
+            lassign [place $extraction [lindex $columns $column] [lindex $rows $row]] x y
             lappend findings [dict create kind dummy_missing where [string tolower $kind] x $x y $y \
                 message "dummy missing ($kind ring at x=[um $x] y=[um $y] um, $why)"]
         }
     }
     return $findings
+}
+
+# FRAMES
+# A subcell is judged in its own axes, so that its rows, ends and breaks are
+# found as in the cell on its own. Its frame, Magic's transform in the cell's
+# units, then gives every position in the top cell's axes, in um.
+
+proc colmatch::check::frame {extraction} {
+    if {[dict exists $extraction frame]} {
+        return [dict get $extraction frame]
+    }
+    return {1 0 0 0 1 0}
+}
+
+proc colmatch::check::place {extraction x y} {
+    lassign [frame $extraction] a b c d e f
+    set unit [dict get $extraction unit]
+    list [expr {($a * $x + $b * $y + $c) * $unit}] [expr {($d * $x + $e * $y + $f) * $unit}]
+}
+
+proc colmatch::check::placed {extraction item} {
+    lassign [place $extraction [dict get $item x] [dict get $item y]] x y
+    list x $x y $y
+}
+
+# An offset turns with the cell but does not move.
+proc colmatch::check::turn {extraction dx dy} {
+    lassign [frame $extraction] a b - d e -
+    set unit [dict get $extraction unit]
+    list [expr {($a * $dx + $b * $dy) * $unit}] [expr {($d * $dx + $e * $dy) * $unit}]
+}
+
+proc colmatch::check::turn_side {extraction side} {
+    set directions {left {-1 0} right {1 0} bottom {0 -1} top {0 1}}
+    lassign [frame $extraction] a b - d e -
+    lassign [dict get $directions $side] x y
+    set turned [list [expr {$a * $x + $b * $y}] [expr {$d * $x + $e * $y}]]
+    dict for {name direction} $directions {
+        if {$direction eq $turned} {
+            return $name
+        }
+    }
+}
+
+# The line x = value of the cell as a line of the top cell, {x X} or {y Y}.
+proc colmatch::check::place_line {extraction value} {
+    lassign [frame $extraction] a - c d - f
+    set unit [dict get $extraction unit]
+    if {$a != 0} {
+        return [list x [expr {($a * $value + $c) * $unit}]]
+    }
+    list y [expr {($d * $value + $f) * $unit}]
 }
 
 # CHECK
@@ -690,38 +743,30 @@ proc colmatch::check::check_layout {layout} {
     lappend findings {*}[centroid_findings $centroids]
     lappend findings {*}[count_findings $centroids $stated]
 
-    set unit [dict get $extraction unit]
     set listed {}
     set index 0
     foreach device $devices {
         lappend listed [dict create \
             polarity [dict get $device polarity] \
-            x [expr {[dict get $device x] * $unit}] \
-            y [expr {[dict get $device y] * $unit}] \
+            {*}[placed $extraction $device] \
             gate [net_name $extraction [dict get $device gate]] \
             dummy [expr {[lindex $bodies $index] ne "" && [dict get $device gate] eq [lindex $bodies $index]}]]
         incr index
     }
 
     set resistors [lmap resistor [dict get $extraction resistors] {
-        dict create \
-            x [expr {[dict get $resistor x] * $unit}] \
-            y [expr {[dict get $resistor y] * $unit}] \
+        dict create {*}[placed $extraction $resistor] \
             terminals [lmap node [dict get $resistor terminals] {net_name $extraction $node}] \
             dummy [dict get $resistor dummy]
     }]
     set capacitors [lmap capacitor [dict get $extraction capacitors] {
-        dict create \
-            x [expr {[dict get $capacitor x] * $unit}] \
-            y [expr {[dict get $capacitor y] * $unit}] \
+        dict create {*}[placed $extraction $capacitor] \
             top [net_name $extraction [dict get $capacitor top]] \
             bottom [net_name $extraction [dict get $capacitor bottom]] \
             dummy [dict get $capacitor dummy]
     }]
     set bipolars [lmap bipolar [dict get $extraction bipolars] {
-        dict create \
-            x [expr {[dict get $bipolar x] * $unit}] \
-            y [expr {[dict get $bipolar y] * $unit}] \
+        dict create {*}[placed $extraction $bipolar] \
             emitter [net_name $extraction [dict get $bipolar emitter]] \
             base [net_name $extraction [dict get $bipolar base]] \
             dummy [dict get $bipolar dummy]
@@ -855,13 +900,15 @@ proc colmatch::check::count_findings {centroids stated} {
 
 # HIERARCHY
 # A block is judged one primitive at a time, in place: each instance's own
-# cell moved to the block's coordinates, with whatever the block itself
-# paints over it up to metal1. Metal2 and above belong to the block's
-# routing, which joins the primitives' nets and is LVS's to judge.
+# cell in its own axes, with whatever the blocks paint over it up to metal1
+# turned into those axes. Metal2 and above belong to the blocks' routing,
+# which joins the primitives' nets and is LVS's to judge. The paint of a
+# block inside another is judged on its own, as that of the top cell is.
 
 namespace eval colmatch::check {
     variable in_place_layers {poly fet resistor ndiff pdiff ptap ntap locali metal1 nwell pwell base}
     variable depth_limit 16
+    variable search_path {}             ;# folders tried after the parent's, as Magic's addpath
 }
 
 proc colmatch::check::check_file {path} {
@@ -873,46 +920,26 @@ proc colmatch::check::check_file {path} {
 }
 
 proc colmatch::check::check_block {layout} {
-    variable in_place_layers
-    variable type_layers
-    set leaves {}
-    set covering {}
-    walk $layout {1 0 0 0 1 0} "" 0 leaves covering
+    set top [file normalize [dict get $layout file]]
+    set tree [dict create parts {} covering {} cells [dict create [dict get $layout cell] $top] parsed {}]
+    walk $layout {1 0 0 0 1 0} "" [list $top] tree
+    set covering [low_paint [dict get $tree covering]]
 
     set results {}
     set own [dict replace $layout uses {}]
     if {[llength [dict get $own rects]] > 0} {
         lappend results [check_layout $own]
     }
-    foreach leaf $leaves {
-        lassign $leaf path child transform
-        set scale [nm_per_unit $child]
-        set rects [lmap rect [dict get $child rects] {move_rect $transform $scale $rect}]
-        set box {}
-        foreach rect $rects {
-            set box [box_extend $box [lrange $rect 1 4]]
-        }
-        lassign $box bx1 by1 bx2 by2
-        foreach rect $covering {
-            lassign $rect type x1 y1 x2 y2 number
-            if {![dict exists $type_layers $type]} continue
-            set low 1
-            foreach layer [dict get $type_layers $type] {
-                if {$layer ni $in_place_layers} {
-                    set low 0
-                }
+    foreach part [dict get $tree parts] {
+        lassign $part kind path cell transform
+        if {$kind eq "block"} {
+            if {[llength [dict get $cell rects]] == 0} {
+                continue
             }
-            if {!$low} continue
-            set cx1 [expr {max($x1, $bx1)}]
-            set cy1 [expr {max($y1, $by1)}]
-            set cx2 [expr {min($x2, $bx2)}]
-            set cy2 [expr {min($y2, $by2)}]
-            if {$cx1 < $cx2 && $cy1 < $cy2} {
-                lappend rects [list $type $cx1 $cy1 $cx2 $cy2 $number]
-            }
+            set placed [in_frame $cell $transform {}]
+        } else {
+            set placed [in_frame $cell $transform $covering]
         }
-        set labels [lmap label [dict get $child labels] {move_label $transform $scale $label}]
-        set placed [dict replace $child rects $rects labels $labels uses {} unit 0.001]
         lappend results [dict replace [check_layout $placed] instance $path]
     }
 
@@ -931,49 +958,152 @@ proc colmatch::check::check_block {layout} {
         findings $findings centroids $centroids instances $results
 }
 
-# Collects the cells without subcells as {path layout transform} and the
-# paint of every cell above them, all in nm of the top cell's coordinates,
-# since Magic writes each cell at the coarsest scale that holds it.
-proc colmatch::check::walk {layout transform prefix depth leavesName coveringName} {
+# Lists every cell below the top one, in the order of the uses, as {kind
+# path layout transform}: kind is block for a cell with subcells and leaf
+# for one without, and the transform takes the cell's nm to the top cell's
+# nm, since Magic writes each cell at the coarsest scale that holds it. The
+# paint of every block goes on the covering list in the top cell's nm.
+proc colmatch::check::walk {layout transform prefix chain treeName} {
     variable depth_limit
-    upvar 1 $leavesName leaves $coveringName covering
-    if {$depth > $depth_limit} {
+    upvar 1 $treeName tree
+    if {[llength $chain] > $depth_limit + 1} {
         return -code error -errorcode {COLMATCH GARBLED} \
             "[dict get $layout file]: subcells nest deeper than $depth_limit levels"
     }
     set scale [nm_per_unit $layout]
     foreach rect [dict get $layout rects] {
-        lappend covering [move_rect $transform $scale $rect]
+        dict lappend tree covering [move_rect $transform $scale $rect]
     }
-    set directory [file dirname [dict get $layout file]]
     foreach use [dict get $layout uses] {
-        set path [subcell_file $directory $use [dict get $layout file]]
-        set child [parse_mag $path]
         set name $prefix[dict get $use id]
+        set path [subcell_file $layout $use $name tree]
+        if {$path in $chain} {
+            return -code error -errorcode {COLMATCH GARBLED} \
+                "[dict get $layout file]: subcell [dict get $use cell] ($name) holds itself"
+        }
+        set child [subcell_layout $path $name tree]
         lassign [dict get $use transform] a b c d e f
         set combined [compose $transform [list $a $b [expr {$c * $scale}] $d $e [expr {$f * $scale}]]]
         if {[llength [dict get $child uses]] == 0} {
-            lappend leaves [list $name $child $combined]
+            dict lappend tree parts [list leaf $name $child $combined]
         } else {
-            walk $child $combined $name/ [expr {$depth + 1}] leaves covering
+            dict lappend tree parts [list block $name $child $combined]
+            walk $child $combined $name/ [linsert $chain end $path] tree
         }
     }
 }
 
-# A use names its cell and, where Magic wrote one, the folder of the file.
-proc colmatch::check::subcell_file {directory use parent} {
-    set folder [dict get $use path]
-    if {$folder eq ""} {
-        set folder $directory
-    } elseif {[file pathtype $folder] ne "absolute"} {
-        set folder [file join $directory $folder]
+# Magic holds one cell of a name, so a cell that was found once is used
+# again, as the use that names its folder may be another one. Otherwise the
+# folder of the use is tried, where Magic wrote one, then the parent's folder
+# and the search path. Magic falls back the same way, because the folder it
+# writes is wrong when the parent is saved apart from its subcells.
+proc colmatch::check::subcell_file {layout use instance treeName} {
+    variable search_path
+    upvar 1 $treeName tree
+    set cell [dict get $use cell]
+    if {[dict exists $tree cells $cell]} {
+        return [dict get $tree cells $cell]
     }
-    set path [file join $folder [dict get $use cell].mag]
-    if {![file exists $path]} {
-        return -code error -errorcode [list COLMATCH MISSING $path] \
-            "$parent: subcell [dict get $use cell] ([dict get $use id]) has no file $path"
+    set directory [file dirname [dict get $layout file]]
+    set folders {}
+    if {[dict get $use path] ne ""} {
+        set folder [expand_folder [dict get $use path]]
+        if {[file pathtype $folder] ne "absolute"} {
+            set folder [file join $directory $folder]
+        }
+        lappend folders $folder
     }
-    return $path
+    lappend folders $directory {*}$search_path
+    set tried {}
+    foreach folder $folders {
+        set path [file join $folder $cell.mag]
+        if {[file isfile $path]} {
+            set path [file normalize $path]
+            dict set tree cells $cell $path
+            return $path
+        }
+        if {$path ni $tried} {
+            lappend tried $path
+        }
+    }
+    return -code error -errorcode [list COLMATCH MISSING [lindex $tried 0]] \
+        "[dict get $layout file]: subcell $cell ($instance) has no file [join $tried {, }]"
+}
+
+proc colmatch::check::expand_folder {folder} {
+    global env
+    if {[regexp {^~(/.*)?$} $folder -> rest] && [info exists env(HOME)]} {
+        return $env(HOME)$rest
+    }
+    if {[regexp {^\$([A-Za-z_][A-Za-z0-9_]*)(/.*)?$} $folder -> name rest] && [info exists env($name)]} {
+        return $env($name)$rest
+    }
+    return $folder
+}
+
+# A subcell read once serves every use of it; an error in it names the
+# instance as well as the file.
+proc colmatch::check::subcell_layout {path instance treeName} {
+    upvar 1 $treeName tree
+    if {[dict exists $tree parsed $path]} {
+        return [dict get $tree parsed $path]
+    }
+    if {[catch {parse_mag $path} layout options]} {
+        return -code error -errorcode [dict get $options -errorcode] "$layout (instance $instance)"
+    }
+    dict set tree parsed $path $layout
+    return $layout
+}
+
+# The covering paint on the layers that are judged in place.
+proc colmatch::check::low_paint {rects} {
+    variable in_place_layers
+    variable type_layers
+    set low {}
+    foreach rect $rects {
+        set type [lindex $rect 0]
+        if {![dict exists $type_layers $type]} {
+            continue
+        }
+        set inside 1
+        foreach layer [dict get $type_layers $type] {
+            if {$layer ni $in_place_layers} {
+                set inside 0
+            }
+        }
+        if {$inside} {
+            lappend low $rect
+        }
+    }
+    return $low
+}
+
+# The cell in nm of its own axes, with the covering paint over its box
+# turned into those axes, and its frame to the top cell.
+proc colmatch::check::in_frame {layout transform covering} {
+    set scale [nm_per_unit $layout]
+    set rects [lmap rect [dict get $layout rects] {move_rect {1 0 0 0 1 0} $scale $rect}]
+    set labels [lmap label [dict get $layout labels] {move_label {1 0 0 0 1 0} $scale $label}]
+    if {[llength $rects] > 0 && [llength $covering] > 0} {
+        set box {}
+        foreach rect $rects {
+            set box [box_extend $box [lrange $rect 1 4]]
+        }
+        lassign [move_box $transform {*}$box] bx1 by1 bx2 by2
+        set back [invert $transform]
+        foreach rect $covering {
+            lassign $rect type x1 y1 x2 y2 number
+            set cx1 [expr {max($x1, $bx1)}]
+            set cy1 [expr {max($y1, $by1)}]
+            set cx2 [expr {min($x2, $bx2)}]
+            set cy2 [expr {min($y2, $by2)}]
+            if {$cx1 < $cx2 && $cy1 < $cy2} {
+                lappend rects [list $type {*}[move_box $back $cx1 $cy1 $cx2 $cy2] $number]
+            }
+        }
+    }
+    dict replace $layout rects $rects labels $labels uses {} unit 0.001 frame $transform
 }
 
 # Magic's transform {a b c d e f} moves x y to a x + b y + c, d x + e y + f.
@@ -982,6 +1112,12 @@ proc colmatch::check::compose {outer inner} {
     lassign $inner p q r s t u
     list [expr {$a * $p + $b * $s}] [expr {$a * $q + $b * $t}] [expr {$a * $r + $b * $u + $c}] \
         [expr {$d * $p + $e * $s}] [expr {$d * $q + $e * $t}] [expr {$d * $r + $e * $u + $f}]
+}
+
+# A Manhattan rotation is undone by its transpose.
+proc colmatch::check::invert {transform} {
+    lassign $transform a b c d e f
+    list $a $d [expr {-($a * $c + $d * $f)}] $b $e [expr {-($b * $c + $e * $f)}]
 }
 
 proc colmatch::check::move_box {transform x1 y1 x2 y2} {
@@ -1041,8 +1177,13 @@ proc colmatch::check::report_lines {result} {
 # Exit status: 0 clean, 1 findings, 2 an input or the tech file could not be
 # read; with several files the worst one counts.
 proc colmatch::check::main {arguments} {
-    if {[llength $arguments] == 0} {
-        puts stderr "usage: tclsh check_layout.tcl FILE.mag ?FILE.mag ...?"
+    variable search_path
+    while {[lindex $arguments 0] eq "-path" && [llength $arguments] >= 2} {
+        lappend search_path [lindex $arguments 1]
+        set arguments [lrange $arguments 2 end]
+    }
+    if {[llength $arguments] == 0 || [string match -* [lindex $arguments 0]]} {
+        puts stderr "usage: tclsh check_layout.tcl ?-path FOLDER ...? FILE.mag ?FILE.mag ...?"
         return 2
     }
     set status 0

@@ -200,6 +200,9 @@ proc colmatch::check::extract {layout} {
         incr id
     }
     set extraction [dict create tiles $tiles layer_tiles $layer_tiles unit [dict get $layout unit]]
+    if {[dict exists $layout frame]} {
+        dict set extraction frame [dict get $layout frame]
+    }
 
     # Pieces of one layer
     array set piece {}

@@ -193,8 +193,9 @@ run's figures beside the predictions.
 ## Own checks
 
 `make check-layout` runs `colmatch/check/check_layout.tcl` on every built
-cell and on `ota_bias`. It reads the `.mag` files and finds the transistors,
-resistor bodies, MiM units and pnp emitters from the paint. It fails with
+cell, on `ota_bias` and on `miller_ota` once its layout is built. It reads
+the `.mag` files and finds the transistors, resistor bodies, MiM units and
+pnp emitters from the paint. It fails with
 
 - `ring open` on a guard ring that is not closed on tap, li and metal1 around
   the devices inside it. Tiles that meet only at a corner point do not join,
@@ -215,16 +216,26 @@ resistor bodies, MiM units and pnp emitters from the paint. It fails with
   matched groups has no such property.
 
 It prints the centroid of every group. A block is checked one primitive at a
-time, each instance's cell moved into place with the block's own paint up to
-metal1 over it, and every line names the instance path (`ota_bias: MIRROR:
-...`). Metal2 and above of a block are its routing, which LVS judges. The
-exit status is 0 for a clean run, 1 for findings and 2 for a file that
-cannot be read, a missing subcell or an arrayed use.
+time, each instance's cell in its own axes with the paint of the blocks up to
+metal1 over it, and every line names the instance path from the top cell
+(`miller_ota: BIAS/MIRROR: ...`). Blocks may hold blocks to any depth, and
+an instance in any of Magic's eight orientations is judged as its cell on
+its own. Positions, offsets and the sides of a row are then given in the top
+cell's axes, so a sideways instance of an array that is off centre shows its
+dx with the sign changed. The paint of a block inside another is judged as
+that of the top cell. Metal2 and above of a block are its routing, which LVS
+judges. A subcell's file is found as Magic finds it: a cell of that name
+already read, the folder that the use names, the parent's folder, and then
+the folders given with `-path`. The exit status is 0 for a clean run, 1 for
+findings and 2 for a file that cannot be read, a missing subcell, a garbled
+transform or an arrayed use.
 
 The cases of `tests/test_check.tcl` in `tests/cases/` are small cells, some
 typed by hand and some written by `mirror_cases.tcl` and `passive_cases.tcl`
 beside them, and copies of built cells with shapes cut, moved or added,
-written by `check_cases.tcl` from `build/mag`.
+written by `check_cases.tcl` from `build/mag`. The `nest_*` cases of
+`tests/test_check_nested.tcl` are blocks typed by hand that hold those cells
+one and two levels down, mirrored and turned.
 
 ## CI budget
 
