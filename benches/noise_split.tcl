@@ -7,11 +7,13 @@
 #   vn_GROUP_LABEL    the root sum of squares of each group's devices
 #   vn_rest_LABEL     the devices of no group
 #
-#   tclsh noise_split.tcl RAW OUTPUT -at LABEL HZ ... -group NAME PREFIX ...
+#   tclsh noise_split.tcl RAW OUTPUT -at LABEL HZ ... -group NAME PREFIX ... -groups FILE
 #
 # A device belongs to the first group whose PREFIX begins its instance path
-# (xdut.xpair. for m.xdut.xpair.xa1.msky130_fd_pr__pfet_01v8). The device
-# totals must add up to onoise_spectrum in power within 0.1 %.
+# (xdut.xpair. for m.xdut.xpair.xa1.msky130_fd_pr__pfet_01v8). A group may
+# have many prefixes, and FILE gives them as NAME PREFIX lines, in order
+# among the options. Every prefix must begin some device's path, and the
+# device totals must add up to onoise_spectrum in power within 0.1 %.
 
 namespace eval noise_split {
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
@@ -144,6 +146,19 @@ proc noise_split::split_point {names row groups} {
 
 proc noise_split::parts {text at groups} {
     lassign [read_raw $text] names values
+    set paths [lmap name [totals $names] {path $name}]
+    foreach {group prefix} $groups {
+        set found 0
+        foreach path $paths {
+            if {[string first $prefix $path] == 0} {
+                set found 1
+                break
+            }
+        }
+        if {!$found} {
+            error "the prefix $prefix of the group $group begins no device's path"
+        }
+    }
     set figures {}
     foreach {label frequency} $at {
         set found ""
@@ -175,32 +190,67 @@ proc noise_split::script {figures groups} {
     join $lines \n
 }
 
+# Groups of a file, NAME PREFIX a line
+proc noise_split::group_file {path} {
+    if {![file exists $path]} {
+        error "no groups file $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set groups {}
+    foreach line [split $text \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^\s*(\S+)\s+(\S+)\s*$} $line -> name prefix]} {
+            error "unreadable line in $path: {$line}"
+        }
+        lappend groups -group $name $prefix
+    }
+    if {![llength $groups]} {
+        error "the groups file $path names no group"
+    }
+    return $groups
+}
+
 # ngspice's shell command splits words at commas and equal signs, so each
-# option takes two plain words
+# option takes plain words
 proc noise_split::arguments {words} {
     variable number
     set at {}
     set groups {}
-    if {[llength $words] % 3} {
-        error "options come as -at LABEL HZ or -group NAME PREFIX, got {$words}"
-    }
-    foreach {option name value} $words {
+    set usage "options come as -at LABEL HZ, -group NAME PREFIX or -groups FILE, got {$words}"
+    while {[llength $words]} {
+        set words [lassign $words option]
         switch -- $option {
-            -at {
-                if {![regexp {^[a-z0-9]+$} $name] || ![regexp "^$number\$" $value] || $value <= 0} {
-                    error "-at takes a label and a frequency, got {$name $value}"
+            -at - -group {
+                if {[llength $words] < 2} {
+                    error $usage
                 }
-                lappend at $name $value
+                set words [lassign $words name value]
             }
-            -group {
-                if {![regexp {^[a-z][a-z0-9]*$} $name] || $name in {total rest} || $value eq ""} {
-                    error "-group takes a name and a prefix, got {$name $value}"
+            -groups {
+                if {![llength $words]} {
+                    error $usage
                 }
-                lappend groups $name $value
+                set words [concat [group_file [lindex $words 0]] [lrange $words 1 end]]
+                continue
             }
             default {
                 error "unknown option {$option}"
             }
+        }
+        if {$option eq "-at"} {
+            if {![regexp {^[a-z0-9]+$} $name] || ![regexp "^$number\$" $value] || $value <= 0} {
+                error "-at takes a label and a frequency, got {$name $value}"
+            }
+            lappend at $name $value
+        } else {
+            if {![regexp {^[a-z][a-z0-9]*$} $name] || $name in {total rest} || $value eq ""} {
+                error "-group takes a name and a prefix, got {$name $value}"
+            }
+            lappend groups $name $value
         }
     }
     if {![llength $at]} {
@@ -212,7 +262,7 @@ proc noise_split::arguments {words} {
 # MAIN
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] < 5} {
-        puts stderr "usage: tclsh noise_split.tcl RAW OUTPUT -at LABEL HZ ... -group NAME PREFIX ..."
+        puts stderr "usage: tclsh noise_split.tcl RAW OUTPUT -at LABEL HZ ... -group NAME PREFIX ... -groups FILE"
         exit 2
     }
     set output [lindex $argv 1]

@@ -13,6 +13,11 @@
 # LISTING is ngspice's `listing expand`. measure writes the ngspice script
 # that takes each resistance and prints it to resistor_noise_values.txt.
 # set reads those values and writes the script that alters the pairs.
+#
+# A body whose heads end on one node is a dummy and needs no pair. In an
+# extracted netlist a dummy's ends can sit on two pieces of one net, so
+# measure also takes as dummies the bodies that resistor_noise_dummies.txt
+# lists, when benches/noise_circuit.tcl has written it beside the listing.
 
 namespace eval resistor_noise {
     variable test_current 1e-7
@@ -71,8 +76,13 @@ proc resistor_noise::elements {text} {
 
 # Each body that joins two nets needs a complete set on its own nodes. A body
 # whose heads end on one net (a dummy) passes no noise and needs none.
-proc resistor_noise::pairs {text} {
+proc resistor_noise::pairs {text {dummies {}}} {
     set bodies [bodies $text]
+    foreach path $dummies {
+        if {![dict exists $bodies $path]} {
+            error "the dummy $path is no body b.$path.brbody of the listing"
+        }
+    }
     set elements [elements $text]
     set byNodes {}
     dict for {name parts} $elements {
@@ -96,7 +106,7 @@ proc resistor_noise::pairs {text} {
     set used {}
     dict for {path nodes} $bodies {
         dict with nodes {}
-        if {$r0 eq $r1} {
+        if {$r0 eq $r1 || $path in $dummies} {
             continue
         }
         if {![dict exists $byNodes [list $t1 $t2]]} {
@@ -204,7 +214,11 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     if {[catch {
         set text [resistor_noise::read_file $input]
         if {$step eq "measure"} {
-            set pairs [resistor_noise::pairs $text]
+            set dummies {}
+            if {[file exists resistor_noise_dummies.txt]} {
+                set dummies [split [string trim [resistor_noise::read_file resistor_noise_dummies.txt]] \n]
+            }
+            set pairs [resistor_noise::pairs $text $dummies]
             resistor_noise::write_file $output [resistor_noise::measure_script $pairs]
             resistor_noise::write_file resistor_noise_names.txt [join [dict keys $pairs] \n]
         } else {

@@ -45,6 +45,22 @@ foreach {label edit pattern} {
     harness::expect_error "resistor noise: $label fails" [list resistor_noise::pairs [eval $edit]] $pattern
 }
 
+# The dummy's heads on two pieces of one net, as an extraction with "rc"
+# gives them: only the dummies that the netlist names may go without a pair.
+set pieces [string map {"rend1 0 " "rend1 xa.vss__1 " "t2 0 " "t2 xa.vss__2 "} $good]
+harness::expect_error "resistor noise: a dummy on two pieces fails when it is not named" {
+    resistor_noise::pairs $pieces
+} "*b.xa.xd1.x0.brbody has no noise resistor*"
+harness::expect "resistor noise: a named dummy on two pieces needs no pair" {
+    resistor_noise::pairs $pieces xa.xd1.x0
+} [resistor_noise::pairs $good]
+harness::expect_error "resistor noise: a named dummy that is no body fails" {
+    resistor_noise::pairs $good {xa.xd1.x0 xa.xd2.x0}
+} "the dummy xa.xd2.x0 is no body*"
+harness::expect_error "resistor noise: a segment named as a dummy fails" {
+    resistor_noise::pairs $good xa.xr1.x0
+} "*no res_xhigh_po body carries signal*"
+
 # RESISTANCES READ BACK
 harness::expect "resistor noise: a resistance just above 0 ohm is taken" {
     resistor_noise::values "resistor_noise_a = 1e-6\n" a
@@ -78,6 +94,17 @@ harness::expect "resistor noise: a missing listing fails and leaves no script" {
 harness::expect "resistor noise: garbled values fail and leave no script" {
     step set [file join $runs garbled_values.txt] [file join $runs set.ctl]
 } {1 0}
+
+# The dummies come from resistor_noise_dummies.txt in the run's folder
+write_text [file join $runs pieces_listing.txt] $pieces
+harness::expect "resistor noise: a dummy on two pieces fails the step without the dummies file" {
+    step measure [file join $runs pieces_listing.txt] [file join $runs pieces.ctl]
+} {1 0}
+write_text [file join $runs resistor_noise_dummies.txt] "xa.xd1.x0\n"
+harness::expect "resistor noise: the dummies file lets the step pass" {
+    step measure [file join $runs pieces_listing.txt] [file join $runs pieces.ctl]
+} {0 1}
+file delete [file join $runs resistor_noise_dummies.txt]
 
 # NOISE SPLIT
 # frequency, inoise, onoise, then device totals and one generator part: at
@@ -124,6 +151,12 @@ harness::expect "noise split: the first group that matches owns a device, pair f
 harness::expect "noise split: the first group that matches owns a device, all first" {
     dict get [noise_split::parts [raw $rows] {100k 1e5} {all xdut. pair xdut.xpair.}] 100k
 } {total 1.0 rest 0.0 all 1.0 pair 0.0}
+harness::expect "noise split: a group of two prefixes sums both devices" {
+    dict get [noise_split::parts [raw $rows] {1k 1e3} {pair xdut.xpair.xa1. pair xdut.xload.xd1.}] 1k
+} {total 2.5 rest 0.0 pair 2.5}
+harness::expect_error "noise split: a prefix that begins no device's path fails" {
+    noise_split::parts [raw $rows] {1k 1e3} {pair xdut.xpair. load xdut.x7.}
+} "the prefix xdut.x7. of the group load begins no device's path"
 harness::expect "noise split: the script prints nV/rtHz" {
     lrange [split [noise_split::script [noise_split::parts [raw $rows] {1k 1e3} {pair xdut.xpair.}] {pair xdut.xpair.}] \n] 2 end
 } {{let vn_1k = 2.5e+09} {let vn_pair_1k = 1.5e+09} {let vn_rest_1k = 2e+09} {print vn_1k vn_pair_1k vn_rest_1k} .endc}
@@ -158,6 +191,22 @@ foreach {label words pattern} {
     "a group named rest" {-at 1k 1e3 -group rest x}   "-group takes a name and a prefix*"
     "no frequency"       {-group pair xdut.xpair.}    "no frequency given (-at)"
 } {
+    harness::expect_error "noise split: $label fails" [list noise_split::arguments $words] $pattern
+}
+
+# Groups from a file take their place among the options
+write_text [file join $runs groups.txt] "pair xdut.x0.\npair xdut.x7.\n\nload xdut.x2.\n"
+harness::expect "noise split: groups of a file, then the options after it" {
+    noise_split::arguments [list -at 1k 1e3 -groups [file join $runs groups.txt] -group bodies rnoise_]
+} {{1k 1e3} {pair xdut.x0. pair xdut.x7. load xdut.x2. bodies rnoise_}}
+write_text [file join $runs groups_garbled.txt] "pair xdut.x0.\npair\n"
+write_text [file join $runs groups_empty.txt] "\n"
+foreach {label words pattern} [list \
+    "a missing groups file"  [list -at 1k 1e3 -groups [file join $runs no_groups.txt]]      "no groups file *" \
+    "a garbled groups file"  [list -at 1k 1e3 -groups [file join $runs groups_garbled.txt]] "unreadable line in *: {pair}" \
+    "an empty groups file"   [list -at 1k 1e3 -groups [file join $runs groups_empty.txt]]   "the groups file * names no group" \
+    "-groups without a file" {-at 1k 1e3 -groups}                                          "options come as*" \
+] {
     harness::expect_error "noise split: $label fails" [list noise_split::arguments $words] $pattern
 }
 

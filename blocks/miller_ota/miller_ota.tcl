@@ -204,7 +204,8 @@ proc miller_ota::resistor_paths {text outdir prefix} {
 }
 
 # A noisy resistor, its noiseless negative copy and a test source across
-# each body, for benches/resistor_noise.tcl to set at run time
+# each body of the schematic. The noise bench writes its own from the run's
+# netlist (benches/noise_circuit.tcl), and its test compares the two.
 proc miller_ota::noise_text {text outdir} {
     set paths [resistor_paths $text $outdir xdut]
     if {![llength $paths]} {

@@ -158,12 +158,24 @@ holds CL and the common-mode level of `blocks/miller_ota/design.tcl`:
 | `range` | follower input range, output swing | slow ramps of a follower and a gain -1 amplifier |
 
 ngspice runs the res_xhigh_po body as a B source, which has no thermal noise
-in `.noise`. The noise bench also includes `build/bench/miller_ota_noise.spice`,
-a noisy resistor with a noiseless negative copy across each body, which
-`benches/resistor_noise.tcl` sets to the body's resistance at run time. The
-tran bench's slope is taken while the output is between 20 % and 80 % of its
-step, which leaves out the input's feedthrough and the second stage's kick.
-The range bench ramps its inputs at 0.2 V/ms in one transient run, because a
+in `.noise`. The noise bench therefore puts a noisy resistor with a
+noiseless negative copy across each body that joins two nets, and
+`benches/resistor_noise.tcl` sets it to the body's resistance at run time.
+The bench must run on the schematic and on the flat extracted netlist alike,
+so `benches/noise_circuit.tcl` finds the bodies in the run's `cells.spice`
+and the deck loads its own circuit again with them (`source`). The same step
+finds the devices of the pair and the load for the noise split by the
+models and sizes of their cells in `build/spice`, and it fails when a group
+does not find exactly its cell's device count. Wiring resistors join the
+pieces of a net, so a dummy body on two pieces of `vss` still counts as a
+dummy. The bench no longer includes `build/bench/miller_ota_noise.spice`,
+which `make miller_ota` writes from the hierarchy, and
+`tests/test_noise_circuit.tcl` compares that file with the step's result on
+the built schematic.
+
+The tran bench's slope is taken while the output is between 20 % and 80 % of
+its step, which leaves out the input's feedthrough and the second stage's
+kick. The range bench ramps its inputs at 0.2 V/ms in one transient run, because a
 DC sweep in the compatibility mode of sign-off's ngspice solves each point
 from scratch (0.5 s a point); at tt_27 the ramp's ends agree with a 5 mV DC
 sweep within 3 mV.
