@@ -213,10 +213,14 @@ proc miller_ota::layout {outdir} {
     }
 
     # ROUTE LENGTHS
-    # Printed for the design note
-    puts "miller_ota: route diode [colmatch::block::path_length {*}$diode] nm, first to the load [colmatch::block::path_length {*}$node1] nm"
-    puts "miller_ota: route inp and inn [expr {$input_top - $low}] nm of metal4 each"
-    puts "miller_ota: node 1 to M6 and Rz [colmatch::block::path_length {*}$gate] nm, plate [colmatch::block::path_length {*}$plate] nm"
+    set routes [dict create diode [colmatch::block::path_length {*}$diode] \
+                    first [colmatch::block::path_length {*}$node1] \
+                    input [expr {$input_top - $low}] \
+                    gate [colmatch::block::path_length {*}$gate] \
+                    plate [colmatch::block::path_length {*}$plate]]
+    dict for {route length} $routes {
+        puts "miller_ota: route $route $length nm"
+    }
 
     colmatch::draw::render
     colmatch::draw::save $directory
@@ -224,6 +228,21 @@ proc miller_ota::layout {outdir} {
     set box [lmap value [::magic::box values] {expr {5 * $value}}]
     lassign $box x1 y1 x2 y2
     puts "miller_ota: box [expr {($x2 - $x1) / 1000.0}] x [expr {($y2 - $y1) / 1000.0}] um, [expr {($x2 - $x1) * ($y2 - $y1) / 1e6}] um2"
+
+    # AREAS
+    # Drawn boxes of the block and of each instance, for the design note
+    set lines [list "# Drawn boxes of miller_ota in um, written by blocks/miller_ota/layout.tcl" \
+                   "miller_ota miller_ota [format %.3f [expr {($x2 - $x1) / 1000.0}]] [format %.3f [expr {($y2 - $y1) / 1000.0}]]"]
+    foreach {instance entry} {PAIR pair LOAD load SECOND second CC cc RZ rz BIAS bias} {
+        lassign [size $drawn $entry] width height
+        lappend lines "$instance [dict get $drawn $entry cell] [format %.3f [expr {$width / 1000.0}]] [format %.3f [expr {$height / 1000.0}]]"
+    }
+    dict for {route length} $routes {
+        lappend lines "route $route [format %.3f [expr {$length / 1000.0}]]"
+    }
+    set handle [open [file join $directory $cell.areas] w]
+    puts $handle [join $lines \n]
+    close $handle
     return $cell
 }
 

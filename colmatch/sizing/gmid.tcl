@@ -640,6 +640,8 @@ proc colmatch::sizing::gmid::evaluate {design point corner} {
         first_gain $first_gain second_gain $second_gain gain_db [expr {20 * log10($gain)}] \
         mim $mim cc $cc cgs6 $cgs6 cgd6 [dict get $m6 cgd] cn1 $cn1 cn1_rest $cn1_rest cleff $cleff c3 $c3 bottom $bottom \
         node1 $node1 output $output \
+        cn1_junction [expr {$pair_junction * $w1 + $load_junction * $w3}] \
+        cleff_junction [expr {[dict get $junction n] * $w6 + [dict get $junction p] * $second_units * $wu}] \
         rz $rz gbw $gbw fnd $fnd gamma [expr {$fnd / $gbw}] mirror_pole $mirror_pole rz_pole $rz_pole zero $zero \
         unity $unity phase_margin $margin noise $noise headroom $headroom offset $offset slew $slew \
         ft6 [dict get $m6 ft]

@@ -482,8 +482,13 @@ foreach name $corner_names {
             lappend lines [format "%s,noise_%s_%s,%.6g" $name $frequency $part [dict get $values noise $frequency $part]]
         }
     }
-    foreach key {i1 i5 i6 gm1 gm3 gm6 mim cc cleff slew} {
+    foreach key {i1 i5 i6 gm1 gm3 gm6 mim cc cgd6 cleff cn1 cn1_junction cleff_junction gbw fnd unity slew} {
         lappend lines [format "%s,%s,%.6g" $name $key [dict get $values $key]]
+    }
+    foreach {group prefix} {node1 cn1 output cleff} {
+        dict for {part value} [dict get $values $group] {
+            lappend lines [format "%s,%s_%s,%.6g" $name $prefix [string tolower $part] $value]
+        }
     }
 }
 miller_ota::write_text $predictions [join $lines \n]\n

@@ -1,0 +1,1 @@
+* ota_note case: the loop deck includes no cell
