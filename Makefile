@@ -4,7 +4,7 @@ JOBS ?= $(shell nproc)
 
 CONFIGS = signoff/miller_ota.toml
 
-.PHONY: all cells tables sizing ota_bias miller_ota signoff test check-layout doc clean
+.PHONY: all cells tables sizing ota_bias miller_ota signoff test check-layout doc note-schematic note clean
 
 all: cells tables sizing ota_bias miller_ota
 
@@ -65,6 +65,16 @@ doc:
 	mkdir -p build/run/doc
 	tclsh colmatch/sizing/miller_ota.tcl -output build/run/doc/miller_ota.tcl -predictions build/run/doc/predictions.csv -report doc/sizing.md \
 		-values build/signoff/miller_ota/spec/values.csv -run "the sign-off run on commit $(COMMIT)"
+
+# Writes doc/miller_ota.md from the last sign-off run, beside a run of the
+# same benches on the OTA's schematic that note-schematic makes first. The
+# same rule holds: no build between the runs and the note.
+note-schematic:
+	tclsh scripts/ota_note.tcl -write-config build/run/note/miller_ota_schematic.toml
+	signoff run build/run/note/miller_ota_schematic.toml --only spec -j $(JOBS)
+
+note:
+	tclsh scripts/ota_note.tcl -commit $(COMMIT)
 
 clean:
 	rm -rf build

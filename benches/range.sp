@@ -33,6 +33,9 @@ source $ROOT/benches/resistor_tc.ctl
 * 0.2 V/ms the loop lags the input by a few uV, and each time step moves
 * the input by at most 2 mV.
 option reltol=1e-4
+
+* KLU as in the tran bench, for the two extracted OTAs of this deck
+option klu
 tran 10u 10m 0 10u
 
 * INPUT RANGE

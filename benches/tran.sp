@@ -18,6 +18,12 @@ source $ROOT/benches/resistor_tc.ctl
 * The band is 0.2 mV on a 0.45 V output, so the time step is held well
 * below the default tolerance.
 option reltol=1e-4
+
+* KLU solves the extracted OTA, with its 12,500 wire resistors, in about a
+* quarter of the default solver's time here (50 s against 3 min a corner in
+* sign-off), with the same figures to five digits at tt_27. It is set only
+* for the transient because ngspice runs no .noise with it.
+option klu
 tran 0.1n 2.1u 0 0.5n
 let window_ns = 1000
 print window_ns

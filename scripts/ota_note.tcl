@@ -9,6 +9,8 @@
 # configuration with the OTA's layout taken away, so that its rows are held
 # to the schematic.
 
+package require csv
+
 namespace eval ota_note {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
@@ -90,13 +92,13 @@ proc ota_note::read_rows {paths} {
 proc ota_note::read_values {path} {
     variable number
     set values {}
-    set lines [split [string trim [read_text $path]] \n]
+    # signoff writes the file with CR LF line ends
+    set lines [split [string trim [string map {\r ""} [read_text $path]]] \n]
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
         error "$path does not start with the header of values.csv"
     }
     foreach line [lrange $lines 1 end] {
-        set fields [split $line ,]
-        if {[llength $fields] != 5} {
+        if {[catch {csv::split $line} fields] || [llength $fields] != 5} {
             error "$path: unreadable line {$line}"
         }
         lassign $fields row where value unit netlist
@@ -239,18 +241,21 @@ proc ota_note::read_predictions {path corner} {
     return $predicted
 }
 
-# GBW OF TWO POLES
-# Unity-gain frequency of gm1 / (s Cc) with the second pole fnd of the
-# Miller OTA, bisected on a log scale within 200 steps
-proc ota_note::unity {gm1 cc gm6 cn1 cleff} {
+# UNITY-GAIN FREQUENCY
+# Of gm1 / (s Cc) with the second pole fnd of the Miller OTA and the load
+# mirror's pole fm = gm3 / (2 pi C3) with its zero at 2 fm, bisected on a log
+# scale within 200 steps
+proc ota_note::unity {gm1 cc gm6 cn1 cleff {gm3 Inf} {c3 0}} {
     set pi [expr {acos(-1)}]
     set gbw [expr {$gm1 / (2 * $pi * $cc)}]
     set fnd [expr {$gm6 * $cc / (2 * $pi * ($cn1 * $cleff + $cc * ($cn1 + $cleff)))}]
+    set fm [expr {$c3 > 0 ? $gm3 / (2 * $pi * $c3) : Inf}]
     set low [expr {$gbw / 10.0}]
     set high $gbw
     for {set step 0} {$step < 200} {incr step} {
         set middle [expr {sqrt($low * $high)}]
-        if {$gbw / $middle / hypot(1.0, $middle / $fnd) > 1.0} {
+        set doublet [expr {$fm == Inf ? 1.0 : hypot(1.0, $middle / (2 * $fm)) / hypot(1.0, $middle / $fm)}]
+        if {$gbw / $middle / hypot(1.0, $middle / $fnd) * $doublet > 1.0} {
             set low $middle
         } else {
             set high $middle
@@ -261,36 +266,40 @@ proc ota_note::unity {gm1 cc gm6 cn1 cleff} {
 
 # The schematic has no drain junctions, no wiring, no strap beside Cc and
 # no bottom plate. The extraction adds the junctions that the sizing allows
-# for, the extracted wiring of node 1 and of the output, and the extracted
-# plate-to-output capacitance beside Cc. gm1 follows the tail current.
-proc ota_note::gbw_drop {predicted parasitics tail_schematic tail_extracted} {
-    foreach key {gm1 gm6 mim cgd6 cn1 cn1_wiring cn1_junction cleff cleff_wiring cleff_bottom cleff_junction} {
+# for, the extracted wiring of node 1, the mirror node and the output, and
+# the extracted plate-to-output capacitance beside Cc. gm1 follows the
+# supply current, since every branch is a copy of the bias core.
+proc ota_note::gbw_drop {predicted parasitics supply_schematic supply_extracted} {
+    foreach key {gm1 gm3 gm6 mim cgd6 cn1 cn1_wiring cn1_junction cleff cleff_wiring cleff_bottom cleff_junction
+                 c3 c3_wiring c3_junction} {
         if {![dict exists $predicted $key]} {
             error "the predictions hold no $key"
         }
         set $key [dict get $predicted $key]
     }
-    foreach key {plate_out node1 output} {
+    foreach key {plate_out node1 mirror output} {
         if {![dict exists $parasitics $key]} {
             error "the parasitics hold no $key"
         }
         set $key [dict get $parasitics $key]
     }
-    if {$tail_schematic <= 0 || $tail_extracted <= 0} {
-        error "tail currents must be positive, got $tail_schematic and $tail_extracted"
+    if {$supply_schematic <= 0 || $supply_extracted <= 0} {
+        error "supply currents must be positive, got $supply_schematic and $supply_extracted"
     }
     set cc_schematic [expr {$mim + $cgd6}]
     set cn1_schematic [expr {$cn1 - $cn1_wiring - $cn1_junction}]
     set cleff_schematic [expr {$cleff - $cleff_wiring - $cleff_bottom - $cleff_junction}]
+    set c3_schematic [expr {$c3 - $c3_wiring - $c3_junction}]
     set cc_extracted [expr {$cc_schematic + $plate_out}]
     set cn1_extracted [expr {$cn1_schematic + $cn1_junction + $node1}]
     set cleff_extracted [expr {$cleff_schematic + $cleff_junction + $output}]
-    set gm1_extracted [expr {$gm1 * $tail_extracted / $tail_schematic}]
-    set schematic [unity $gm1 $cc_schematic $gm6 $cn1_schematic $cleff_schematic]
-    set extracted [unity $gm1_extracted $cc_extracted $gm6 $cn1_extracted $cleff_extracted]
+    set c3_extracted [expr {$c3_schematic + $c3_junction + $mirror}]
+    set gm1_extracted [expr {$gm1 * $supply_extracted / $supply_schematic}]
+    set schematic [unity $gm1 $cc_schematic $gm6 $cn1_schematic $cleff_schematic $gm3 $c3_schematic]
+    set extracted [unity $gm1_extracted $cc_extracted $gm6 $cn1_extracted $cleff_extracted $gm3 $c3_extracted]
     dict create schematic $schematic extracted $extracted drop [expr {1.0 - $extracted / $schematic}] \
         cc_schematic $cc_schematic cc_extracted $cc_extracted cn1_schematic $cn1_schematic cn1_extracted $cn1_extracted \
-        cleff_schematic $cleff_schematic cleff_extracted $cleff_extracted
+        cleff_schematic $cleff_schematic cleff_extracted $cleff_extracted c3_schematic $c3_schematic c3_extracted $c3_extracted
 }
 
 # LOOP GAIN
@@ -388,8 +397,8 @@ proc ota_note::ota_rows {rows extracted schematic} {
                 error "the $label run has no figure of the row $name"
             }
         }
-        if {[dict get $extracted $name netlist] ne "extracted"} {
-            error "the sign-off run held $name on the [dict get $extracted $name netlist] netlist, not the extracted one"
+        if {[dict get $extracted $name netlist] ne "layout"} {
+            error "the sign-off run held $name on the [dict get $extracted $name netlist] netlist, not the extracted layout"
         }
         lappend names $name
     }
@@ -538,17 +547,20 @@ proc ota_note::main {arguments} {
 
     # AREA AGAINST THE DRAWN BOX
     lassign [areas_table $areas] areas_text block parts
-    if {![dict exists $extracted area tt_27]} {
-        error "the run has no area figure"
+    set where "the bounding box of miller_ota"
+    if {![dict exists $extracted area $where]} {
+        error "the run has no area figure of the bounding box of miller_ota"
     }
-    set area [dict get $extracted area tt_27]
+    set area [dict get $extracted area $where]
     set area_error [expr {($area - $block) / $block * 100}]
 
     # NODE 1 AND GBW
     set plate_out [dict get $pairs [lsort {out plate}]]
     set node1 [lindex [net_load $pairs first] 0]
     set output [expr {[lindex [net_load $pairs out] 0] - $plate_out}]
-    set parasitics [dict create plate_out [expr {$plate_out * 1e-15}] node1 [expr {$node1 * 1e-15}] output [expr {$output * 1e-15}]]
+    set mirror [lindex [net_load $pairs diode] 0]
+    set parasitics [dict create plate_out [expr {$plate_out * 1e-15}] node1 [expr {$node1 * 1e-15}] \
+                        mirror [expr {$mirror * 1e-15}] output [expr {$output * 1e-15}]]
     set checks {}
     foreach corner $corners_shown {
         foreach run_values [list $schematic $extracted] {
@@ -559,15 +571,19 @@ proc ota_note::main {arguments} {
             }
         }
     }
-    set tail_values {}
+    set supply_values {}
     foreach label {schematic extracted} folder [list $schematic_run $run] {
         set log [file join $folder spec op tt_27 run.log]
+        if {![regexp -line {^idd_ua\s+=\s+(\S+)} [read_text $log] -> value] || ![string is double -strict $value]} {
+            error "$log prints no idd_ua"
+        }
+        dict set supply_values $label $value
         if {![regexp -line {^i_tail_ua\s+=\s+(\S+)} [read_text $log] -> value] || ![string is double -strict $value]} {
             error "$log prints no i_tail_ua"
         }
         dict set tail_values $label $value
     }
-    set model [gbw_drop $predicted $parasitics [dict get $tail_values schematic] [dict get $tail_values extracted]]
+    set model [gbw_drop $predicted $parasitics [dict get $supply_values schematic] [dict get $supply_values extracted]]
     set measured [expr {1.0 - [dict get $extracted gbw tt_27] / [dict get $schematic gbw tt_27]}]
     set predicted_drop [dict get $model drop]
     set ratio [expr {$predicted_drop == 0 ? Inf : $measured / $predicted_drop}]
@@ -614,13 +630,18 @@ proc ota_note::main {arguments} {
                    @cc_share@ [format %.0f [expr {100.0 * $cc_width * $cc_height / $block}]] \
                    @devices@ [dict get $counts x] @resistors@ [dict get $counts r] @capacitors@ [dict get $counts c] \
                    @ugf@ [format %.2f [dict get $loop ugf_mhz]] @pm@ [format %.1f [dict get $loop pm_deg]] \
-                   @tail_schematic@ [format %.3f [dict get $tail_values schematic]] \
-                   @tail_extracted@ [format %.3f [dict get $tail_values extracted]] \
+                   @supply_schematic@ [format %.3f [dict get $supply_values schematic]] \
+                   @supply_extracted@ [format %.3f [dict get $supply_values extracted]] \
+                   @supply_change@ [format %+.1f [expr {([dict get $supply_values extracted] / [dict get $supply_values schematic] - 1) * 100}]] \
+                   @tail_change@ [format %+.1f [expr {([dict get $tail_values extracted] / [dict get $tail_values schematic] - 1) * 100}]] \
                    @plate_out@ [format %.1f $plate_out] @node1@ [format %.1f $node1] @output@ [format %.1f $output] \
                    @cc_schematic@ [format %.1f [expr {[dict get $model cc_schematic] * 1e15}]] \
                    @cc_extracted@ [format %.1f [expr {[dict get $model cc_extracted] * 1e15}]] \
                    @cn1_schematic@ [format %.1f [expr {[dict get $model cn1_schematic] * 1e15}]] \
-                   @cn1_extracted@ [format %.1f [expr {[dict get $model cn1_extracted] * 1e15}]]]
+                   @cn1_extracted@ [format %.1f [expr {[dict get $model cn1_extracted] * 1e15}]] \
+                   @mirror@ [format %.1f $mirror] \
+                   @c3_schematic@ [format %.1f [expr {[dict get $model c3_schematic] * 1e15}]] \
+                   @c3_extracted@ [format %.1f [expr {[dict get $model c3_extracted] * 1e15}]]]
     write_text [dict get $options -output] [expand [read_text [dict get $options -template]] $blocks $words]
     puts "ota_note: wrote [dict get $options -output]"
 }

@@ -62,7 +62,10 @@ harness::expect "ota_note: the margin of two limits is the nearer one" {
 harness::expect "ota_note: values by row and corner" {
     set values [ota_note::read_values [case values_ok.csv]]
     list [dict get $values gbw ss_m40_rchigh] [dict get $values gbw netlist]
-} {10.4 extracted}
+} {10.4 layout}
+harness::expect "ota_note: values with CR LF line ends" {
+    dict get [ota_note::read_values [case values_crlf.csv]] gbw netlist
+} layout
 harness::expect_error "ota_note: a values file without its header fails" {
     ota_note::read_values [case values_header.csv]
 } "*does not start with the header of values.csv"
@@ -116,23 +119,32 @@ harness::expect_near "ota_note: unity gain with fnd at gm1 / (2 pi Cc)" {
     expr {[ota_note::unity 100e-6 1e-12 300e-6 1e-12 1e-12] / (100e-6 / (2 * $pi * 1e-12))}
 } [expr {sqrt((sqrt(5) - 1) / 2)}] 0.0001
 
+# With the mirror pole at the one-pole unity frequency f1 and no second
+# pole, |(1 + j x / 2) / (1 + j x)| / x = 1 at x = f / f1, so
+# x^2 (1 + x^2) = 1 + x^2 / 4, x^4 + 0.75 x^2 - 1 = 0 and x^2 = 0.69300.
+harness::expect_near "ota_note: unity gain with the mirror doublet at f1" {
+    set f1 [expr {100e-6 / (2 * $pi * 1e-12)}]
+    expr {[ota_note::unity 100e-6 1e-12 1e3 1e-15 1e-15 [expr {2 * $pi * $f1 * 1e-12}] 1e-12] / $f1}
+} [expr {sqrt((-0.75 + sqrt(0.5625 + 4)) / 2)}] 0.0001
+
 # GBW DROP
-# Far second pole: the drop is 1 - (I5 ratio) / (Cc ratio) = 1 - 0.9 / 1.1
-set predicted {gm1 100e-6 gm6 1e3 mim 0.9e-12 cgd6 0.1e-12 cn1 0.1e-12 cn1_wiring 0.02e-12 cn1_junction 0.01e-12
-    cleff 2.2e-12 cleff_wiring 0.03e-12 cleff_bottom 0.04e-12 cleff_junction 0.03e-12}
+# Far second pole and mirror pole: the drop is 1 - (current ratio) / (Cc
+# ratio) = 1 - 0.9 / 1.1
+set predicted {gm1 100e-6 gm3 1e3 gm6 1e3 mim 0.9e-12 cgd6 0.1e-12 cn1 0.1e-12 cn1_wiring 0.02e-12 cn1_junction 0.01e-12
+    cleff 2.2e-12 cleff_wiring 0.03e-12 cleff_bottom 0.04e-12 cleff_junction 0.03e-12 c3 0.3e-12 c3_wiring 0.01e-12 c3_junction 0.02e-12}
 harness::expect_near "ota_note: a tenth more Cc and a tenth less tail current" {
-    dict get [ota_note::gbw_drop $predicted {plate_out 0.1e-12 node1 0.02e-12 output 0.03e-12} 10 9] drop
+    dict get [ota_note::gbw_drop $predicted {plate_out 0.1e-12 node1 0.02e-12 mirror 0.01e-12 output 0.03e-12} 10 9] drop
 } [expr {1 - 0.9 / 1.1}] 0.0001
 harness::expect "ota_note: schematic capacitances without the allowances" {
-    set model [ota_note::gbw_drop $predicted {plate_out 0.1e-12 node1 0.005e-12 output 0.03e-12} 10 9]
-    lmap key {cc_schematic cc_extracted cn1_schematic cn1_extracted cleff_schematic} {format %.3f [expr {[dict get $model $key] * 1e12}]}
-} {1.000 1.100 0.070 0.085 2.100}
+    set model [ota_note::gbw_drop $predicted {plate_out 0.1e-12 node1 0.005e-12 mirror 0.04e-12 output 0.03e-12} 10 9]
+    lmap key {cc_schematic cc_extracted cn1_schematic cn1_extracted cleff_schematic c3_schematic c3_extracted} {format %.3f [expr {[dict get $model $key] * 1e12}]}
+} {1.000 1.100 0.070 0.085 2.100 0.270 0.330}
 harness::expect_error "ota_note: predictions without Cgd6 fail" {
-    ota_note::gbw_drop [dict remove $predicted cgd6] {plate_out 0.1e-12 node1 0 output 0} 10 9
+    ota_note::gbw_drop [dict remove $predicted cgd6] {plate_out 0.1e-12 node1 0 mirror 0 output 0} 10 9
 } "the predictions hold no cgd6"
-harness::expect_error "ota_note: a tail current of zero fails" {
-    ota_note::gbw_drop $predicted {plate_out 0.1e-12 node1 0 output 0} 10 0
-} "tail currents must be positive*"
+harness::expect_error "ota_note: a supply current of zero fails" {
+    ota_note::gbw_drop $predicted {plate_out 0.1e-12 node1 0 mirror 0 output 0} 10 0
+} "supply currents must be positive*"
 
 # LOOP GAIN TABLE
 # 1000 / (1 + j f / 159.15 kHz): 60.00 dB at 1 kHz, 60 - 20 log10(sqrt(1 + (1e6 / 159155)^2))

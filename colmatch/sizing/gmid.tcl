@@ -642,6 +642,7 @@ proc colmatch::sizing::gmid::evaluate {design point corner} {
         node1 $node1 output $output \
         cn1_junction [expr {$pair_junction * $w1 + $load_junction * $w3}] \
         cleff_junction [expr {[dict get $junction n] * $w6 + [dict get $junction p] * $second_units * $wu}] \
+        c3_junction [expr {$load_junction * $w3 + $pair_junction * $w1}] c3_wiring [dict get $wiring mirror] \
         rz $rz gbw $gbw fnd $fnd gamma [expr {$fnd / $gbw}] mirror_pole $mirror_pole rz_pole $rz_pole zero $zero \
         unity $unity phase_margin $margin noise $noise headroom $headroom offset $offset slew $slew \
         ft6 [dict get $m6 ft]

@@ -482,7 +482,7 @@ foreach name $corner_names {
             lappend lines [format "%s,noise_%s_%s,%.6g" $name $frequency $part [dict get $values noise $frequency $part]]
         }
     }
-    foreach key {i1 i5 i6 gm1 gm3 gm6 mim cc cgd6 cleff cn1 cn1_junction cleff_junction gbw fnd unity slew} {
+    foreach key {i1 i5 i6 gm1 gm3 gm6 mim cc cgd6 cleff cn1 cn1_junction cleff_junction c3 c3_junction c3_wiring gbw fnd mirror_pole unity slew} {
         lappend lines [format "%s,%s,%.6g" $name $key [dict get $values $key]]
     }
     foreach {group prefix} {node1 cn1 output cleff} {

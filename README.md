@@ -142,9 +142,15 @@ include that file and name no device size of their own.
 The second block is `miller_ota` (`make miller_ota`), ports `vdd vss inp inn
 out`: the pfet input pair, the nfet load mirror, M6, Cc as a MiM group with
 Rz as a res_xhigh_po array in series, and `ota_bias`, each the cell of the
-design point. Only its netlist is built so far, so sign-off holds its rows to
-the schematic. Its benches include `build/bench/miller_ota.spice`, which
-holds CL and the common-mode level of `blocks/miller_ota/design.tcl`:
+design point. `blocks/miller_ota/layout.tcl` draws it around the bias cell:
+the bias cell along the bottom, a channel of tracks for `tail`, `vss` and
+`out` above it, the pair over the load mirror on one axis, M6 beside the
+load on node 1, Rz above M6 and Cc, mirrored, beside both. Sign-off holds
+every OTA row on its extraction with wire resistance (`parasitics = "rc"`).
+Its design note is "Miller OTA" in `doc/`, which `make note` writes from
+the last sign-off run and a run of the same benches on the schematic (the
+command is in the note). Its benches include `build/bench/miller_ota.spice`,
+which holds CL and the common-mode level of `blocks/miller_ota/design.tcl`:
 
 | Bench | Figures | Circuit |
 |---|---|---|
