@@ -409,6 +409,7 @@ proc ota_note::side_by_side {rows names extracted schematic} {
     variable corners_shown
     set lines {}
     foreach name $names {
+        if {![dict exists $extracted $name tt_27]} continue
         set row [dict get $rows $name]
         set cells [list $name [dict get $row unit] [limit_text $row]]
         foreach corner $corners_shown {
@@ -423,6 +424,25 @@ proc ota_note::side_by_side {rows names extracted schematic} {
         lappend header "$corner schematic" "$corner extracted"
     }
     table $header $lines
+}
+
+# Sentence on the rows that the extraction misses, from the same picks
+proc ota_note::misses {rows names extracted} {
+    set missed {}
+    foreach name $names {
+        set row [dict get $rows $name]
+        lassign [worst $row [dict get $extracted $name]] corner value
+        set margin [margin $row $value]
+        if {$margin ne "" && $margin < 0} {
+            lappend missed "`$name` ([expr {[dict get $row stretch] ? "stretch" : "binding"}], [format_value $value] [dict get $row unit] at $corner)"
+        }
+    }
+    if {![llength $missed]} {
+        return "Every row of the OTA is met after extraction."
+    }
+    set last [lindex $missed end]
+    set list [expr {[llength $missed] == 1 ? $last : "[join [lrange $missed 0 end-1] {, }] and $last"}]
+    return "After extraction the OTA misses $list. Their reasons and best figures stand in `signoff/pending`."
 }
 
 proc ota_note::worst_table {rows names extracted schematic} {
@@ -440,7 +460,43 @@ proc ota_note::worst_table {rows names extracted schematic} {
     table {Row Kind Limit "Schematic worst" "Extracted worst" "Margin" Verdict} $lines
 }
 
-proc ota_note::parasitics_table {pairs} {
+# Capacitance in fF that the cells' own extractions hold on the ports that a
+# block net joins: instances are the block's instance lines, and each cell's
+# extraction is read from the folder of netlists. Coupling between two ports
+# of one cell on the same block net is left out.
+proc ota_note::inside_cells {netlist_text folder net} {
+    set total 0.0
+    foreach line [split $netlist_text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {![string match -nocase x* [lindex $words 0]]} continue
+        set cell [lindex $words end]
+        set nets [lrange $words 1 end-1]
+        set path [file join $folder $cell.spice]
+        set text [read_text $path]
+        if {![regexp -line "^\\.subckt $cell (.*)\$" $text -> ports]} {
+            error "$path has no subcircuit $cell"
+        }
+        if {[llength $ports] != [llength $nets]} {
+            error "instance [lindex $words 0] has [llength $nets] nets, but $cell has [llength $ports] ports"
+        }
+        set on {}
+        foreach port $ports block $nets {
+            if {$block eq $net} {
+                lappend on $port
+            }
+        }
+        if {![llength $on]} continue
+        dict for {key value} [capacitances $text] {
+            set inside [lmap port $key {expr {$port in $on}}]
+            if {[tcl::mathop::+ {*}$inside] == 1} {
+                set total [expr {$total + $value}]
+            }
+        }
+    }
+    return $total
+}
+
+proc ota_note::parasitics_table {pairs schematic_text folder} {
     set lines {}
     foreach {net label} {first "node 1 (first)" out "output (out)" vbp "bias line (vbp)" diode "mirror node (diode)" plate "Rz to Cc (plate)"} {
         lassign [net_load $pairs $net] total parts
@@ -448,9 +504,10 @@ proc ota_note::parasitics_table {pairs} {
         foreach {other value} [lrange $parts 0 7] {
             lappend shown "$other [format %.1f $value]"
         }
-        lappend lines [list $label [format %.1f $total] [join $shown {, }]]
+        set inside [inside_cells $schematic_text $folder $net]
+        lappend lines [list $label [format %.1f $total] [format %.1f $inside] [format %.1f [expr {$total - $inside}]] [join $shown {, }]]
     }
-    table {Net "Total (fF)" "Largest parts (fF)"} $lines
+    table {Net "Total (fF)" "In the cells (fF)" "Routing (fF)" "Largest parts (fF)"} $lines
 }
 
 proc ota_note::areas_table {areas} {
@@ -610,7 +667,8 @@ proc ota_note::main {arguments} {
     set blocks [dict create \
         rows [side_by_side $rows $names $extracted $schematic] \
         worst [worst_table $rows $names $extracted $schematic] \
-        parasitics [parasitics_table $pairs] \
+        misses [misses $rows $names $extracted] \
+        parasitics [parasitics_table $pairs [read_text [file join $root build spice miller_ota.spice]] [file join $run netlists]] \
         areas $areas_text \
         loopgain [loop_lines $loop] \
         checks $checks_text]
@@ -624,7 +682,9 @@ proc ota_note::main {arguments} {
         @out_vbp@ [format %.1f $out_vbp] @out_vbp_bias@ [format %.1f $out_vbp_bias]
     lassign [dict get $areas BIAS] - bias_width bias_height
     lassign [dict get $areas CC] - cc_width cc_height
+    set node1_inside [inside_cells [read_text [file join $root build spice miller_ota.spice]] [file join $run netlists] first]
     set words [list @commit@ [dict get $options -commit] {*}$route_words \
+                   @node1_inside@ [format %.1f $node1_inside] @node1_routing@ [format %.1f [expr {$node1 - $node1_inside}]] \
                    @box_mm2@ [format %.4f [expr {$block / 1e6}]] \
                    @bias_share@ [format %.0f [expr {100.0 * $bias_width * $bias_height / $block}]] \
                    @cc_share@ [format %.0f [expr {100.0 * $cc_width * $cc_height / $block}]] \

@@ -35,6 +35,19 @@ harness::expect_error "ota_note: a net without capacitance fails" {
     ota_note::net_load $pairs tail
 } "no capacitance on the net tail"
 
+# first is p of cell_a (2 to b, 1 to q) and d and g of cell_b (3 and 0.5 to
+# s; 5 between d and g is inside the net), so 6.5 fF; out is q of cell_a, 5 fF
+harness::expect "ota_note: capacitance in the cells on a block net" {
+    set text [ota_note::read_text [case block.spice]]
+    list [format %.2f [ota_note::inside_cells $text [case cells] first]] [format %.2f [ota_note::inside_cells $text [case cells] out]]
+} {6.50 5.00}
+harness::expect_error "ota_note: a cell without its extraction fails" {
+    ota_note::inside_cells "XA first out vss cell_none" [case cells] first
+} "cannot read *cell_none.spice"
+harness::expect_error "ota_note: an instance with too few nets fails" {
+    ota_note::inside_cells "XA first out cell_a" [case cells] first
+} "instance XA has 2 nets, but cell_a has 3 ports"
+
 # WORST CORNER
 harness::expect "ota_note: a lower limit picks the least, low first" {
     ota_note::worst [row 10 ""] {tt_27 10.3 ss_m40 10.1 netlist extracted}
@@ -57,6 +70,14 @@ harness::expect "ota_note: margins just past and just inside a lower limit" {
 harness::expect "ota_note: the margin of two limits is the nearer one" {
     format %.2f [ota_note::margin [row -2 2] -1.7]
 } 0.30
+
+harness::expect "ota_note: the rows missed, named with their worst corners" {
+    set rows [dict create gbw [row 10 ""] noise [dict create name noise min "" max 30 unit nV/rtHz stretch true]]
+    ota_note::misses $rows {gbw noise} {gbw {a 10.4 b 9.99} noise {a 31 b 29}}
+} "After extraction the OTA misses `gbw` (binding, 9.990 MHz at b) and `noise` (stretch, 31.00 nV/rtHz at a). Their reasons and best figures stand in `signoff/pending`."
+harness::expect "ota_note: no row missed" {
+    ota_note::misses [dict create gbw [row 10 ""]] {gbw} {gbw {a 10.4}}
+} "Every row of the OTA is met after extraction."
 
 # VALUES AND ROWS
 harness::expect "ota_note: values by row and corner" {

@@ -46,6 +46,24 @@ built yet.
 After a run, `make doc` writes the cell sizes, areas and characterisation
 figures of the primitives from the run's report into the primitives note.
 `COMMIT=` names the commit of the run when it is not the one checked out.
+`make note-schematic` then runs the OTA's benches on its schematic, and
+`make note` writes the OTA's design note from both runs.
+
+Every fault of the configuration is a patch under `tests/faults/` that
+sign-off plants in a copy of the project:
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| `ring_gap` | one gap in a guard ring | `make check-layout`, `ring open` |
+| `pair_no_dummies` | a pair drawn without dummies | `make check-layout`, `dummy missing` |
+| `mirror_unmirrored` | a mirror's branches off the array centre | `make check-layout`, `centroid off` |
+| `pair_unequal` | one unit moved from half B to half A | `make check-layout`, `unit count off` |
+| `mirror_open_primitive` | every mirror primitive without its gate strap | `lvs` |
+| `mim_spacing` | the MiM spacing rule lowered in `colmatch/rules.tcl` | `drc` |
+| `cc_short` | the plate's riser of the OTA layout run on down to the out track | `lvs` |
+| `mirror_open` | the OTA's load mirror drawn without its gate strap | `lvs` |
+| `m6_quarter` | M6 at a quarter of its width in the design point | `spec:phase_margin` |
+| `pair_missized` | half B of the OTA's input pair at 90 % of its finger width | `spec:offset_systematic` |
 
 ## Use
 
