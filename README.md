@@ -62,7 +62,7 @@ sign-off plants in a copy of the project:
 | `mim_spacing` | the MiM spacing rule lowered in `colmatch/rules.tcl` | `drc` |
 | `cc_short` | the plate's riser of the OTA layout run on down to the out track | `lvs` |
 | `mirror_open` | the OTA's load mirror drawn without its gate strap | `lvs` |
-| `m6_quarter` | M6 at a quarter of its width in the design point | `spec:phase_margin` |
+| `m6_quarter` | M6 at a quarter of its width in the design point | `spec:phase_margin`, not caught yet (pending) |
 | `pair_missized` | half B of the OTA's input pair at 90 % of its finger width | `spec:offset_systematic` |
 
 ## Use
