@@ -59,8 +59,12 @@ Findings of the first review
        26.29 nV/rtHz at 100 kHz (sf_125), where the load gives 20.5 and the
        pair 16.4. ``tests/test_noise.tcl`` holds the total and both parts to
        the sizing's hand values within 20 % at tt_27 and sf_125 (24.71
-       against 24.90 and 26.29 against 26.16 nV/rtHz). The extracted OTA
-       follows (``colmatch:cell:miller_ota``).
+       against 24.90 and 26.29 against 26.16 nV/rtHz). On the OTA's
+       extraction with wire resistance in ``signoff run signoff/miller_ota.toml
+       --only drc,lvs,pex,spec`` on commit 6d808a7 the least phase margin is
+       71.8 deg (ff_125_rclow) and the noise at most 26.35 nV/rtHz at 100 kHz
+       (sf_125); the design note "Miller OTA" sets both beside the
+       schematic.
    * - 4
      - On two cores the single-thread runs take about four times the 8-core
        estimate.
@@ -87,8 +91,10 @@ Findings of the first review
      - The two passive corners are locked beside the 15 transistor corners.
      - ``op``, ``ac`` and ``loopgain`` at both corners and the other 15 on the
        OTA's schematic in ``signoff run signoff/miller_ota.toml`` on commit 87962c6: at ss_m40_rchigh GBW 11.28 MHz, at
-       ff_125_rclow phase margin 76.6 deg and supply 136.4 uA. The rows
-       stay on the pending list until the layout exists.
+       ff_125_rclow phase margin 76.6 deg and supply 136.4 uA. After
+       extraction on commit 6d808a7 GBW is 10.40 MHz at ss_m40_rchigh and
+       the phase margin 71.8 deg and the supply 136.0 uA at ff_125_rclow, all
+       met.
    * - 7
      - A 0.5 V step from 0.3 V leaves the follower's linear range, so settling
        is never measured.
@@ -165,8 +171,10 @@ built yet; they stand in ``signoff/pending`` under
      - The row is locked with the specification: the offset without mismatch
        at most 2 mV in size at every corner.
      - ``op`` measures it on the OTA's schematic at all 17 corners in
-       ``signoff run signoff/miller_ota.toml`` on commit 87962c6, largest +1.30 mV at ff_m40. The fault itself comes with the
-       OTA's layout (``colmatch:fault:pair_missized``).
+       ``signoff run signoff/miller_ota.toml`` on commit 87962c6, largest +1.30 mV at ff_m40, and +1.30 mV (ff_m40) after extraction on
+       commit 6d808a7. The fault ``pair_missized`` narrows half B of the
+       input pair by 10 % and is caught by the row at every corner (3.48 to
+       7.76 mV on the extraction).
    * - 13
      - The model loading of about 176 spec runs was not in the CI budget.
      - medium
@@ -247,5 +255,7 @@ Further notes of the first review
   ``colmatch::mimcap_array``, so the proc's own checks let the tight array
   through, and ``signoff run`` catches the fault in DRC.
 - ``pair_missized`` needs a width change of at least 4.3 % to move the offset
-  past 2 mV at every corner. It comes with the OTA's layout
-  (``colmatch:fault:pair_missized``).
+  past 2 mV at every corner. At 5 % every corner was past 2 mV on the
+  schematic (2.36 to 4.08 mV), but at -40 C the fault's own share was only
+  1.2 mV and the rest was the design's own offset, so the patch narrows half
+  B by 10 %, which moves the offset by 2.24 to 7.16 mV on its own.

@@ -1,0 +1,6 @@
+magic
+tech sky130A
+magscale 1 2
+<< labels >>
+flabel metal3 0 0 60 60 0 FreeSans 320 0 0 0 e1
+<< end >>
