@@ -174,7 +174,8 @@ built yet; they stand in ``signoff/pending`` under
        ``signoff run signoff/miller_ota.toml`` on commit 87962c6, largest +1.30 mV at ff_m40, and +1.30 mV (ff_m40) after extraction on
        commit 6d808a7. The fault ``pair_missized`` narrows half B of the
        input pair by 10 % and is caught by the row at every corner (3.48 to
-       7.76 mV on the extraction).
+       7.76 mV on the extraction in the faults of ``.ci/run`` on commit
+       f304b08).
    * - 13
      - The model loading of about 176 spec runs was not in the CI budget.
      - medium
@@ -256,6 +257,8 @@ Further notes of the first review
   through, and ``signoff run`` catches the fault in DRC.
 - ``pair_missized`` needs a width change of at least 4.3 % to move the offset
   past 2 mV at every corner. At 5 % every corner was past 2 mV on the
-  schematic (2.36 to 4.08 mV), but at -40 C the fault's own share was only
-  1.2 mV and the rest was the design's own offset, so the patch narrows half
-  B by 10 %, which moves the offset by 2.24 to 7.16 mV on its own.
+  schematic (2.36 to 4.08 mV, ``signoff sim ... op --schematic`` on a
+  patched copy of commit 5467a4e), but at -40 C the fault's own share was
+  only 1.2 mV and the rest was the design's own offset, so the patch narrows
+  half B by 10 %, which moves the offset by 2.24 to 7.16 mV on its own in
+  the same kind of run.
