@@ -258,7 +258,7 @@ Further notes of the first review
 - ``pair_missized`` needs a width change of at least 4.3 % to move the offset
   past 2 mV at every corner. At 5 % every corner was past 2 mV on the
   schematic (2.36 to 4.08 mV, ``signoff sim ... op --schematic`` on a
-  patched copy of commit 5467a4e), but at -40 C the fault's own share was
+  patched copy of commit 5419faa), but at -40 C the fault's own share was
   only 1.2 mV and the rest was the design's own offset, so the patch narrows
   half B by 10 %, which moves the offset by 2.24 to 7.16 mV on its own in
   the same kind of run.
