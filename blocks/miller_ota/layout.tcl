@@ -18,9 +18,9 @@ namespace eval miller_ota {
 # and out, one metal3 track each. The first stage stands on one vertical
 # axis, the pair over its load mirror, with M6 to the right of the load on
 # node 1, Rz above M6 and Cc, mirrored so that its top plate faces Rz, to
-# the right of both. Every pin is reached by a via stack; vertical pieces run
+# the right of both. Every pin is reached by a via stack. Vertical pieces run
 # on metal4 and horizontal ones on metal3, over the transistor cells, which
-# hold no metal3.
+# hold no metal3; only the last piece into Cc's top plate pad runs on metal4.
 proc miller_ota::layout {outdir} {
     variable cell
     variable ports
