@@ -276,15 +276,23 @@ one and two levels down, mirrored and turned.
 ## CI budget
 
 The budget is for a machine of two cores.
-`.ci/run` was run on a clean clone of commit 5e415a2 with all its
-processes held to two cores (`taskset -c 0,1 bash .ci/run`). The step times of that run are below, beside the
-plan's estimate for the finished project.
+`.ci/run` was run on a clean clone of commit 79fbafb with all its
+processes held to two cores (`taskset -c 0,1 bash .ci/run`), while another
+run used the other six cores. The step times of that run are below, beside
+the plan's estimate for the finished project.
 
 | Step | Measured on 2 cores | Estimate when all blocks exist |
 |---|---|---|
-| Install and tool check | 1 s | 1 min |
-| Build (`make`: 40 primitive cells, the tables, the sizing, `ota_bias`, the `miller_ota` netlist and their bench devices) | 236 s | 5 min |
-| `make test` (1819 cases, with `make check-layout`) | 329 s | 4 min |
-| `signoff run signoff/miller_ota.toml` (DRC, LVS, extraction of 41 cells, the OTA's rows on the schematic with its eight benches at 17 corners and 40 offset samples, the primitives' and bias cell's rows, 6 faults) | 743 s | 30 min |
+| Install and tool check | 0 s | 1 min |
+| Build (`make`: 40 primitive cells, the tables, the sizing, `ota_bias`, `miller_ota` with its layout, and their bench devices) | 213 s | 5 min |
+| `make test` (2166 cases, with `make check-layout`) | 423 s | 8 min |
+| `signoff run signoff/miller_ota.toml` (DRC, LVS, extraction of 42 cells, the OTA's rows on its extraction with wire resistance with its eight benches at 17 corners and 40 offset samples, 1610 s, the primitives' and bias cell's rows, 10 faults, 676 s of them) | 2287 s | 38 min |
 | `signoff run signoff/strongarm.toml` | not built yet | 15 min |
-| Total | 1309 s | about 55 min, against 60 min |
+| Total | 2923 s (48.7 min) | about 66 min, against 60 min |
+
+The OTA's spec step takes 27 minutes on two cores because every bench runs
+on an extraction of 12,500 wire resistors. The tran bench alone spends about
+50 s a corner even with KLU. With the StrongARM's estimate the total passes
+60 minutes, so the issue that adds the latch must make the slowest benches
+shorter first (fewer points, one deck for several analyses), never fewer
+corners or rows.
