@@ -2,6 +2,12 @@ range: input range of the unity-gain follower and output swing of an inverting a
 
 .include $ROOT/build/bench/miller_ota.spice
 
+* The res_xhigh_po body is an expression with a power, which the first
+* Newton step of an operating point on the extracted OTA can overflow
+* ("out of range for ^"). ngspice then converges by gmin stepping, but its
+* error voids the run, so every operating point starts with gmin stepping.
+.option noopiter
+
 VDD vdd 0 {vdd}
 
 * FOLLOWER
