@@ -78,6 +78,8 @@ The offset over mismatch is sampled at tt_m40 only, so it stands only in the nex
 
 After extraction the OTA misses `offset_sigma` (stretch, 2.342 mV at tt_m40, sigma of 40 samples) and `slew_rate` (stretch, 4.571 V/us at ss_m40_rchigh). Their reasons and best figures stand in `signoff/pending`.
 
+The offset row's 40 samples are few for a sigma near its limit. Over 300 samples (`signoff sim signoff/miller_ota.toml offset --samples 300`, on commit 63e998a) the sigma at tt_m40 is 1.897 mV after extraction and 1.898 mV on the schematic, so the extraction adds no spread, and the 40 samples of the row read it 23 % high (2.342 mV) after extraction and 11 % low (1.693 mV) on the schematic, whose devices stand in another order and so take other draws.
+
 ## Parasitics
 
 The extracted netlist holds 297 devices, 12503 wire resistors and 306 capacitors. The capacitance of each net of interest to all other nets, pieces of a net counted as one, is as below. Coupling inside the primitives and the bias cell counts, and the table splits each total into the part that the cells' own extractions in the same run hold on their ports and the part of the block's routing. Of the 49.6 fF between `out` and `vbp`, 49.5 fF are found in the bias cell's own extraction in the same run, where M7's drain fingers lie between the gates of the bias mirror.
