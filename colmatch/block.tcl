@@ -31,7 +31,6 @@ proc colmatch::block::saved {cell directory} {
         error "colmatch::block: $path is not at magscale 1 2"
     }
     set ports {}
-    set layers {via3 m3 metal3 m4 metal4 m2 metal2 m1 metal1}
     for {set index 0} {$index < [llength $lines]} {incr index} {
         set words [lindex $lines $index]
         if {[lindex $words 0] ne "flabel" || ![string match "port *" [lindex $lines $index+1]]} {

@@ -37,9 +37,11 @@ proc miller_ota::layout {outdir} {
     if {[dict get $point cc_bottom] ne "output"} {
         error "the layout puts Cc's bottom plate on the output, but the design point has it on [dict get $point cc_bottom]"
     }
-    set drawn {}
-    dict for {entry call} [calls $point] {
-        dict set drawn $entry [colmatch::block::primitive [lindex $call 0] {*}[lrange $call 1 end] -outdir $outdir]
+    # The primitives of the build, drawn once: Magic would keep a cell's first
+    # drawing in this session if it were drawn again.
+    set drawn $miller_ota::drawn
+    if {[lsort [dict keys $drawn]] ne [lsort [dict keys [calls $point]]]} {
+        error "the layout needs the primitives of miller_ota::build, which has not drawn them"
     }
     dict set drawn bias [colmatch::block::saved ota_bias $directory]
 

@@ -29,6 +29,7 @@ namespace eval miller_ota {
     }
 
     variable procs {pair pair load mirror second fet cc mimcap_array rz res_array}
+    variable drawn {}                   ;# primitives of the last build, by entry
 }
 
 # DESIGN POINT
@@ -224,7 +225,8 @@ proc miller_ota::noise_text {text outdir} {
 }
 
 # Writes the primitives (drawn in Magic, netlists only in tclsh), the
-# block's netlist and the bench values. Returns the cells by entry.
+# block's netlist and the bench values. Returns the cells by entry, and
+# keeps each primitive's box and ports for the layout in drawn.
 proc miller_ota::build {outdir {point_path ""} {design_path ""}} {
     variable cell
     variable ports
@@ -237,8 +239,11 @@ proc miller_ota::build {outdir {point_path ""} {design_path ""}} {
     }
     set point [design_point $point_path $design_path]
     set cells {}
+    variable drawn {}
     dict for {entry call} [calls $point] {
-        dict set cells $entry [colmatch::[lindex $call 0] {*}[lrange $call 1 end] -outdir $outdir]
+        set primitive [colmatch::block::primitive [lindex $call 0] {*}[lrange $call 1 end] -outdir $outdir]
+        dict set drawn $entry $primitive
+        dict set cells $entry [dict get $primitive cell]
     }
     dict set cells bias ota_bias
     set text [colmatch::netlist::frame $cell $ports [lines $point $cells $outdir]]

@@ -22,9 +22,11 @@ proc ota_bias::layout {outdir} {
     set directory [file join $outdir mag]
 
     # PRIMITIVES
-    set drawn {}
-    dict for {entry call} [calls] {
-        dict set drawn $entry [colmatch::block::primitive [lindex $call 0] {*}[lrange $call 1 end] -outdir $outdir]
+    # Those of the build, drawn once: Magic would keep a cell's first drawing
+    # in this session if it were drawn again.
+    set drawn $ota_bias::drawn
+    if {[lsort [dict keys $drawn]] ne [lsort [dict keys [calls]]]} {
+        error "the layout needs the primitives of ota_bias::build, which has not drawn them"
     }
 
     # PLACEMENT

@@ -11,6 +11,7 @@ namespace eval ota_bias {
 
     # The OTA's bias mirror, set from the design point by build
     variable mirror {}
+    variable drawn {}                   ;# primitives of the last build, by entry
 
     # INSTANCES
     # Name, entry of design.tcl, and the block net on each primitive port.
@@ -159,7 +160,8 @@ proc ota_bias::bench_text {point cells outdir} {
 
 # Draws every primitive (in Magic) or writes only its netlist (in tclsh),
 # then writes the block's netlist and the bench devices. Returns the
-# primitive cells by entry.
+# primitive cells by entry, and keeps each primitive's box and ports for the
+# layout in drawn.
 proc ota_bias::build {outdir {point_path ""} {design_path ""}} {
     variable cell
     variable ports
@@ -173,8 +175,11 @@ proc ota_bias::build {outdir {point_path ""} {design_path ""}} {
     set point [design_point $point_path $design_path]
     variable mirror [dict get $point mirror]
     set cells {}
+    variable drawn {}
     dict for {entry call} [calls] {
-        dict set cells $entry [colmatch::[lindex $call 0] {*}[lrange $call 1 end] -outdir $outdir]
+        set primitive [colmatch::block::primitive [lindex $call 0] {*}[lrange $call 1 end] -outdir $outdir]
+        dict set drawn $entry $primitive
+        dict set cells $entry [dict get $primitive cell]
     }
     set text [colmatch::netlist::frame $cell $ports [lines $cells $outdir]]
     colmatch::netlist::write_text [file join $outdir spice] $cell $text
